@@ -1,0 +1,43 @@
+pa_core and pa_predriver block bench: top code with the gate held by a resistor
+.include build/kit_tt.spice
+.include spice/pa_predriver.spice
+.include spice/pa_core.spice
+.include benches/network.spice
+.param vcasc=1.9 tper={1/915e6}
+
+* SUPPLIES
+VDD VDD 0 {vdd}
+VCH SUPPLY 0 {vdd}
+VPD PD 0 0
+* cascode gate from a stiff source behind 200 ohm (stand-in for the buffer)
+VGC VGS 0 {vcasc}
+RGC VGS VCASC 200
+
+* CARRIER
+* MCU clock output: 50 ohm source, 60 ps edges
+VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {tper/2-60p} {tper})
+RRF RFS RF_IN 50
+XPRE RF_IN VDD DRV VDD 0 pa_predriver
+XCORE DRV VCASC PD DRAIN VDD 0 pa_core
+XNET DRAIN OUT SUPPLY 0 network
+RLOAD OUT 0 50
+
+.tran 2p {80*tper} {60*tper} 10p
+.meas tran pl_avg avg par('v(out)*v(out)/50') from={60*tper} to={80*tper}
+.meas tran ich avg i(VCH) from={60*tper} to={80*tper}
+.meas tran idd avg i(VDD) from={60*tper} to={80*tper}
+.meas tran vds_max max v(xcore.mid) from={60*tper} to={80*tper}
+.meas tran vd_max max v(drain) from={60*tper} to={80*tper}
+.meas tran vdg_max max par('v(drain)-v(vcasc)') from={60*tper} to={80*tper}
+.meas tran vc_max max v(vcasc) from={60*tper} to={80*tper}
+.meas tran vc_min min v(vcasc) from={60*tper} to={80*tper}
+.meas tran pout_dbm param='10*log10(pl_avg*1000)'
+.meas tran de_pct param='100*pl_avg/(-ich*vdd)'
+.meas tran p_drv_mw param='-idd*vdd*1000'
+.meas tran ripple_mv param='(vc_max-vc_min)*1000'
+.control
+set num_threads=1
+option method=gear
+run
+.endc
+.end

@@ -1,0 +1,58 @@
+idle bench: power-down with the clock and carrier running, sequencer on transistors
+.include $ROOT/spice/pa_top.spice
+.include $ROOT/benches/network.spice
+.include $ROOT/build/pa_sequencer_cells.spice
+.param tper={1/915e6} tclk={1/32e6}
+
+* SUPPLIES
+VDD VDD 0 {vdd}
+VDDH VDDH 0 {vddh}
+VCH SUPPLY 0 {vdd}
+
+* CLOCK, CARRIER AND PINS
+* the MCU keeps CLK and RF_IN running; EN stays low after the power-on reset
+VCK CKS 0 PULSE(0 {vdd} 5n 200p 200p {tclk/2-200p} {tclk})
+RCK CKS CLK 50
+VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {tper/2-60p} {tper})
+RRF RFS RF_IN 50
+VRS RSS 0 PWL(0 0 50n 0 50.2n {vdd})
+RRS RSS RST_N 1k
+VLO LOS 0 0
+REN LOS EN 1k
+VHI HIS 0 {vdd}
+RTG0 HIS TARGET0 1k
+RTG1 HIS TARGET1 1k
+RTG2 HIS TARGET2 1k
+RTG3 HIS TARGET3 1k
+RTG4 HIS TARGET4 1k
+RTG5 HIS TARGET5 1k
+RTR0 HIS TRIM0 1k
+RTR1 HIS TRIM1 1k
+RTR2 HIS TRIM2 1k
+RTR3 HIS TRIM3 1k
+
+XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD 0 pa_sequencer_cells
+XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
++ DRAIN VDD VDDH 0 pa_top
+XNET DRAIN OUT SUPPLY 0 network
+RLOAD OUT 0 50
+
+.save i(VDD) i(VDDH) i(VCH)
+.control
+set num_threads=1
+tran 5p 1.5u 0 50p
+
+* CURRENTS
+* averaged over 1 us (32 clock periods) after 0.5 us of settling
+meas tran idd avg i(VDD) from=0.5u to=1.5u
+meas tran iddh avg i(VDDH) from=0.5u to=1.5u
+meas tran ichoke avg i(VCH) from=0.5u to=1.5u
+let iq_vdd = -(idd+ichoke)*1e6
+let iq_vddh = -iddh*1e6
+let iq = iq_vdd+iq_vddh
+echo "iq_vdd_ua = $&iq_vdd"
+echo "iq_vddh_ua = $&iq_vddh"
+echo "iq_ua = $&iq"
+.endc
+.end

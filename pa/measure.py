@@ -1,0 +1,169 @@
+"""Spectral and power measurements on ngspice transient records."""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A record that can't give the figure asked for."""
+
+
+# RECORDS
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by the lower-case vector names, time first.
+    Every name asked for must be present and every row complete.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path}: empty record")
+    header = [name.lower() for name in header]
+    width = len(header)
+    try:
+        data = np.array([[float(value) for value in row] for row in rows if len(row) == width])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value: {error}") from error
+    if len(data) != len(rows):
+        raise MeasureError(f"{path}: {len(rows) - len(data)} incomplete rows")
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing vectors {', '.join(missing)}")
+    time = columns[header[0]]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def window(time, t_end, frequency, periods, points=256):
+    """Uniform sample times over whole carrier periods ending at t_end."""
+    if periods < 1 or points < 8:
+        raise MeasureError("need at least one period and eight points a period")
+    t_start = t_end - periods / frequency
+    if t_start < time[0] - 1e-15 or t_end > time[-1] + 1e-15:
+        raise MeasureError(
+            f"window {t_start:.4g} to {t_end:.4g} s lies outside the record "
+            f"{time[0]:.4g} to {time[-1]:.4g} s")
+    count = periods * points
+    return t_start + (np.arange(count) + 0.5) * (t_end - t_start) / count
+
+
+def resample(time, values, grid):
+    return np.interp(grid, time, values)
+
+
+# SPECTRAL
+
+def harmonic_amplitude(time, values, frequency, t_end, periods, order=1):
+    """Peak amplitude of one harmonic by a single-bin DFT over whole periods."""
+    if order < 1:
+        raise MeasureError("harmonic order starts at 1")
+    grid = window(time, t_end, frequency, periods)
+    samples = resample(time, values, grid)
+    phase = 2 * math.pi * order * frequency * grid
+    in_phase = 2 * np.mean(samples * np.cos(phase))
+    quadrature = 2 * np.mean(samples * np.sin(phase))
+    return math.hypot(in_phase, quadrature)
+
+
+def harmonic_power(time, voltage, resistance, frequency, t_end, periods, order=1):
+    """Power of one harmonic of the voltage across a resistive load, in W."""
+    if resistance <= 0:
+        raise MeasureError("load resistance must be positive")
+    amplitude = harmonic_amplitude(time, voltage, frequency, t_end, periods, order)
+    return amplitude ** 2 / (2 * resistance)
+
+
+def dbm(power):
+    if power <= 0:
+        raise MeasureError(f"power {power} W has no dBm value")
+    return 10 * math.log10(power * 1e3)
+
+
+# POWER
+
+def mean_over(time, values, frequency, t_end, periods):
+    grid = window(time, t_end, frequency, periods)
+    return float(np.mean(resample(time, values, grid)))
+
+
+def supply_power(time, voltage, current, frequency, t_end, periods):
+    """Mean power delivered by a supply, current positive out of the supply."""
+    grid = window(time, t_end, frequency, periods)
+    return float(np.mean(resample(time, voltage, grid) * resample(time, current, grid)))
+
+
+def drain_efficiency(output_power, drain_power):
+    if drain_power <= 0:
+        raise MeasureError(f"drain supply power {drain_power} W is not positive")
+    return 100 * output_power / drain_power
+
+
+# TIME
+
+def period_average(time, values, frequency, t_start, t_end, points=64):
+    """One-carrier-period moving average, each value labelled by its window's end.
+
+    The ends run on a uniform grid from t_start to t_end.
+    """
+    period = 1 / frequency
+    if t_start - period < time[0] - 1e-15 or t_end > time[-1] + 1e-15 or t_end <= t_start:
+        raise MeasureError("averaging range lies outside the record")
+    step = period / points
+    grid = np.arange(t_start - period + step / 2, t_end, step)
+    samples = resample(time, values, grid)
+    cumulative = np.concatenate(([0.0], np.cumsum(samples)))
+    average = (cumulative[points:] - cumulative[:-points]) / points
+    ends = grid[points - 1:] + step / 2
+    return ends, average
+
+
+def settling_time(time, values, final, tolerance, t_start):
+    """Time from t_start after which values stay within tolerance of final.
+
+    Returns the delay in seconds. A record that is outside the band at its last
+    sample has not settled and raises.
+    """
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    selected = time >= t_start
+    if not np.any(selected):
+        raise MeasureError("no samples after the start time")
+    outside = np.abs(values[selected] - final) > tolerance
+    times = time[selected]
+    if outside[-1]:
+        raise MeasureError(
+            f"not settled: last value {values[selected][-1]:.6g} against final {final:.6g}")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(times[last + 1] - t_start)
+
+
+def peak(time, values, t_start, t_end):
+    """Largest value between t_start and t_end (inclusive)."""
+    selected = (time >= t_start) & (time <= t_end)
+    if not np.any(selected):
+        raise MeasureError("no samples in the peak window")
+    return float(np.max(values[selected]))
+
+
+def worst(values, sense):
+    """The worst of several figures: 'min' for a floor, 'max' for a ceiling."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no figures to choose from")
+    if any(value is None or math.isnan(value) for value in values):
+        raise MeasureError("a figure is missing")
+    if sense == "min":
+        return min(values)
+    if sense == "max":
+        return max(values)
+    raise MeasureError(f"unknown sense {sense}")

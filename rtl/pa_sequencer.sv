@@ -1,0 +1,121 @@
+// Ramps the cascode DAC code on every enable and disable of the power amplifier.
+`timescale 1ns/1ps
+
+module pa_sequencer (
+  input  logic       clk,
+  input  logic       rst_n,     // asynchronous power-on reset
+  input  logic       en,
+  input  logic [5:0] target,
+  output logic       bias_en,
+  output logic       rf_en,
+  output logic [5:0] code,
+  output logic       ready
+);
+
+  // STATES
+  typedef enum logic [2:0] {
+    OFF  = 3'd0,
+    BIAS = 3'd1,
+    RAMP = 3'd2,
+    ON   = 3'd3,
+    DOWN = 3'd4
+  } state_t;
+
+  localparam logic [5:0] BIAS_LAST = 6'd47;  // 48 clocks, 1.5 us at 32 MHz
+
+  state_t     state, state_next;
+  logic [5:0] count, count_next;
+  logic [5:0] code_next;
+
+  // CLOCK GATE
+  // A behavioural latch and AND rather than a dlclkp instance, so that Icarus and Yosys read the
+  // same code. Yosys maps them to a dlxtn latch and one AND gate, glitch-free because the latch
+  // only follows its input while CLK is low.
+  logic clock_enable, enable_latched, gated_clk;
+
+  assign clock_enable = en | (state != OFF);
+
+  always_latch
+    if (!clk) enable_latched <= clock_enable;
+
+  assign gated_clk = clk & enable_latched;
+
+  // SYNCHRONISERS
+  logic [1:0] en_sync;
+  logic [5:0] target_meta, target_sync, target_last;
+  logic       enabled, target_stable;
+
+  always_ff @(posedge gated_clk or negedge rst_n)
+    if (!rst_n) begin
+      en_sync     <= '0;
+      target_meta <= '0;
+      target_sync <= '0;
+      target_last <= '0;
+    end else begin
+      en_sync     <= {en_sync[0], en};
+      target_meta <= target;
+      target_sync <= target_meta;
+      target_last <= target_sync;
+    end
+
+  assign enabled       = en_sync[1];
+  assign target_stable = (target_sync == target_last);
+
+  // NEXT STATE
+  // Every register holds its value in OFF with EN low, so a clipped first pulse of the gated
+  // clock can disturb only the synchronisers.
+  always_comb begin
+    state_next = state;
+    code_next  = code;
+    count_next = '0;
+
+    case (state)
+      OFF:
+        if (enabled) state_next = BIAS;
+
+      BIAS:
+        if (!enabled) state_next = OFF;
+        else if (count == BIAS_LAST) state_next = RAMP;
+        else count_next = count + 6'd1;
+
+      RAMP:
+        if (!enabled) state_next = DOWN;
+        else if (target_stable) begin
+          if (code == target_sync) state_next = ON;
+          else if (code < target_sync) code_next = code + 6'd1;
+          else code_next = code - 6'd1;
+        end
+
+      ON:
+        if (!enabled) state_next = DOWN;
+        else if (target_stable && target_sync != code) state_next = RAMP;
+
+      DOWN:
+        if (enabled) state_next = RAMP;
+        else if (code == '0) state_next = OFF;
+        else code_next = code - 6'd1;
+
+      default:
+        state_next = OFF;
+    endcase
+  end
+
+  // REGISTERS
+  always_ff @(posedge gated_clk or negedge rst_n)
+    if (!rst_n) begin
+      state   <= OFF;
+      count   <= '0;
+      code    <= '0;
+      bias_en <= 1'b0;
+      rf_en   <= 1'b0;
+      ready   <= 1'b0;
+    end else begin
+      state   <= state_next;
+      count   <= count_next;
+      code    <= code_next;
+      bias_en <= (state_next != OFF);
+      rf_en   <= (state_next == RAMP) || (state_next == ON) || (state_next == DOWN);
+      ready   <= (state_next == ON);
+    end
+
+endmodule

@@ -1,0 +1,40 @@
+* pa_core: last driver inverters, switch, cascode, gate decoupling and clamp
+.subckt pa_core DRV VCASC PD_H DRAIN VDD VSS
+
+* LAST TWO INVERTERS
+* taper about 4 into the switch gate (about 1.5 pF with Miller charge)
+XN1 DRVB DRV VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=4 ad=2.61 as=2.61 pd=19.2 ps=19.2
+XP1 DRVB DRV VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=5.22 pd=38.3 ps=38.3
+XN2 GATE DRVB VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=16 ad=10.4 as=10.4 pd=76.6 ps=76.6
+XP2 GATE DRVB VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=32 ad=20.9 as=20.9 pd=153 ps=153
+* wire load estimates: inverter output strap, switch gate bus
+CW1 DRVB VSS 20f
+CW2 GATE VSS 60f
+
+* SWITCH
+* 800 um: Ron about 1 ohm at tt against gate charge (dissertation, Section 5.3.3)
+XSW MID GATE VSS VSS sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=160 ad=116 as=116 pd=846 ps=846
+
+* CASCODE
+* 2 x 1000 um thick oxide (kit bins stop at 1.01 mm per device); body on VSS
+XCAS1 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=100 ad=145 as=145 pd=1029 ps=1029
+XCAS2 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=100 ad=145 as=145 pd=1029 ps=1029
+* wire load estimates: switch-cascode strap, drain strap and pad
+CW3 MID VSS 80f
+CW4 DRAIN VSS 150f
+
+* SHUNT TRIM
+* completes the class-E shunt capacitance with the cascode drain and pad
+XCSH DRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+
+* GATE DECOUPLING
+* 4 x 20 pF holds VCASC ripple under 100 mV pp at top code
+XCD1 VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCD2 VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCD3 VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCD4 VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+
+* POWER-DOWN CLAMP
+* long weak device: 80 pF through about 20 kohm, time constant above 1 us
+XCL VCASC PD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pa_core

@@ -1,0 +1,54 @@
+.subckt pa_opamp VDAC VTR VSENSE VCASC IBIAS PD_H VDDH VSS
+
+* BIAS MIRROR
+* Unit of 5 uA: W/L = 10 keeps the overdrive near 0.15 V for the tail at VDAC = 1.5 V, VDDH = 3.0 V.
+Xbias IBIAS IBIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtail tail IBIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=45.8 ps=45.8 ; 20 uA
+
+* INPUT PAIR
+* Wells on the tail; weak inversion keeps V_SG below 1.2 V at ss_cold.
+Xfeedback mirror feedback tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=125.8 ps=125.8
+Xdac first_stage VDAC tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=125.8 ps=125.8
+Xmirror mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=45.8 ps=45.8
+Xmirror_out first_stage mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=45.8 ps=45.8
+Xwire_first first_stage VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; wire load estimate
+
+* OUTPUT STAGE
+* Class A, 120 uA: 37 uA into C_dec at 0.75 V/us plus margin; gm2 about 1.7 to 2.3 mS puts gm2/C_L above 3 UGB.
+Xsource output IBIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=245.8 ps=245.8
+Xsink output first_stage VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=245.8 ps=245.8 ; density of Xmirror_out
+
+* SLEW CLAMP
+* While the output slews up from a clamped VCASC, the first stage would pull the sink gate to VSS
+* and the loop would overshoot by 0.3 V on recovery. The follower holds that gate about 0.3 V
+* below its operating point instead. It carries about 30 nA in normal operation.
+Xstack_source stack_top IBIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
+Xstack_upper stack_top stack_top stack_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=45.8 ps=45.8
+Xstack_lower stack_mid stack_mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=45.8 ps=45.8
+Xslew_clamp VDDH stack_top first_stage VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=25.8 ps=25.8
+
+* MILLER COMPENSATION
+Xzero first_stage miller VSS sky130_fd_pr__res_high_po_1p41 l=20 ; about 5 kohm, LHP zero near 5 MHz
+Xmiller miller output sky130_fd_pr__cap_mim_m3_1 w=59 l=59 ; 7 pF
+
+* ISOLATION
+* About 180 ohm: keeps the C_dec ripple current out of the output stage; its pole with C_dec (about 10 MHz) is inside the loop.
+Xisolation output VCASC VSS sky130_fd_pr__res_high_po w=5 l=1.5
+
+* FEEDBACK DIVIDER
+* 2R : R with R = 330 kohm, so G = 3 and under 2 uA into VTR at VCASC - VTR = 1.5 V.
+Xdivider_top1 VSENSE divider_mid VSS sky130_fd_pr__res_high_po_0p69 l=693
+Xdivider_top2 divider_mid feedback VSS sky130_fd_pr__res_high_po_0p69 l=693
+Xdivider_bottom feedback VTR VSS sky130_fd_pr__res_high_po_0p69 l=693
+Xforward VSENSE feedback sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; cancels the pole of the divider on the pair's gate
+Xwire_feedback feedback VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; wire load estimate
+
+* POWER-DOWN
+Xinverter_p enable PD_H VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinverter_n enable PD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclamp_bias IBIAS enable VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclamp_first first_stage PD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclamp_mirror mirror PD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclamp_stack stack_top PD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends

@@ -1,0 +1,157 @@
+import math
+
+import numpy as np
+import pytest
+
+from pa import measure
+
+FREQUENCY = 915e6
+PERIOD = 1 / FREQUENCY
+
+
+def carrier(periods=40, points=200, amplitude=3.0, second=0.0, offset=0.0, jitter=True):
+    count = periods * points
+    time = np.linspace(0, periods * PERIOD, count + 1)
+    if jitter:
+        # uneven steps as in a transient record
+        time[1:-1] += (np.sin(np.arange(1, count)) * 0.2) * PERIOD / points
+    values = offset + amplitude * np.sin(2 * math.pi * FREQUENCY * time + 0.3)
+    values += second * np.cos(4 * math.pi * FREQUENCY * time)
+    return time, values
+
+
+# SPECTRAL
+
+def test_fundamental_power_known_answer():
+    time, volts = carrier(amplitude=3.0, second=0.5, offset=1.0)
+    power = measure.harmonic_power(time, volts, 50.0, FREQUENCY, time[-1], 20)
+    assert power == pytest.approx(9.0 / 100, rel=2e-3)
+    assert measure.dbm(power) == pytest.approx(10 * math.log10(90), abs=0.01)
+
+
+def test_second_harmonic_separated_from_fundamental():
+    time, volts = carrier(amplitude=3.0, second=0.3)
+    second = measure.harmonic_power(time, volts, 50.0, FREQUENCY, time[-1], 20, order=2)
+    assert second == pytest.approx(0.09 / 100, rel=1e-2)
+
+
+def test_power_doubles_with_half_resistance():
+    time, volts = carrier()
+    high = measure.harmonic_power(time, volts, 100.0, FREQUENCY, time[-1], 20)
+    low = measure.harmonic_power(time, volts, 50.0, FREQUENCY, time[-1], 20)
+    assert low / high == pytest.approx(2.0, rel=1e-6)
+
+
+def test_window_outside_record_fails():
+    time, volts = carrier(periods=10)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_power(time, volts, 50.0, FREQUENCY, time[-1], 20)
+
+
+def test_bad_inputs_fail():
+    time, volts = carrier()
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_power(time, volts, 0.0, FREQUENCY, time[-1], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.dbm(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_amplitude(time, volts, FREQUENCY, time[-1], 20, order=0)
+
+
+# POWER
+
+def test_supply_power_and_efficiency_sign():
+    time, volts = carrier(amplitude=0.0, offset=1.8)
+    current = 0.02 + 0.01 * np.sin(2 * math.pi * FREQUENCY * time)
+    power = measure.supply_power(time, volts, current, FREQUENCY, time[-1], 20)
+    assert power == pytest.approx(0.036, rel=1e-3)
+    assert measure.drain_efficiency(0.018, power) == pytest.approx(50.0, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.drain_efficiency(0.018, -power)
+
+
+# TIME
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 5e-6, 50001)
+    values = 2.0 - np.exp(-time / 0.5e-6)
+    delay = measure.settling_time(time, values, 2.0, 0.01, 0.0)
+    assert delay == pytest.approx(0.5e-6 * math.log(100), rel=1e-3)
+
+
+def test_settling_counts_from_the_start_time():
+    time = np.linspace(0, 5e-6, 50001)
+    start = 1e-6
+    values = np.where(time < start, 0.0, 2.0 - 2.0 * np.exp(-(time - start) / 0.2e-6))
+    delay = measure.settling_time(time, values, 2.0, 0.01, start)
+    assert delay == pytest.approx(0.2e-6 * math.log(200), rel=1e-3)
+
+
+def test_settling_of_a_falling_edge():
+    time = np.linspace(0, 5e-6, 50001)
+    values = 1.0 + np.exp(-time / 0.5e-6)
+    delay = measure.settling_time(time, values, 1.0, 0.01, 0.0)
+    assert delay == pytest.approx(0.5e-6 * math.log(100), rel=1e-3)
+
+
+def test_unsettled_record_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    values = 2.0 - np.exp(-time / 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, values, 2.0, 0.01, 0.0)
+
+
+def test_period_average_removes_the_carrier():
+    time, volts = carrier(periods=60, amplitude=0.05, offset=1.5)
+    ends, average = measure.period_average(time, volts, FREQUENCY, 10 * PERIOD, 50 * PERIOD)
+    assert np.max(np.abs(average - 1.5)) < 2e-4
+    assert ends[0] == pytest.approx(10 * PERIOD, rel=1e-3)
+
+
+def test_peak_in_window():
+    time = np.linspace(0, 1.0, 1001)
+    values = np.sin(2 * math.pi * time)
+    assert measure.peak(time, values, 0.0, 1.0) == pytest.approx(1.0, abs=1e-4)
+    assert measure.peak(time, values, 0.5, 1.0) == pytest.approx(0.0, abs=1e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.peak(time, values, 2.0, 3.0)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([3.0, 1.0], "min") == 1.0
+    assert measure.worst([1.0, 3.0], "min") == 1.0
+    assert measure.worst([3.0, 1.0], "max") == 3.0
+    assert measure.worst([1.0, 3.0], "max") == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")], "min")
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0], "median")
+
+
+# RECORDS
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(out) i(vch)\n 0 1 2\n 1e-9 2 3\n")
+    columns = measure.read_wrdata(path, ["v(out)", "I(VCH)"])
+    assert list(columns["v(out)"]) == [1.0, 2.0]
+
+
+def test_read_wrdata_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(out)"])
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(out)\n 0 1\n 1e-9 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(out)"])
+    path.write_text(" time v(out)\n 0 1\n 1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(out)"])
+    path.write_text(" time v(out)\n 0 1\n 1e-9 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(drain)"])
+    path.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(out)"])
