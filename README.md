@@ -20,23 +20,33 @@ The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.8 V 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice with the kit's models at tt (1.8 V, VDDH 3.3 V, 27 C). `signoff run` prints every corner; `build/signoff/pa/spec/table.md` holds the last table.
+All figures are from the schematic (no block is drawn yet), simulated in ngspice with the kit's models by `signoff run signoff/pa.toml` at the four corners of `signoff/pa.limits.toml`: tt (1.8 V, VDDH 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C), ss_hot (1.62 V, 3.0 V, 85 C) and ff_hot (1.98 V, 3.6 V, 85 C). Each run leaves the whole table in `build/signoff/pa/spec/table.md`.
 
-| figure | row | value at tt | bench |
-|---|---|---|---|
-| peak output power after trim | at least 12 dBm | 14.3 dBm (trim search at 1.8 V, 27 C) | trim |
-| drain efficiency at peak | at least 35% | 63% | trim |
-| driver and control power | at most 12 mW | 5.8 mW (5.2 mW VDD, 0.66 mW VDDH) | trim |
-| second harmonic | printed | -20 dBc | trim |
-| control range, code 63 to code 1 | at least 30 dB | 37.4 dB at trim 15 | sweep |
-| smallest rise over 8 codes | at least 0.1 dB | 0.068 dB at trim 15 (unmet, listed) | sweep |
-| drain efficiency 6 dB backed off | at least 20% (stretch) | 34% | sweep |
-| smallest DAC step at the cascode gate | at least 1 mV | 21 mV over 20 mismatch samples | dac |
-| phase margin, codes 0, 1 and 63 | at least 45 deg | 70 deg | stability |
-| bias start-up, enable or VDDH ramp | at most 2 us | 1.02 us (from the start of a 1 us ramp) | startup |
-| VDDH current with VDD at 0 V | printed | 0.4 nA | startup |
-
-The wake-up and idle figures, and every corner, come from the sign-off run (see `signoff/pending` for what is not met or not built).
+| figure | row | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| peak output power after trim (dBm) | at least 12 | 14.32 | 13.61 | 13.00 | 14.77 | trim |
+| trim code found at 1.8 V, 27 C | | 4 | 5 | 5 | 3 | trim |
+| output power at the middle trim (dBm) | 12 to 14.5, stretch | 14.47 | 13.66 | 13.15 | 15.11 | trim |
+| drain efficiency at peak (%) | at least 35 | 63.9 | 63.2 | 60.0 | 62.4 | trim |
+| driver and control power (mW) | at most 12, tt | 5.87 | 4.59 | 4.69 | 7.48 | trim |
+| second harmonic (dBc) | printed | -19.9 | -19.9 | -20.6 | -19.9 | trim |
+| drain peak at top code (V) | | 5.58 | 5.07 | 4.74 | 6.02 | trim |
+| control range, code 63 over code 1 at trim 15 (dB) | at least 30 | 37.4 | 36.0 | 38.2 | 37.5 | sweep |
+| smallest rise over 8 codes at trim 15 (dB) | at least 0.1 | 0.068 | 0.029 | 0.089 | 0.114 | sweep (unmet, listed) |
+| drain efficiency 6 dB backed off (%) | at least 20, stretch | 33.9 | 39.9 | 34.1 | 33.3 | sweep |
+| smallest step of VCASC over 64 codes at trim 15 (mV) | at least 1 | 23.2 | 24.2 | 23.6 | 22.0 | dac |
+| VCASC at code 63, trim 15 (V) | | 2.14 | 2.36 | 2.12 | 1.95 | dac |
+| phase margin, worst of codes 0, 1 and 63 (deg) | at least 45 | 69.8 | 73.3 | 70.0 | 66.5 | stability |
+| bias start-up, worst of enable and VDDH ramp (us) | at most 2 | 1.02 | 1.18 | 1.16 | 1.06 | startup |
+| VDDH current with VDD at 0 V (nA) | printed | 0.36 | 0.24 | 1.05 | 5.7 | startup |
+| power-down current, both rails (uA) | at most 2 | 0.35 | 0.31 | 0.33 | 5.50 | idle (unmet, listed) |
+| wake-up, EN to VCASC within 10 mV, trim 15 (us) | at most 5 | 3.83 | 3.87 | 4.16 | 3.78 | wakeup |
+| output power at the end of the wake-up (dBm) | at least 12 | 14.59 | 13.72 | 13.31 | 15.32 | wakeup |
+| power after wake-up against the settled run (dB) | at most 1 | 0.003 | 0.001 | 0.007 | 0.001 | wakeup |
+| peak switch drain-source voltage (V) | at most 2.0 | 1.34 | 1.38 | 1.32 | 1.31 | wakeup |
+| peak cascode drain-gate voltage (V) | at most 5.5 | 3.97 | 3.34 | 3.10 | 4.59 | wakeup |
+| VCASC ripple at top code, peak to peak (mV) | printed | 78 | 67 | 62 | 93 | wakeup |
+The DAC step with 20 mismatch samples at tt is at least 21.1 mV, and the start-up time with 10 samples at most 1.02 us. The start-up time counts from the start of a 1 us VDDH ramp. `signoff/pending` lists every row that is not met and every part that is not built.
 
 ## Running
 
@@ -58,13 +68,13 @@ The tests of the Python measurements and trim search:
 |---|---|---|---|
 | trim | command | 4-step trim search at 1.8 V and 27 C (smallest trim reaching 14.3 dBm), then top code at the corner and at the middle trim | 5.5 min |
 | sweep | command | codes 0, 1, 9 ... 63 and the 6 dB back-off code at trim 15, each from a settled operating point, 150 ns of carrier then 20 measured periods | 10 min |
-| wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded 5.2 us past EN | about 50 min |
-| dac | deck | one carrier-free transient through all 64 codes at trim 15, 20 mismatch samples | 20 min for all samples |
-| idle | deck | EN low with CLK and RF_IN running, the sequencer as its synthesised kit cells on transistors | see the sign-off run |
+| wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded 5.2 us past EN | 77 to 80 min |
+| dac | deck | one carrier-free transient through all 64 codes at trim 15, 20 mismatch samples | about 1 min a run |
+| idle | deck | EN low with CLK and RF_IN running, the sequencer as its synthesised kit cells on transistors | about 45 min |
 | stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 9 s |
 | startup | deck | BIAS_EN step and VDDH ramp, 10 mismatch samples, and a copy with VDD at 0 V | 5 min for all samples |
 
-RF benches use a maximum step of 22 ps (T/50). Against a 5 ps step this moves output power by 0.02 dB and the drain peak by 25 mV. The block benches in `benches/blocks/` run one block at tt with `make blocks`.
+The whole sign-off run took 100 minutes on 8 cores, set by the wake-up bench, against an aim of 30. RF benches use a maximum step of 22 ps (T/50). Against a 5 ps step this moves output power by 0.02 dB and the drain peak by 25 mV. The block benches in `benches/blocks/` run one block at tt with `make blocks`.
 
 ## Known limits of this cut
 
