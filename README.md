@@ -46,6 +46,7 @@ All figures are from the schematic (no block is drawn yet), simulated in ngspice
 | peak switch drain-source voltage (V) | at most 2.0 | 1.34 | 1.38 | 1.32 | 1.31 | wakeup |
 | peak cascode drain-gate voltage (V) | at most 5.5 | 3.97 | 3.34 | 3.10 | 4.59 | wakeup |
 | VCASC ripple at top code, peak to peak (mV) | printed | 78 | 67 | 62 | 93 | wakeup |
+
 The DAC step with 20 mismatch samples at tt is at least 21.1 mV, and the start-up time with 10 samples at most 1.02 us. The start-up time counts from the start of a 1 us VDDH ramp. `signoff/pending` lists every row that is not met and every part that is not built.
 
 ## Running
