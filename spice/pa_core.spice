@@ -34,7 +34,16 @@ XCD2 VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XCD3 VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XCD4 VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
-* POWER-DOWN CLAMP
+* DRIVER DECOUPLING
+* 2 x 20 pF local to the last inverters, which draw about 4 pC a carrier period
+XCV1 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCV2 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+
+* POWER-DOWN CLAMPS
 * long weak device: 80 pF through about 20 kohm, time constant above 1 us
 XCL VCASC PD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PD_H also holds the chain's input and the switch gate low, so that a falling VDD
+* that stops the predriver with its output high can't leave the switch on
+XCLD DRV PD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLG GATE PD_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=24.6 ps=24.6
 .ends pa_core

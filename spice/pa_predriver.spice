@@ -2,9 +2,11 @@
 .subckt pa_predriver RF_IN RF_EN DRV VDD VSS
 
 * NAND2
-* RF_EN low holds DRV high, so the switch gate three inversions later stays low
-XNA NB RF_IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB NAND RF_EN NB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RF_EN low holds NAND high and DRV low, so the switch gate three inversions later stays low.
+* RF_EN drives the device at VSS: with RF_IN at the bottom, its falling edges pumped the
+* series node below VSS while RF_EN was low.
+XNA NB RF_EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB NAND RF_IN NB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPA NAND RF_IN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB NAND RF_EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
