@@ -1,11 +1,18 @@
 .subckt pa_dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BIAS_EN ISTR PD_H VDAC VTR VDD VDDH VSS
 
 * VDD-PRESENT DETECTOR
-* The pull-up runs through a diode so that it starves to a few nA once VDD is up,
-* and still lifts vdd_missing to within a diode drop of VDDH when VDD is absent.
-Xdetect_diode detect_source detect_source VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdetect_pullup vdd_missing_raw VDD detect_source VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdetect_n vdd_missing_raw VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VDD is present once it drives a few uA through an lvt pfet and an nfet diode in series, and
+* the mirror sinks the pull-up's 1.5 uA: 1.26 V at tt, 1.50 V at ss_cold, 1.18 V at ss_hot and
+* 1.07 V at ff_hot (trip bench). The stack's two thin-oxide thresholds follow the driver chain,
+* which stops switching at 1.12, 1.29, 1.11 and 0.97 V. BIAS_EN gates the stack and the sense, so
+* power-down reads as VDD missing (PD_H high, as BIAS_EN low gives anyway) and draws nothing.
+* The pull-up carries about 1.5 uA only while the sense is on.
+Xdetect_drop detect_gate detect_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdetect_diode_n detect_gate detect_gate detect_foot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdetect_enable detect_foot BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdetect_mirror detect_sense detect_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+Xdetect_cascode vdd_missing_raw BIAS_EN detect_sense VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps the thin sense under VDD
+Xdetect_pullup vdd_missing_raw VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdetect_inverter_n vdd_present vdd_missing_raw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low trip point
 Xdetect_inverter_p vdd_present vdd_missing_raw VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmissing_n vdd_missing vdd_present VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

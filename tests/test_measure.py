@@ -70,6 +70,34 @@ def test_supply_power_and_efficiency_sign():
         measure.drain_efficiency(0.018, -power)
 
 
+def test_mean_over_known_answer():
+    time, volts = carrier(amplitude=3.0, second=0.5, offset=1.25)
+    assert measure.mean_over(time, volts, FREQUENCY, time[-1], 20) == pytest.approx(1.25, abs=2e-3)
+
+
+def test_mean_over_a_pulse_follows_its_duty():
+    # a 0 to 2 V pulse high for a quarter of each period averages 0.5 V, not 1 V
+    time = np.linspace(0, 30 * PERIOD, 30 * 400 + 1)
+    phase = (time / PERIOD) % 1.0
+    volts = np.where(phase < 0.25, 2.0, 0.0)
+    assert measure.mean_over(time, volts, FREQUENCY, time[-1], 20) == pytest.approx(0.5, abs=0.01)
+
+
+def test_mean_over_keeps_the_sign_of_a_supply_current():
+    # ngspice gives a supply's current as negative when it delivers power
+    time, _ = carrier()
+    current = -0.025 + 0.01 * np.sin(2 * math.pi * FREQUENCY * time)
+    drawn = -measure.mean_over(time, current, FREQUENCY, time[-1], 20)
+    assert drawn == pytest.approx(0.025, rel=1e-3)
+    assert measure.drain_efficiency(0.02, 1.8 * drawn) == pytest.approx(100 * 0.02 / 0.045, rel=1e-3)
+
+
+def test_mean_over_window_outside_record_fails():
+    time, volts = carrier(periods=10)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, volts, FREQUENCY, time[-1], 20)
+
+
 # TIME
 
 def test_settling_time_of_an_exponential():
@@ -106,6 +134,37 @@ def test_period_average_removes_the_carrier():
     ends, average = measure.period_average(time, volts, FREQUENCY, 10 * PERIOD, 50 * PERIOD)
     assert np.max(np.abs(average - 1.5)) < 2e-4
     assert ends[0] == pytest.approx(10 * PERIOD, rel=1e-3)
+
+
+def test_period_average_follows_a_ramp_half_a_period_late():
+    time = np.linspace(0, 60 * PERIOD, 60 * 200 + 1)
+    slope = 1e6
+    volts = slope * time + 0.05 * np.sin(2 * math.pi * FREQUENCY * time)
+    ends, average = measure.period_average(time, volts, FREQUENCY, 10 * PERIOD, 50 * PERIOD)
+    expected = slope * (ends - PERIOD / 2)
+    assert np.max(np.abs(average - expected)) < 1e-4
+
+
+def test_period_average_outside_record_fails():
+    time, volts = carrier(periods=20)
+    with pytest.raises(measure.MeasureError):
+        measure.period_average(time, volts, FREQUENCY, 0.5 * PERIOD, 10 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.period_average(time, volts, FREQUENCY, 10 * PERIOD, 5 * PERIOD)
+
+
+def test_settling_of_a_ringing_signal_counts_the_last_exit():
+    # the first entry into the band comes at about 0.1 us; the ringing leaves it again until later
+    time = np.linspace(0, 5e-6, 100001)
+    tau, frequency = 0.4e-6, 5e6
+    values = 1.0 - np.exp(-time / tau) * np.cos(2 * math.pi * frequency * time)
+    delay = measure.settling_time(time, values, 1.0, 0.01, 0.0)
+    envelope_exit = tau * math.log(100)
+    assert delay < envelope_exit
+    assert delay > envelope_exit - 1 / frequency
+    band = np.abs(values - 1.0) <= 0.01
+    assert np.all(band[time >= delay])
+    assert not band[np.searchsorted(time, delay) - 2]
 
 
 def test_peak_in_window():
