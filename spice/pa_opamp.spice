@@ -7,10 +7,10 @@ Xtail tail IBIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=11.6 as
 
 * INPUT PAIR
 * Wells on the tail; weak inversion keeps V_SG below 1.2 V at ss_cold.
-Xfeedback mirror feedback tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=125.8 ps=125.8
-Xdac first_stage VDAC tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=125.8 ps=125.8
-Xmirror mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=45.8 ps=45.8
-Xmirror_out first_stage mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=45.8 ps=45.8
+Xfeedback mirror feedback tail tail sky130_fd_pr__pfet_g5v0d10v5 w=240 l=4 nf=24 ad=69.6 as=69.6 pd=251.6 ps=251.6
+Xdac first_stage VDAC tail tail sky130_fd_pr__pfet_g5v0d10v5 w=240 l=4 nf=24 ad=69.6 as=69.6 pd=251.6 ps=251.6
+Xmirror mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=91.6 ps=91.6
+Xmirror_out first_stage mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=23.2 as=23.2 pd=91.6 ps=91.6
 Xwire_first first_stage VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; wire load estimate
 
 * OUTPUT STAGE
@@ -40,7 +40,7 @@ Xisolation output VCASC VSS sky130_fd_pr__res_high_po w=5 l=1.5
 Xdivider_top1 VSENSE divider_mid VSS sky130_fd_pr__res_high_po_0p69 l=693
 Xdivider_top2 divider_mid feedback VSS sky130_fd_pr__res_high_po_0p69 l=693
 Xdivider_bottom feedback VTR VSS sky130_fd_pr__res_high_po_0p69 l=693
-Xforward VSENSE feedback sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; cancels the pole of the divider on the pair's gate
+Xforward VSENSE feedback sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; cancels the pole of the divider on the pair's gate
 Xwire_feedback feedback VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; wire load estimate
 
 * POWER-DOWN
