@@ -7,6 +7,7 @@ KIT_HEADERS := $(CORNERS:%=build/kit_%.spice)
 all: cosim seqnet $(KIT_HEADERS)
 
 include mk/sequencer.mk
+include mk/records.mk
 
 # model headers of the four corners, for the block benches
 build/kit_%.spice: benches/blocks/kit_header.sh
