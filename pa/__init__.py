@@ -1,1 +1,1 @@
-"""Measurements, trim search and model fit of the 915 MHz cascode class-E PA."""
+"""Measurements, deck writing and trim search of the 915 MHz cascode class-E PA."""

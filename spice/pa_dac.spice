@@ -89,7 +89,9 @@ Xreplica1_4 VTR1 VTR1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11
 Xreplica2_8 VTR VTR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * STRING
-* 63 segments of 844 ohm; R_REF in pa_bias tracks it only as the same res_high_po_2p85.
+* written by spice/pa_dac_tree.py
+* 63 segments of 844 ohm. R_REF in pa_bias is res_high_po_0p69, so V_FS tracks the
+* resistor corner only as far as the two widths do.
 Xsegment1 tap1 VTR1 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
 Xsegment2 tap2 tap1 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
 Xsegment3 tap3 tap2 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
