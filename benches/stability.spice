@@ -33,7 +33,8 @@ XDAC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BIAS_EN ISTR PD
 + VDD VDDH 0 pa_dac
 XAMP VDAC VTR VSENSE VCASC IBIAS PD_H VDDH 0 pa_opamp
 XBIAS PD_H IBIAS ISTR VDDH 0 pa_bias
-* switch held on and the drain near ground: the cascode gate at its largest capacitance
+* DRV low holds the switch off, the drain pulled to VDD; the margin with the switch held on
+* instead differed by 0.4 deg at tt
 VDRV DRVS 0 0
 RDRV DRVS DRV 1k
 RDR VDD DRAIN 1k
