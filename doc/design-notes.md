@@ -31,3 +31,13 @@ Each design failure met while building the first circuit, with its cause and fix
 - **A cascode bias fed from the core stalled start-up for 3 us at ss_cold.** The bias starved its own loop. It is now resistor-fed.
 - **The sequencer's running clock would draw 28 uA in power-down at ff_hot.** The gated clock (a latch and an AND ahead of every flip-flop, opened by raw EN) brings the sequencer to 0.27 uA, measured on its synthesised cells.
 - **The idle current at ff_hot is 5.5 uA against 2 uA.** The last inverter's 144 um pfet_01v8 in pa_core is off in power-down (its gate is high) and leaks 6.8 uA at ff and 85 C; the rest of the macro and the sequencer draw about 0.35 uA at tt, ss_cold and ss_hot. A block run with that device as pfet_01v8_hvt leaks 1 nA and costs 0.13 to 0.29 dB of output power at tt, ss_hot and ss_cold. That change has not yet been through the sign-off run, so the row stays listed.
+
+## Supplies and power-down
+
+- **A slowly falling VDD could leave the switch on.** The VDD-present detector tripped at 0.58 to 0.66 V, but the driver chain stops switching well above that, with its output stuck between the rails. We measured where the switch gate's swing collapses below VDD/2 as VDD falls from 1.62 V over 2 us with the carrier on (scratch runs of pa_predriver and pa_core): 1.12 V at tt, 1.29 V at ss_cold, 1.11 V at ss_hot and 0.97 V at ff_hot. A detector built on one thick-oxide threshold against a starved pull-up had a trip point that only leakage decided (picoamps at ss_cold), so it could not be moved up. The detector is now a stack of an lvt pfet and an nfet diode whose few microamps a mirror compares with a 1.5 uA pull-up. Its two thin-oxide thresholds follow the driver chain, and it trips at 1.26 V (tt), 1.50 V (ss_cold), 1.18 V (ss_hot) and 1.07 V (ff_hot) with VDD falling (trip bench, 40 us ramps, schematic). BIAS_EN gates the stack, so power-down draws nothing from it. PD_H now also clamps pa_core's input and the switch gate. In a VDD fall from 1.62 V to 0 V in 2 us with the carrier on at top code (`make vdd-fall`, schematic, every corner), PD_H rises at 1.03 to 1.46 V, the switch gate stays below 1 mV afterwards, and the VDD current after the trip is at most 0.26 mA. The current never exceeds the 24.6 mA of normal operation at 1.62 V, where the first circuit drew 64 to 104 mA.
+- **RF_IN pumped the predriver's NAND below VSS.** With RF_EN low, each falling RF_IN edge coupled the series node of the NAND through the grounded device, to -0.17 V, so the upper device saw 2.16 V at ff_hot. RF_EN now drives the grounded device and RF_IN the one at the output, whose node can only swing between the rails.
+- **Package inductance.** With 1 nH bonds in VDD and DRAIN and 0.5 nH in VSS, top code at ss_hot gives 12.63 dBm and 56.2% against 13.24 dBm and 58.0% without them, with 143 mV peak to peak on the core's ground and 214 mV on its VDD (`make package`, schematic, before the output stage was resized). The 40 pF of driver decoupling in pa_core keeps the ground bounce below the 240 mV that 0.5 nH alone gave without it. Part of the loss is the 1 nH drain bond in series with the network, which a board would absorb in its match.
+
+## Mismatch
+
+- **The buffer's offset moved code 0 by 7 mV (sigma) at ss_cold.** In 16 operating points at code 0 and trim 15 at ss_cold with mismatch (scratch runs of pa_dac, pa_opamp and pa_bias), VCASC(0) - VTR had a sigma of 7.25 mV. Replica 1 against replica 2 gave 1.02 mV, which the gain of 3 makes 3.1 mV. The rest, 6.7 mV, was the op-amp's input offset times 3. An eight times larger NMOS mirror (80/8 um) brought the buffer's part to 4.4 mV, and a four times larger input pair (240/4 um) to 5.5 mV. With both, and the feed-forward capacitor across the divider scaled with the pair's gate capacitance, the buffer's part is 2.5 mV and the total 4.0 mV. The phase margin at code 63 fell from 69.8 to 64.1 deg at tt, and is 66.2 deg at ss_cold and 61.3 deg at ff_hot (stability bench, schematic).
