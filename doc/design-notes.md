@@ -40,4 +40,4 @@ Each design failure met while building the first circuit, with its cause and fix
 
 ## Mismatch
 
-- **The buffer's offset moved code 0 by 7 mV (sigma) at ss_cold.** In 16 operating points at code 0 and trim 15 at ss_cold with mismatch (scratch runs of pa_dac, pa_opamp and pa_bias), VCASC(0) - VTR had a sigma of 7.25 mV. Replica 1 against replica 2 gave 1.02 mV, which the gain of 3 makes 3.1 mV. The rest, 6.7 mV, was the op-amp's input offset times 3. An eight times larger NMOS mirror (80/8 um) brought the buffer's part to 4.4 mV, and a four times larger input pair (240/4 um) to 5.5 mV. With both, and the feed-forward capacitor across the divider scaled with the pair's gate capacitance, the buffer's part is 2.5 mV and the total 4.0 mV. The phase margin at code 63 fell from 69.8 to 64.1 deg at tt, and is 66.2 deg at ss_cold and 61.3 deg at ff_hot (stability bench, schematic). In the range bench's mismatch run at ss_cold (10 samples, codes 1 and 63 at trim 15, schematic, before the output stage was resized), code-1 power had a sigma of 0.19 dB before and 0.12 dB after, and the range went from 35.73 to 36.27 dB before and from 35.94 to 36.28 dB after. Code 1 moves far less than a weak-inversion estimate of the offset gives (about 2 dB for 7 mV), because at ss_cold its output is set mostly by the drain swing coupling through the off stack rather than by the cascode's channel current.
+- **The buffer's offset moved code 0 by 7 mV (sigma) at ss_cold.** In 16 operating points at code 0 and trim 15 at ss_cold with mismatch (scratch runs of pa_dac, pa_opamp and pa_bias), VCASC(0) - VTR had a sigma of 7.25 mV. Replica 1 against replica 2 gave 1.02 mV, which the gain of 3 makes 3.1 mV. The rest, 6.7 mV, was the op-amp's input offset times 3. An eight times larger NMOS mirror (80/8 um) brought the buffer's part to 4.4 mV, and a four times larger input pair (240/4 um) to 5.5 mV. With both, and the feed-forward capacitor across the divider scaled with the pair's gate capacitance, the buffer's part is 2.5 mV and the total 4.0 mV. The phase margin at code 63 fell from 69.8 to 64.1 deg at tt, and is 66.2 deg at ss_cold and 61.3 deg at ff_hot (stability bench, schematic). In the range bench's mismatch run at ss_cold (10 samples, codes 1 and 63 at trim 15, schematic, before the output stage was resized), code-1 power had a sigma of 0.19 dB before and 0.12 dB after, and the range went from 35.73 to 36.27 dB before and from 35.94 to 36.28 dB after. Code 1 moves far less than a weak-inversion estimate of the offset gives (about 2 dB for 7 mV of sigma). We have not yet run the case that would show why, for example code-1 power against a swept VCASC offset.
