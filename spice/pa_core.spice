@@ -6,7 +6,9 @@
 XN1 DRVB DRV VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=4 ad=2.61 as=2.61 pd=19.2 ps=19.2
 XP1 DRVB DRV VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=5.22 pd=38.3 ps=38.3
 XN2 GATE DRVB VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=16 ad=10.4 as=10.4 pd=76.6 ps=76.6
-XP2 GATE DRVB VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=32 ad=20.9 as=20.9 pd=153 ps=153
+* XP2 is off in power-down with VDD across it: a 144 um pfet_01v8 leaked 4.8 uA at ff, 85 C.
+* The hvt device leaks nA, and its width is raised by 1.4 to keep the switch gate's rising edge.
+XP2 GATE DRVB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=200 L=0.15 nf=32 ad=29 as=29 pd=209 ps=209
 * wire load estimates: inverter output strap, switch gate bus
 CW1 DRVB VSS 20f
 CW2 GATE VSS 60f
