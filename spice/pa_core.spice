@@ -18,16 +18,19 @@ CW2 GATE VSS 60f
 XSW MID GATE VSS VSS sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=160 ad=116 as=116 pd=846 ps=846
 
 * CASCODE
-* 2 x 1000 um thick oxide (kit bins stop at 1.01 mm per device); body on VSS
-XCAS1 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=100 ad=145 as=145 pd=1029 ps=1029
-XCAS2 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=100 ad=145 as=145 pd=1029 ps=1029
+* 2 x 700 um thick oxide (kit bins stop at 1.01 mm per device); body on VSS.
+* Sized to stay near its knee at top code: 2 mm sat deep in triode there and the
+* top codes stopped raising power.
+XCAS1 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.5 as=101.5 pd=720.3 ps=720.3
+XCAS2 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.5 as=101.5 pd=720.3 ps=720.3
 * wire load estimates: switch-cascode strap, drain strap and pad
 CW3 MID VSS 80f
 CW4 DRAIN VSS 150f
 
 * SHUNT TRIM
-* completes the class-E shunt capacitance with the cascode drain and pad
-XCSH DRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* completes the class-E shunt capacitance with the cascode drain and pad.
+* 0.66 pF, so that about 0.4 pF of extracted drain wiring can be taken back out of it.
+XCSH DRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 
 * GATE DECOUPLING
 * 4 x 20 pF holds VCASC ripple under 100 mV pp at top code

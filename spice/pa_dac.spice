@@ -82,70 +82,72 @@ Xreplica1_4 VTR1 VTR1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11
 Xreplica2_8 VTR VTR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * STRING
-* 63 segments of 844 ohm; R_REF in pa_bias tracks it only as the same res_high_po_2p85.
-Xsegment1 tap1 VTR1 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment2 tap2 tap1 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment3 tap3 tap2 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment4 tap4 tap3 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment5 tap5 tap4 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment6 tap6 tap5 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment7 tap7 tap6 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment8 tap8 tap7 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment9 tap9 tap8 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment10 tap10 tap9 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment11 tap11 tap10 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment12 tap12 tap11 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment13 tap13 tap12 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment14 tap14 tap13 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment15 tap15 tap14 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment16 tap16 tap15 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment17 tap17 tap16 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment18 tap18 tap17 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment19 tap19 tap18 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment20 tap20 tap19 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment21 tap21 tap20 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment22 tap22 tap21 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment23 tap23 tap22 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment24 tap24 tap23 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment25 tap25 tap24 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment26 tap26 tap25 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment27 tap27 tap26 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment28 tap28 tap27 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment29 tap29 tap28 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment30 tap30 tap29 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment31 tap31 tap30 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment32 tap32 tap31 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment33 tap33 tap32 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment34 tap34 tap33 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment35 tap35 tap34 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment36 tap36 tap35 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment37 tap37 tap36 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment38 tap38 tap37 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment39 tap39 tap38 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment40 tap40 tap39 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment41 tap41 tap40 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment42 tap42 tap41 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment43 tap43 tap42 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment44 tap44 tap43 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment45 tap45 tap44 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment46 tap46 tap45 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment47 tap47 tap46 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment48 tap48 tap47 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment49 tap49 tap48 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment50 tap50 tap49 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment51 tap51 tap50 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment52 tap52 tap51 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment53 tap53 tap52 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment54 tap54 tap53 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment55 tap55 tap54 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment56 tap56 tap55 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment57 tap57 tap56 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment58 tap58 tap57 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment59 tap59 tap58 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment60 tap60 tap59 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment61 tap61 tap60 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment62 tap62 tap61 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
-Xsegment63 tap63 tap62 VSS sky130_fd_pr__res_high_po_2p85 l=6.15
+* 63 segments of 661 ohm; R_REF in pa_bias tracks it only as the same res_high_po_2p85.
+* V_FS runs from 0.62 V to 1.17 V at tt, so trim 15 still reaches the cascode's knee on a
+* part whose V_FS is 3 sigma low. The base stays at 17 units because replica 1 must carry 32.
+Xsegment1 tap1 VTR1 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment2 tap2 tap1 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment3 tap3 tap2 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment4 tap4 tap3 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment5 tap5 tap4 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment6 tap6 tap5 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment7 tap7 tap6 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment8 tap8 tap7 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment9 tap9 tap8 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment10 tap10 tap9 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment11 tap11 tap10 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment12 tap12 tap11 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment13 tap13 tap12 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment14 tap14 tap13 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment15 tap15 tap14 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment16 tap16 tap15 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment17 tap17 tap16 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment18 tap18 tap17 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment19 tap19 tap18 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment20 tap20 tap19 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment21 tap21 tap20 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment22 tap22 tap21 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment23 tap23 tap22 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment24 tap24 tap23 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment25 tap25 tap24 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment26 tap26 tap25 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment27 tap27 tap26 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment28 tap28 tap27 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment29 tap29 tap28 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment30 tap30 tap29 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment31 tap31 tap30 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment32 tap32 tap31 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment33 tap33 tap32 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment34 tap34 tap33 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment35 tap35 tap34 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment36 tap36 tap35 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment37 tap37 tap36 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment38 tap38 tap37 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment39 tap39 tap38 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment40 tap40 tap39 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment41 tap41 tap40 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment42 tap42 tap41 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment43 tap43 tap42 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment44 tap44 tap43 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment45 tap45 tap44 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment46 tap46 tap45 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment47 tap47 tap46 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment48 tap48 tap47 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment49 tap49 tap48 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment50 tap50 tap49 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment51 tap51 tap50 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment52 tap52 tap51 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment53 tap53 tap52 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment54 tap54 tap53 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment55 tap55 tap54 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment56 tap56 tap55 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment57 tap57 tap56 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment58 tap58 tap57 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment59 tap59 tap58 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment60 tap60 tap59 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment61 tap61 tap60 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment62 tap62 tap61 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
+Xsegment63 tap63 tap62 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
 
 * SWITCH TREE
 * NMOS switches with gates at VDDH: the top tap (about 1.3 V at ss_cold, trim 15) keeps
