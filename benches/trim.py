@@ -2,19 +2,32 @@
 import math
 import sys
 
+import numpy as np
+
 from pa import measure, sim, trim
 
-# high enough that the cascode stays out of its knee, so ss_hot at 1.62 V keeps 12.3 dBm
-TARGET_DBM = 14.3
 SETTLE_S = 100e-9
 PERIODS = 20
 TOP_CODE = 63
 MIDDLE_TRIM = 8
-VECTORS = ["time", "v(out)", "v(drain)", "i(vch)", "i(vdd)", "i(vddh)", "v(xpa.vcasc)"]
+VECTORS = ["time", "v(out)", "v(drain)", "i(vch)", "i(vdd)", "i(vddh)", "v(xpa.vcasc)", "v(xpa.xcore.gate)"]
 
 
-def deck(corner, name, trim_code, vdd, vddh, temp):
-    return sim.top_deck(corner, name, TOP_CODE, trim_code, vdd, vddh, temp, SETTLE_S, PERIODS, VECTORS[1:])
+def deck(corner, name, code, trim_code, vdd, vddh, temp):
+    return sim.top_deck(corner, name, code, trim_code, vdd, vddh, temp, SETTLE_S, PERIODS, VECTORS[1:])
+
+
+def turn_on_voltage(time, gate, drain, level, t_start):
+    """Mean drain voltage where the gate crosses level rising, after t_start."""
+    selected = time >= t_start
+    time, gate, drain = time[selected], gate[selected], drain[selected]
+    below = gate[:-1] < level
+    rising = np.nonzero(below & (gate[1:] >= level))[0]
+    if len(rising) == 0:
+        raise measure.MeasureError("the gate never crosses its level rising")
+    share = (level - gate[rising]) / (gate[rising + 1] - gate[rising])
+    at_crossing = drain[rising] + share * (drain[rising + 1] - drain[rising])
+    return float(np.mean(at_crossing))
 
 
 def figures(record, vdd, vddh):
@@ -34,27 +47,40 @@ def figures(record, vdd, vddh):
         "p_vddh_mw": control * 1e3,
         "p_ctrl_mw": (driver + control) * 1e3,
         "vd_peak_v": measure.peak(time, record["v(drain)"], time[0], end),
+        "vd_turnon_v": turn_on_voltage(time, record["v(xpa.xcore.gate)"], record["v(drain)"], vdd / 2,
+                                       end - PERIODS / f0),
         "vcasc_v": measure.mean_over(time, record["v(xpa.vcasc)"], f0, end, PERIODS),
     }
 
 
 def main():
     corner = sim.Corner()
+    readings = {}
 
-    def search_power(code):
-        text = deck(corner, f"search{code}", code, 1.8, 3.3, 27)
-        record = sim.run(corner.folder, f"search{code}", text, VECTORS)
-        power = figures(record, 1.8, 3.3)["pout_dbm"]
-        print(f"search: trim {code} gives {power:.3f} dBm at 1.8 V, 27 C", file=sys.stderr)
-        return power
+    def search_power(trim_code):
+        if trim_code not in readings:
+            name = f"search{trim_code}"
+            text = deck(corner, name, trim.CRITERION_CODE, trim_code, 1.8, 3.3, 27)
+            record = sim.run(corner.folder, name, text, VECTORS)
+            readings[trim_code] = figures(record, 1.8, 3.3)["pout_dbm"]
+            print(f"search: trim {trim_code} gives {readings[trim_code]:.3f} dBm at code {trim.CRITERION_CODE}, "
+                  f"1.8 V, 27 C", file=sys.stderr)
+        return readings[trim_code]
 
-    code, _ = trim.search(search_power, TARGET_DBM)
-    final = sim.run(corner.folder, "final", deck(corner, "final", code, corner.vdd, corner.vddh, corner.temp), VECTORS)
+    code, _ = trim.search(search_power)
+    # the criterion's step at the code found, which must stay above the reading error
+    lower = max(code - 1, 0)
+    step = search_power(lower + 1) - search_power(lower)
+
+    final = sim.run(corner.folder, "final",
+                    deck(corner, "final", TOP_CODE, code, corner.vdd, corner.vddh, corner.temp), VECTORS)
     untrimmed = sim.run(corner.folder, "untrimmed",
-                        deck(corner, "untrimmed", MIDDLE_TRIM, corner.vdd, corner.vddh, corner.temp), VECTORS)
+                        deck(corner, "untrimmed", TOP_CODE, MIDDLE_TRIM, corner.vdd, corner.vddh, corner.temp),
+                        VECTORS)
     result = figures(final, corner.vdd, corner.vddh)
     result["pout_untrimmed_dbm"] = figures(untrimmed, corner.vdd, corner.vddh)["pout_dbm"]
     result["trim_code"] = code
+    result["trim_step_db"] = step
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

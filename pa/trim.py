@@ -1,31 +1,68 @@
-"""Full-scale trim search, once per part at 1.8 V and 27 C."""
+"""Full-scale trim, once per part at 1.8 V and 27 C."""
+import math
+import numbers
 
 TRIM_CODES = 16
+# Power at top code is flat against V_FS above the cascode's knee, so the criterion is
+# read at a middle code, where the cascode is in saturation and power rises about
+# 0.4 dB a trim step. The target puts top code at the knee at tt (the top nine codes
+# rising by 0.5 dB).
+CRITERION_CODE = 45
+TARGET_DBM = 12.75
+MEASUREMENT_ERROR_DB = 0.2
 
 
 class TrimError(ValueError):
-    """The search could not run."""
+    """The search could not find a trim code."""
 
 
-def search(power_dbm, target_dbm, bits=4):
-    """Smallest trim code whose top-code power reaches the target.
+def _checked(trim_code, reading):
+    if isinstance(reading, bool) or not isinstance(reading, numbers.Real) or not math.isfinite(reading):
+        raise TrimError(f"no usable reading at trim {trim_code}: {reading!r}")
+    return float(reading)
 
-    power_dbm(code) simulates or measures one trim code. Power rises with the
-    code, so each step halves the range from the top: `bits` evaluations in
-    all. Returns (code, steps), where steps lists (code, dBm) in order.
+
+def search(read_dbm, target_dbm=TARGET_DBM):
+    """Smallest trim code whose reading reaches the target.
+
+    read_dbm(trim) measures or simulates output power in dBm at CRITERION_CODE. The
+    readings must rise with the trim code. Returns (code, readings), where readings
+    maps each trim code read to its dBm value, in the order read.
+
+    Fails when a reading is missing or garbled, when readings fall with the trim
+    code by more than two measurement errors, or when the target lies outside the
+    range: trim 15 below it, or trim 0 above it by more than the step from trim 0
+    to trim 1.
     """
-    if bits < 1 or (1 << bits) != TRIM_CODES:
-        raise TrimError(f"{bits} bits do not span {TRIM_CODES} trim codes")
-    code = TRIM_CODES - 1
-    steps = []
-    for bit in reversed(range(bits)):
-        trial = code - (1 << bit)
-        if trial < 0:
-            continue
-        power = power_dbm(trial)
-        if power is None or power != power:
-            raise TrimError(f"no power figure at trim {trial}")
-        steps.append((trial, power))
-        if power >= target_dbm:
-            code = trial
-    return code, steps
+    readings = {}
+
+    def read(trim_code):
+        if trim_code not in readings:
+            readings[trim_code] = _checked(trim_code, read_dbm(trim_code))
+        return readings[trim_code]
+
+    top = TRIM_CODES - 1
+    if read(top) < target_dbm:
+        raise TrimError(f"target {target_dbm} dBm out of reach: trim {top} reads {readings[top]:.3f} dBm")
+
+    # BISECTION
+    low, high = 0, top
+    while low < high:
+        middle = (low + high) // 2
+        if read(middle) >= target_dbm:
+            high = middle
+        else:
+            low = middle + 1
+
+    if high == 0:
+        step = read(1) - read(0)
+        if read(0) - step >= target_dbm:
+            raise TrimError(f"target {target_dbm} dBm out of reach: trim 0 reads {readings[0]:.3f} dBm, "
+                            f"more than one step above it")
+
+    ordered = sorted(readings)
+    for lower, upper in zip(ordered, ordered[1:]):
+        if readings[upper] < readings[lower] - 2 * MEASUREMENT_ERROR_DB:
+            raise TrimError(f"readings fall with the trim code: trim {lower} reads {readings[lower]:.3f} dBm, "
+                            f"trim {upper} reads {readings[upper]:.3f} dBm")
+    return high, readings
