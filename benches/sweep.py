@@ -1,4 +1,4 @@
-"""Sweep bench: output power over the codes, at both ends of the trim range."""
+"""Sweep bench: output power over the codes at the highest trim."""
 import math
 import sys
 
@@ -42,7 +42,7 @@ def main():
     for trim_code in TRIMS:
         powers = {code: measure.dbm(point(corner, code, trim_code)[0]) for code in CODES}
         for code in CODES:
-            print(f"trim {trim_code} code {code}: {powers[code]:.3f} dBm", file=sys.stderr)
+            print(f"pout_trim{trim_code}_code{code}_dbm = {powers[code]:.6g}")
         ranges.append(powers[63] - powers[1])
         rises.append(min(powers[high] - powers[low] for low, high in zip(CODES, CODES[1:])))
         code = backoff_code(powers)
@@ -50,6 +50,7 @@ def main():
         backoff.append(measure.drain_efficiency(power, drain))
         print(f"range_trim{trim_code}_db = {ranges[-1]:.6g}")
         print(f"rise_min_trim{trim_code}_db = {rises[-1]:.6g}")
+        print(f"rise_top_trim{trim_code}_db = {powers[CODES[-1]] - powers[CODES[-2]]:.6g}")
         print(f"backoff_code_trim{trim_code} = {code}")
     print(f"range_db = {measure.worst(ranges, 'min'):.6g}")
     print(f"rise_min_db = {measure.worst(rises, 'min'):.6g}")
