@@ -30,4 +30,63 @@ Each design failure met while building the first circuit, with its cause and fix
 - **ISTR moved 2.9% over VDDH.** The cause was the output conductance of the thick PMOS in weak inversion. Cascodes brought this to 0.3%.
 - **A cascode bias fed from the core stalled start-up for 3 us at ss_cold.** The bias starved its own loop. It is now resistor-fed.
 - **The sequencer's running clock would draw 28 uA in power-down at ff_hot.** The gated clock (a latch and an AND ahead of every flip-flop, opened by raw EN) brings the sequencer to 0.27 uA, measured on its synthesised cells.
-- **The idle current at ff_hot is 5.5 uA against 2 uA.** The last inverter's 144 um pfet_01v8 in pa_core is off in power-down (its gate is high) and leaks 6.8 uA at ff and 85 C; the rest of the macro and the sequencer draw about 0.35 uA at tt, ss_cold and ss_hot. A block run with that device as pfet_01v8_hvt leaks 1 nA and costs 0.13 to 0.29 dB of output power at tt, ss_hot and ss_cold. That change has not yet been through the sign-off run, so the row stays listed.
+- **The idle current at ff_hot was 5.5 uA against 2 uA.** The last inverter's 144 um pfet_01v8 in pa_core is off in power-down (its gate is high) and leaked 4.8 uA at ff and 85 C under sign-off's `.spiceinit` (6.8 uA without it), and the predriver's 9 um pull-up 0.3 uA more. The rest of the macro and the sequencer draw about 0.35 uA. See the second pass below for the fix.
+
+## Second pass: output stage, trim and power-down
+
+Runs named "bench" are `signoff sim signoff/pa.toml BENCH --corner CORNER` on the schematic. Runs named "scratch" are decks under `build/` with sign-off's `.spiceinit` and the kit headers of `benches/blocks/kit_header.sh`: "core scratch" is pa_predriver, pa_core and the network with VCASC from a source behind 10 ohm, and "whole scratch" is the trim bench's deck (`pa.sim.top_deck`) at one code and trim.
+
+- **The driver's pull-ups leaked in power-down.** Both are off with VDD across them while PD_H is high. A core scratch operating point at ff_hot gave 5.08 uA from VDD, 4.77 uA of it in pa_core's XP2 and 0.30 uA in the predriver's XP1. Both are now pfet_01v8_hvt at L 0.15 with 1.4 times the width (XP2 200 um, XP1 12 um), which brings the same point to 3 nA (21 nA averaged over a transient with RF_IN running). The idle bench at ff_hot now gives 0.42 uA over both rails (0.41 uA from VDD), against 5.50 uA. The 10 to 90% rise of the switch gate at top code and trim 15 moved from 132, 182, 172 and 114 ps to 126, 185, 164 and 118 ps at tt, ss_cold, ss_hot and ff_hot, and output power by at most 0.07 dB (core scratch). The same width at 144 um slowed the rise to 160 to 241 ps and cost 0.4 to 1.0 dB.
+- **The top codes did not raise power.** The 2 mm cascode sat deep in triode at trim 15 (V_FS 1.45 to 1.55 V), so codes 54 to 63 rose by 0.029 dB at ss_cold. Output power depends on code and trim only through V_FS x code/63 above the replica, so the rise over the top nine codes at trim 15 is set by how far V_FS(15) sits beyond the knee. A core scratch with VCASC from a source reproduced the sweep's rises within 0.004 dB, and served to size the stage. A 1.4 mm cascode alone raised the rise at a given V_FS by only 1.2 times; the lever is V_FS(15), which must still cover the knee of every process and the mismatch. The cascode is now 2 x 700 um, and the network is retuned to 80 ohm (below).
+- **The knee.** We take the knee as the V_FS at which the top nine codes rise by 0.5 dB. At 1.8 V and 27 C it lies at 0.97 V (tt), 1.00 V (ss) and 0.94 V (ff) of each process's own V_FS, or 0.96 to 0.97 V referred to the tt string (core scratch). The trim puts top code there.
+- **More base units would unbalance the replicas.** Replica 1 carries the base and every trim unit (the clear bits go straight into it), and it matches replica 2's current density only while base + 15 = 32 units. A base of 27 units runs replica 1 at 42 units and lifts VCASC at code 0 by 42 mV above VTR at tt and 33 mV at ss_cold (DC scratch of pa_top; -0.3 and 0.0 mV at 17 units), over two LSBs at the trimmed V_FS. The base therefore stays at 17 units, the range keeps its 32/17 ratio, and the string is shortened to place it: 63 segments of res_high_po_2p85 at l = 4.55 um (661 ohm) in place of 6.15 um (844 ohm).
+- **The first string left a -3 sigma part short.** With V_FS sigma 5.3% (82 mV at 1.55 V), we first set V_FS(15) to the highest knee times 1 + 3 sigma (l = 4.4 um, V_FS(15) 1.14 V at tt). A part whose V_FS is 3 sigma low needs the knee over 1 - 3 sigma instead, 1.20 V at ss, which trim 15 gave only at l = 4.5 um with 0.1% to spare. At l = 4.55 um, V_FS runs from 0.62 to 1.17 V at tt, 0.64 to 1.21 V at ss and 0.60 to 1.14 V at ff (1.8 V, 27 C), so trim 15 covers the knee of a -3 sigma part with 1% to spare at ss and 1.5% at ff, and trim 0 covers a +3 sigma part with about 6 codes to spare. The trim code found is 10 at every corner. Each 1% more V_FS(15) costs about 0.003 dB of the ss_cold rise.
+- **The trim searched on the plateau.** Top-code power moved 0.008 to 0.04 dB a trim code, so a 0.2 dB reading error moved the code by 5 or more, and the search returned 15 when the target was out of reach. The criterion is now output power at code 45, where the cascode is in saturation: 12.75 dBm at 1.8 V and 27 C, the value at tt when top code sits at the knee. It rises 0.41 to 0.42 dB a trim step at the code found (trim bench, trim_step_db), so a 0.2 dB error moves the code by at most one. At tt, trim 10, codes 54 to 63 rise by 0.46 dB (whole scratch). Code 45 rather than 36 halves the share of a replica offset that the trim carries to top code. `pa/trim.py` reads trim 15 first and fails when it falls short of the target, bisects for the smallest code that reaches it, and fails when trim 0 exceeds the target by more than one step, when readings fall with the trim code or when a reading is missing or garbled.
+- **A lower R_L buys back the power.** The class-E power goes as 1/R_L while the drain peak does not depend on it, and a larger share of the stack's resistance in R_L also steepens the triode end. The network is now the finite-choke set at 80 ohm (K_L = 1.0, resonator loaded Q 2, L-match Q 0.77). At the trim point ss_hot gives 13.04 dBm against 12.5. We kept 80 ohm over 70 ohm: at the same V_FS(15), 70 ohm gave 0.38 dB more at ss_hot and 0.023 dB more rise at ss_cold, but 0.8 points less efficiency and 0.4 dB more power at tt (core scratch).
+- **The MIM shunt share was too small to absorb extraction.** It was 0.3 pF of about 1.3 pF. With the smaller cascode and 80 ohm it is now 18 x 18 um (0.66 pF). Adding 0.4 pF on DRAIN at trim 10 cost 0.23 dB and 2.3 points at ss_hot and 0.26 dB and 2.5 points at tt. Shrinking the MIM to 11.2 x 11.2 um with that load gave 13.07 dBm and 58.2% at ss_hot and 14.75 dBm and 63.1% at tt, the figures without it (whole scratch).
+- **The second harmonic rose.** The L-match's Q fell from 1.0 to 0.77, so H2 at the load is -16.1 to -17.7 dBc (was -19.9 to -20.6). It is printed and unbounded.
+
+### Drain at switch turn-on
+
+The trim bench now prints vd_turnon_v, the drain voltage where the switch gate crosses VDD/2 rising, averaged over the 20 measured periods. It is 1.64, 1.69, 1.72 and 1.58 V at tt, ss_cold, ss_hot and ff_hot (trim bench), against 2.54 V (tt, trim 4), 2.77 V (ss_hot) and 3.77 V (ss_cold, trim 15) before. A smaller MIM brings it lower at the cost of the drain peak: in a core scratch at tt, 80 ohm, from 18 x 18 to 16 x 16 um moved it from 1.65 to 1.28 V and the peak from 5.58 to 5.93 V.
+
+### Gate duty
+
+The gate duty follows RF_IN's. With 50% at RF_IN the switch gate is high for 52 to 54% of the period, longer at ss than at ff, so it does not shrink at ss. We state the accepted RF_IN duty as 45 to 55% rather than set it in the driver. Figures at top code, trim 10 (whole scratch, trim bench's final deck with RF_IN's pulse width changed):
+
+| corner | RF_IN duty | output power (dBm) | drain efficiency (%) | drain peak (V) | drain-gate peak (V) | drain at turn-on (V) |
+|---|---|---|---|---|---|---|
+| tt | 45% | 14.36 | 63.4 | 5.35 | 3.70 | 1.51 |
+| tt | 50% | 14.75 | 63.1 | 5.57 | 3.91 | 1.64 |
+| tt | 55% | 15.01 | 61.1 | 5.82 | 4.16 | 2.26 |
+| ff_hot | 45% | 14.33 | 57.5 | 5.66 | 4.18 | 1.80 |
+| ff_hot | 50% | 14.78 | 57.5 | 5.88 | 4.39 | 1.58 |
+| ff_hot | 55% | 14.98 | 55.7 | 6.07 | 4.58 | 1.86 |
+
+At the ends of that range, ss_hot at 45% gives 12.61 dBm (58.7%), and ff_hot at trim 15 and 55% peaks at 4.77 V drain-gate and 1.03 V switch drain-source.
+
+### Stress at the highest trim
+
+Whole scratch at ff_hot, trim 15 (VCASC 1.64 V at code 63): switch drain-source peak 1.03 V and cascode drain-gate peak 4.54 V at code 63, 4.42 V at code 54, 3.85 V at code 45 and 2.96 V at code 36, with 57 mV of VCASC ripple. The first circuit in the same deck gave 1.29 V and 4.28 V at code 63 (VCASC 1.95 V, 94 mV ripple): the lower V_FS(15) takes 0.26 V off the switch and puts it on the cascode. The wake-up bench has not been rerun.
+
+### Figures before and after
+
+The first circuit's figures are from its sign-off run, the new ones from one bench run at each corner.
+
+| figure | before tt / ss_cold / ss_hot / ff_hot | after tt / ss_cold / ss_hot / ff_hot | bench |
+|---|---|---|---|
+| peak output power (dBm) | 14.32 / 13.61 / 13.00 / 14.77 | 14.75 / 14.01 / 13.04 / 14.78 | trim |
+| drain efficiency (%) | 63.9 / 63.2 / 60.0 / 62.4 | 63.1 / 66.1 / 58.2 / 57.5 | trim |
+| trim code found | 4 / 5 / 5 / 3 | 10 / 10 / 10 / 10 | trim |
+| criterion step at the code found (dB) | | 0.425 / 0.417 / 0.417 / 0.407 | trim |
+| power at middle trim 8 (dBm) | 14.47 / 13.66 / 13.15 / 15.11 | 14.56 / 13.93 / 12.74 / 14.24 | trim |
+| driver and control power (mW) | 5.87 / 4.59 / 4.69 / 7.48 | 6.13 / 4.79 / 4.88 / 7.77 | trim |
+| drain peak at top code (V) | 5.58 / 5.07 / 4.74 / 6.02 | 5.57 / 4.92 / 4.50 / 5.88 | trim |
+| second harmonic (dBc) | -19.9 / -19.9 / -20.6 / -19.9 | -16.1 / -17.2 / -17.7 / -16.2 | trim |
+| smallest rise over 8 codes, trim 15 (dB) | 0.068 / 0.029 / 0.089 / 0.114 | 0.234 / 0.114 / 0.366 / 0.532 | sweep |
+| control range, trim 15 (dB) | 37.4 / 36.0 / 38.2 / 37.5 | 39.4 / 38.3 / 39.8 / 39.4 | sweep |
+| drain efficiency 6 dB backed off (%) | 33.9 / 39.9 / 34.1 / 33.3 | 31.9 / 35.0 / 30.1 / 29.9 | sweep |
+| power-down current, both rails (uA) | 5.50 at ff_hot | 0.42 at ff_hot | idle |
+| phase margin, worst of codes 0, 1 and 63 (deg) | 69.8 / 73.3 / 70.0 / 66.5 | 70.7 / 74.5 / 70.9 / 67.3 | stability |
+| VCASC at code 63, trim 15 (V) | 2.14 / 2.36 / 2.12 / 1.95 | 1.82 / 2.02 / 1.79 / 1.63 | stability |
+| smallest VCASC step, trim 15 (mV) | 22.0 at ff_hot | 19.0 at ss_cold, 17.0 at ff_hot | dac, no mismatch samples |
