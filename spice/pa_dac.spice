@@ -150,7 +150,7 @@ Xsegment62 tap62 tap61 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
 Xsegment63 tap63 tap62 VSS sky130_fd_pr__res_high_po_2p85 l=4.55
 
 * SWITCH TREE
-* NMOS switches with gates at VDDH: the top tap (about 1.3 V at ss_cold, trim 15) keeps
+* NMOS switches with gates at VDDH: the top tap (about 1.2 V at ss_cold, trim 15) keeps
 * over 0.3 V of overdrive, and the op-amp gate they feed draws no current.
 Xpass0_0 VTR1 branch1_0 code0_low VSS pa_dac_pass
 Xpass0_1 tap1 branch1_0 code0_high VSS pa_dac_pass

@@ -40,7 +40,7 @@ Runs named "bench" are `signoff sim signoff/pa.toml BENCH --corner CORNER` on th
 - **The top codes did not raise power.** The 2 mm cascode sat deep in triode at trim 15 (V_FS 1.45 to 1.55 V), so codes 54 to 63 rose by 0.029 dB at ss_cold. Output power depends on code and trim only through V_FS x code/63 above the replica, so the rise over the top nine codes at trim 15 is set by how far V_FS(15) sits beyond the knee. A core scratch with VCASC from a source reproduced the sweep's rises within 0.004 dB, and served to size the stage. A 1.4 mm cascode alone raised the rise at a given V_FS by only 1.2 times; the lever is V_FS(15), which must still cover the knee of every process and the mismatch. The cascode is now 2 x 700 um, and the network is retuned to 80 ohm (below).
 - **The knee.** We take the knee as the V_FS at which the top nine codes rise by 0.5 dB. At 1.8 V and 27 C it lies at 0.97 V (tt), 1.00 V (ss) and 0.94 V (ff) of each process's own V_FS, or 0.96 to 0.97 V referred to the tt string (core scratch). The trim puts top code there.
 - **More base units would unbalance the replicas.** Replica 1 carries the base and every trim unit (the clear bits go straight into it), and it matches replica 2's current density only while base + 15 = 32 units. A base of 27 units runs replica 1 at 42 units and lifts VCASC at code 0 by 42 mV above VTR at tt and 33 mV at ss_cold (DC scratch of pa_top; -0.3 and 0.0 mV at 17 units), over two LSBs at the trimmed V_FS. The base therefore stays at 17 units, the range keeps its 32/17 ratio, and the string is shortened to place it: 63 segments of res_high_po_2p85 at l = 4.55 um (661 ohm) in place of 6.15 um (844 ohm).
-- **The first string left a -3 sigma part short.** With V_FS sigma 5.3% (82 mV at 1.55 V), we first set V_FS(15) to the highest knee times 1 + 3 sigma (l = 4.4 um, V_FS(15) 1.14 V at tt). A part whose V_FS is 3 sigma low needs the knee over 1 - 3 sigma instead, 1.20 V at ss, which trim 15 gave only at l = 4.5 um with 0.1% to spare. At l = 4.55 um, V_FS runs from 0.62 to 1.17 V at tt, 0.64 to 1.21 V at ss and 0.60 to 1.14 V at ff (1.8 V, 27 C), so trim 15 covers the knee of a -3 sigma part with 1% to spare at ss and 1.5% at ff, and trim 0 covers a +3 sigma part with about 6 codes to spare. The trim code found is 10 at every corner. Each 1% more V_FS(15) costs about 0.003 dB of the ss_cold rise.
+- **The first string left a -3 sigma part short.** With V_FS sigma 5.3% (82 mV at 1.55 V), we first set V_FS(15) to the highest knee times 1 + 3 sigma (l = 4.4 um, V_FS(15) 1.14 V at tt). A part whose V_FS is 3 sigma low needs the knee over 1 - 3 sigma instead, 1.20 V at ss, which trim 15 gave only at l = 4.5 um with 0.1% to spare. At l = 4.55 um, V_FS runs from 0.62 to 1.17 V at tt, 0.64 to 1.21 V at ss and 0.60 to 1.14 V at ff (1.8 V, 27 C), so trim 15 covers the knee of a -3 sigma part with 1% to spare at ss and 1.5% at ff, and trim 0 covers a +3 sigma part with about 6 codes to spare. The trim code found is 10 at every corner. Each 1% more V_FS(15) costs about 0.005 dB of the ss_cold rise (sweep bench at l = 4.4, 4.5 and 4.55 um: 0.127, 0.118 and 0.114 dB).
 - **The trim searched on the plateau.** Top-code power moved 0.008 to 0.04 dB a trim code, so a 0.2 dB reading error moved the code by 5 or more, and the search returned 15 when the target was out of reach. The criterion is now output power at code 45, where the cascode is in saturation: 12.75 dBm at 1.8 V and 27 C, the value at tt when top code sits at the knee. It rises 0.41 to 0.42 dB a trim step at the code found (trim bench, trim_step_db), so a 0.2 dB error moves the code by at most one. At tt, trim 10, codes 54 to 63 rise by 0.46 dB (whole scratch). Code 45 rather than 36 halves the share of a replica offset that the trim carries to top code. `pa/trim.py` reads trim 15 first and fails when it falls short of the target, bisects for the smallest code that reaches it, and fails when trim 0 exceeds the target by more than one step, when readings fall with the trim code or when a reading is missing or garbled.
 - **A lower R_L buys back the power.** The class-E power goes as 1/R_L while the drain peak does not depend on it, and a larger share of the stack's resistance in R_L also steepens the triode end. The network is now the finite-choke set at 80 ohm (K_L = 1.0, resonator loaded Q 2, L-match Q 0.77). At the trim point ss_hot gives 13.04 dBm against 12.5. We kept 80 ohm over 70 ohm: at the same V_FS(15), 70 ohm gave 0.38 dB more at ss_hot and 0.023 dB more rise at ss_cold, but 0.8 points less efficiency and 0.4 dB more power at tt (core scratch).
 - **The MIM shunt share was too small to absorb extraction.** It was 0.3 pF of about 1.3 pF. With the smaller cascode and 80 ohm it is now 18 x 18 um (0.66 pF). Adding 0.4 pF on DRAIN at trim 10 cost 0.23 dB and 2.3 points at ss_hot and 0.26 dB and 2.5 points at tt. Shrinking the MIM to 11.2 x 11.2 um with that load gave 13.07 dBm and 58.2% at ss_hot and 14.75 dBm and 63.1% at tt, the figures without it (whole scratch).
