@@ -3,7 +3,7 @@ import pathlib
 import sys
 
 BITS = 6
-SEGMENT = "sky130_fd_pr__res_high_po_2p85 l=6.15"
+SEGMENT = "sky130_fd_pr__res_high_po_2p85 l=4.55"
 FILE = pathlib.Path(__file__).resolve().parent / "pa_dac.spice"
 START = "* STRING\n"
 END = "* WIRE LOADS\n"
@@ -16,13 +16,15 @@ def tap(index):
 def sections():
     lines = [START,
              "* written by spice/pa_dac_tree.py\n",
-             "* 63 segments of 844 ohm. R_REF in pa_bias is res_high_po_0p69, so V_FS tracks the\n",
-             "* resistor corner only as far as the two widths do.\n"]
+             "* 63 segments of 661 ohm. R_REF in pa_bias is res_high_po_0p69, so V_FS tracks the\n",
+             "* resistor corner only as far as the two widths do. V_FS runs from 0.62 V to 1.17 V at tt,\n",
+             "* so trim 15 still reaches the cascode's knee on a part whose V_FS is 3 sigma low. The\n",
+             "* base stays at 17 units because replica 1 must carry 32.\n"]
     for index in range(1, 1 << BITS):
         lines.append(f"Xsegment{index} {tap(index)} {tap(index - 1)} VSS {SEGMENT}\n")
     lines += ["\n",
               "* SWITCH TREE\n",
-              "* NMOS switches with gates at VDDH: the top tap (about 1.3 V at ss_cold, trim 15) keeps\n",
+              "* NMOS switches with gates at VDDH: the top tap (about 1.2 V at ss_cold, trim 15) keeps\n",
               "* over 0.3 V of overdrive, and the op-amp gate they feed draws no current.\n"]
     for bit in range(BITS):
         width = 1 << (BITS - bit)
