@@ -4,9 +4,10 @@ KIT_HEADERS := $(CORNERS:%=build/kit_%.spice)
 
 .PHONY: all test signoff wakeup blocks clean
 
-all: cosim seqnet $(KIT_HEADERS)
+all: cosim seqnet layout $(KIT_HEADERS)
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 # model headers of the four corners, for the block benches
 build/kit_%.spice: benches/blocks/kit_header.sh

@@ -1,0 +1,116 @@
+import sys
+
+from pa import measure, sim
+
+TOP_CODE = 63
+HIGHEST_TRIM = 15
+# CONTROL RUN
+BIAS_ON_S = 100e-9
+CONTROL_S = 8e-6
+SETTLED_V = 0.002
+# CARRIER RUN
+SETTLE_S = 80e-9
+PERIODS = 20
+PROBES = ["v(xcore.mid)", "v(drain)", "v(vcasc)", "v(out)"]
+
+
+def control_deck(corner, parts):
+    vdd, vddh = corner.vdd, corner.vddh
+    return f"""core bench: cascode gate at code {TOP_CODE}, trim {HIGHEST_TRIM}
+{corner.header}
+{parts}
+VDD VDD 0 {vdd}
+VDDH VDDH 0 {vddh}
+VCH SUPPLY 0 {vdd}
+VBE BES 0 PWL(0 0 {BIAS_ON_S} 0 {BIAS_ON_S + 200e-12} {vdd})
+RBE BES BIAS_EN 1k
+VDR DRS 0 0
+RDR DRS DRV 50
+{sim.pin_sources("CODE", TOP_CODE, 6, vdd)}
+{sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
+XDAC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BIAS_EN ISTR PD_H VDAC VTR
++ VDD VDDH 0 pa_dac
+XAMP VDAC VTR VCASC VCASC IBIAS PD_H VDDH 0 pa_opamp
+XBIAS PD_H IBIAS ISTR VDDH 0 pa_bias
+XCORE DRV VCASC PD_H DRAIN VDD 0 pa_core
+XNET DRAIN OUT SUPPLY 0 network
+RLOAD OUT 0 50
+.save v(vcasc)
+.control
+set num_threads=1
+option method=gear
+tran 1n {CONTROL_S} 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata control.txt v(vcasc)
+.endc
+.end
+"""
+
+
+def carrier_deck(corner, parts, vcasc):
+    vdd = corner.vdd
+    period = 1 / sim.CARRIER_HZ
+    stop = SETTLE_S + PERIODS * period
+    start = stop - (PERIODS + 2) * period
+    saved = " ".join(PROBES)
+    return f"""core bench: carrier on at VCASC {vcasc:.4f} V
+{corner.header}
+{parts}
+VDD VDD 0 {vdd}
+VCH SUPPLY 0 {vdd}
+VRE RES 0 {vdd}
+RRE RES RF_EN 1k
+VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {period / 2 - 60e-12} {period})
+RRF RFS RF_IN 50
+XPRE RF_IN RF_EN DRV VDD 0 pa_predriver
+* the buffer's output behind its isolation resistor
+VCG GATES 0 {vcasc:.6f}
+XISO GATES VCASC 0 sky130_fd_pr__res_high_po w=5 l=1.5
+VPD PDS 0 0
+RPD PDS PD_H 1k
+XCORE DRV VCASC PD_H DRAIN VDD 0 pa_core
+XNET DRAIN OUT SUPPLY 0 network
+RLOAD OUT 0 50
+.save {saved}
+.control
+set num_threads=1
+option klu method=gear chgtol=1e-13
+tran 2p {stop} {start} 22p
+set wr_singlescale
+set wr_vecnames
+wrdata carrier.txt {saved}
+.endc
+.end
+"""
+
+
+def main():
+    corner = sim.Corner()
+    parts = sim.cells(corner.netlist)
+
+    control = sim.run(corner.folder, "control", control_deck(corner, parts), ["time", "v(vcasc)"])
+    time, vcasc = control["time"], control["v(vcasc)"]
+    final = measure.mean_over(time, vcasc, 5e6, time[-1], 1)
+    earlier = measure.mean_over(time, vcasc, 5e6, time[-1] - 1e-6, 1)
+    if abs(final - earlier) > SETTLED_V:
+        raise measure.MeasureError(f"VCASC not settled: {earlier:.4f} V then {final:.4f} V")
+
+    record = sim.run(corner.folder, "carrier", carrier_deck(corner, parts, final), ["time"] + PROBES)
+    time = record["time"]
+    end = time[-1]
+    f0 = sim.CARRIER_HZ
+    window = end - PERIODS / f0
+    print(f"vds_switch_max_v = {measure.peak(time, record['v(xcore.mid)'], window, end):.6g}")
+    print(f"vcasc_v = {final:.6g}")
+    print(f"vd_peak_v = {measure.peak(time, record['v(drain)'], window, end):.6g}")
+    power = measure.harmonic_power(time, record["v(out)"], 50.0, f0, end, PERIODS)
+    print(f"pout_dbm = {measure.dbm(power):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"core bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

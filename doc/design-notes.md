@@ -31,3 +31,9 @@ Each design failure met while building the first circuit, with its cause and fix
 - **A cascode bias fed from the core stalled start-up for 3 us at ss_cold.** The bias starved its own loop. It is now resistor-fed.
 - **The sequencer's running clock would draw 28 uA in power-down at ff_hot.** The gated clock (a latch and an AND ahead of every flip-flop, opened by raw EN) brings the sequencer to 0.27 uA, measured on its synthesised cells.
 - **The idle current at ff_hot is 5.5 uA against 2 uA.** The last inverter's 144 um pfet_01v8 in pa_core is off in power-down (its gate is high) and leaks 6.8 uA at ff and 85 C; the rest of the macro and the sequencer draw about 0.35 uA at tt, ss_cold and ss_hot. A block run with that device as pfet_01v8_hvt leaks 1 nA and costs 0.13 to 0.29 dB of output power at tt, ss_hot and ss_cold. That change has not yet been through the sign-off run, so the row stays listed.
+
+## Layout of pa_core
+
+- **The cascode's drain and MID stripes coupled 273 fF.** The 0.8 um metal 1 stripes over the 10 um cascode fingers stood 0.2 um apart, and every stripe also overlapped the gate poly. This coupling lifts MID with the drain while the switch is off. Stripes of 0.5 um (0.5 um apart, clear of the poly) bring it to 186 fF, and drain-to-VCASC from 148 to 133 fF. Narrower stripes gain little (173 fF at 0.4 um), because the fringe field dominates. A stripe now carries about 0.33 mA at an estimated 0.65 mA/um, against 0.25 to 0.5 mA DC.
+- **KLayout found 60 non-rectangular via2 cuts at the VCASC bus ends.** The joins' cut arrays overlapped the buses' arrays, which were centred on a different grid. The joins now span only the gap between the two buses.
+- **LVS stops at the schematic's estimated wire loads.** CW1 to CW4 in `spice/pa_core.spice` are ideal capacitors, which LVS refuses. With them removed, the layout matches (17 devices, 6 ports), and the planted floating decoupling unit is caught. The extraction replaces them: 471 fF on DRAIN (CW4 estimated 150 fF to VSS) and 594 fF on MID (CW3 estimated 80 fF), partly to nets other than VSS.
