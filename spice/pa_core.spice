@@ -9,9 +9,6 @@ XN2 GATE DRVB VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=16 ad=10.4 as=10.4 
 * XP2 is off in power-down with VDD across it: a 144 um pfet_01v8 leaked 4.8 uA at ff, 85 C.
 * The hvt device leaks nA, and its width is raised by 1.4 to keep the switch gate's rising edge.
 XP2 GATE DRVB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=200 L=0.15 nf=32 ad=29 as=29 pd=209 ps=209
-* wire load estimates: inverter output strap, switch gate bus
-CW1 DRVB VSS 20f
-CW2 GATE VSS 60f
 
 * SWITCH
 * 800 um: Ron about 1 ohm at tt against gate charge (dissertation, Section 5.3.3)
@@ -23,9 +20,6 @@ XSW MID GATE VSS VSS sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=160 ad=116 as=116 p
 * top codes stopped raising power.
 XCAS1 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.5 as=101.5 pd=720.3 ps=720.3
 XCAS2 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.5 as=101.5 pd=720.3 ps=720.3
-* wire load estimates: switch-cascode strap, drain strap and pad
-CW3 MID VSS 80f
-CW4 DRAIN VSS 150f
 
 * SHUNT TRIM
 * completes the class-E shunt capacitance with the cascode drain and pad.
