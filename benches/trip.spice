@@ -2,8 +2,8 @@ trip bench: VDD level at which the VDD-present detector releases and forces powe
 .include $ROOT/spice/pa_top.spice
 
 * SUPPLIES
-* VDD ramps up from 1.0 to 1.8 V and back over 40 us each way, VDDH steady
-VDD VDD 0 PWL(0 1.0 1u 1.0 41u 1.8 42u 1.8 82u 1.0)
+* VDD ramps up from 0.8 to 1.8 V and back over 40 us each way, VDDH steady
+VDD VDD 0 PWL(0 0.8 1u 0.8 41u 1.8 42u 1.8 82u 0.8)
 VDDH VDDH 0 {vddh}
 
 * PINS
