@@ -70,7 +70,7 @@ First review
    * - B1
      - Driver power above budget.
      - medium
-     - An 800 um switch sized by Ron against gate charge (dissertation, Section 5.3.3), and a taper of 4.
+     - An 800 um switch sized by Ron against gate charge ("CMOS Power Amplifiers for Wireless Communication Systems", Section 5.3.3), and a taper of 4.
      - trim: p_vdd_mw, p_vddh_mw
      - fixed
    * - B2, B3

@@ -11,7 +11,8 @@ XN2 GATE DRVB VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=16 ad=10.4 as=10.4 
 XP2 GATE DRVB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=200 L=0.15 nf=32 ad=29 as=29 pd=209 ps=209
 
 * SWITCH
-* 800 um: Ron about 1 ohm at tt against gate charge (dissertation, Section 5.3.3)
+* 800 um: Ron about 1 ohm at tt against gate charge (Sira, "CMOS Power Amplifiers for Wireless
+* Communication Systems", Section 5.3.3)
 XSW MID GATE VSS VSS sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=160 ad=116 as=116 pd=846 ps=846
 
 * CASCODE

@@ -35,8 +35,10 @@ Each design failure met while building the first circuit, with its cause and fix
 ## Supplies and power-down
 
 - **A slowly falling VDD could leave the switch on.** The VDD-present detector tripped at 0.58 to 0.66 V, but the driver chain stops switching well above that, with its output stuck between the rails. We measured where the switch gate's swing collapses below VDD/2 as VDD falls from 1.62 V over 2 us with the carrier on (scratch runs of pa_predriver and pa_core): 1.12 V at tt, 1.29 V at ss_cold, 1.11 V at ss_hot and 0.97 V at ff_hot. A detector built on one thick-oxide threshold against a starved pull-up had a trip point that only leakage decided (picoamps at ss_cold), so it could not be moved up. The detector is now a stack of an lvt pfet and an nfet diode whose few microamps a mirror compares with a 1.5 uA pull-up. Its two thin-oxide thresholds follow the driver chain, and it trips at 1.26 V (tt), 1.50 V (ss_cold), 1.18 V (ss_hot) and 1.07 V (ff_hot) with VDD falling (trip bench, 40 us ramps, schematic). BIAS_EN gates the stack, so power-down draws nothing from it. PD_H now also clamps pa_core's input and the switch gate. In a VDD fall from 1.62 V to 0 V in 2 us with the carrier on at top code (`make vdd-fall`, schematic, every corner), PD_H rises at 1.03 to 1.46 V, the switch gate stays below 1 mV afterwards, and the VDD current after the trip is at most 0.26 mA. The current never exceeds the 24.6 mA of normal operation at 1.62 V, where the first circuit drew 64 to 104 mA.
-- **RF_IN pumped the predriver's NAND below VSS.** With RF_EN low, each falling RF_IN edge coupled the series node of the NAND through the grounded device, to -0.17 V, so the upper device saw 2.16 V at ff_hot. RF_EN now drives the grounded device and RF_IN the one at the output, whose node can only swing between the rails.
+- **RF_IN pumped the predriver's NAND below VSS.** With RF_EN low, each falling RF_IN edge coupled the series node of the NAND through the grounded device, to -0.17 V, so the upper device saw 2.16 V at ff_hot. RF_EN now drives the grounded device and RF_IN the one at the output. In a scratch run of pa_predriver at ff_hot with RF_EN low and RF_IN running, the series node now stays near 1.5 V and the upper device sees at most 0.90 V, against 0.04 V and 2.19 V with the old order.
 - **Package inductance.** With 1 nH bonds in VDD and DRAIN and 0.5 nH in VSS, top code at ss_hot gives 12.63 dBm and 56.2% against 13.24 dBm and 58.0% without them, with 143 mV peak to peak on the core's ground and 214 mV on its VDD (`make package`, schematic, before the output stage was resized). The 40 pF of driver decoupling in pa_core keeps the ground bounce below the 240 mV that 0.5 nH alone gave without it. Part of the loss is the 1 nH drain bond in series with the network, which a board would absorb in its match.
+
+- **The trip point falls with VDDH.** At the crossing of ff, 85 C and 1.62 V with VDDH at 3.0 V, the detector trips at 0.975 V with VDD falling (trip bench on the crossings configuration), against 1.07 V at ff_hot with VDDH at 3.6 V. That is no higher than the 0.97 V at which the driver chain stops switching at ff_hot. The pull-up is a thick pfet with its gate at VSS, so its current falls with VDDH and the mirror needs less VDD to overcome it. It is listed in `signoff/pending`.
 
 ## Mismatch
 
