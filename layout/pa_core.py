@@ -334,7 +334,8 @@ def draw(canvas):
     ring_left, ring_right = left - JOIN - 1.0 - RING, right + JOIN + 1.0 + RING
     column_left = ring_right + 1.5
     column_right = column_left + SHUNT_MIM[0] + 1.0
-    cell_right = column_right + MIM_MARGIN
+    # the VSS sheet under the MIM field ends with the cell
+    cell_right = max(column_right, vcasc_plates[3][2]) + MIM_MARGIN
 
     # switch: VSS regions down, MID regions up
     draw_row(canvas, switch, "n")
@@ -406,7 +407,10 @@ def draw(canvas):
                           for spec in (FIRST_INVERTER, LAST_INVERTER)) + 0.5
     y_vdd1 = y_vdd0 + 2.0
     y_trunk = y_vdd1 + 1.0
-    y_route = vcasc_high[3] - 3.0
+    # VCASC route above the PD_H trunk, still meeting the bus join
+    y_route = max(vcasc_high[3] - 3.0, y_trunk + 1.2)
+    if y_route + 1.0 > vcasc_high[3]:
+        raise ValueError("VCASC route misses the cascode gate bus")
 
     def width(size, region, length):
         return (size[2] + 1) * region + size[2] * length
@@ -415,7 +419,9 @@ def draw(canvas):
         pitch = DRIVER_REGION + max(spec["n_length"], spec["p_length"])
         return (spec["fingers"] + 1) * pitch - max(spec["n_length"], spec["p_length"]) + 0.1
 
-    x_gate_clamp = snap(ring_left - 4.0 - width(GATE_CLAMP, CLAMP_REGION, GATE_CLAMP[1]))
+    # driver over the VDD units, whatever the stack's width; GATE runs on to the ring
+    driver_right = min(ring_left, vdd_plates[0][2] - 0.5)
+    x_gate_clamp = snap(driver_right - 4.0 - width(GATE_CLAMP, CLAMP_REGION, GATE_CLAMP[1]))
     x_last = snap(x_gate_clamp - 3.5 - inverter_width(LAST_INVERTER))
     x_first = snap(x_last - 2.5 - inverter_width(FIRST_INVERTER))
     x_drv_clamp = snap(x_first - 3.5 - width(DRV_CLAMP, CLAMP_REGION, DRV_CLAMP[1]))
@@ -430,6 +436,8 @@ def draw(canvas):
     # supply rail, n-well and its taps
     well_left = first["pmos"].x0 - 0.5
     well_right = last["pmos"].x1 + 0.5
+    if well_left < vdd_plates[1][0] or well_right > vdd_plates[1][2]:
+        raise ValueError("VDD drop misses the driver decoupling")
     canvas.rect("met1", well_left, y_vdd0, well_right, y_vdd1)
     tap(canvas, well_left + 0.2, y_vdd0 + 0.75, well_right - 0.2, y_vdd0 + 1.25, kind="n")
     well_bottom = min(first["pmos"].y0, last["pmos"].y0) - 0.18

@@ -108,3 +108,4 @@ The first circuit's figures are from its sign-off run, the new ones from one ben
 - **The cascode's drain and MID stripes coupled 273 fF.** The 0.8 um metal 1 stripes over the 10 um cascode fingers stood 0.2 um apart, and every stripe also overlapped the gate poly. This coupling lifts MID with the drain while the switch is off. Stripes of 0.5 um (0.5 um apart, clear of the poly) bring it to 186 fF, and drain-to-VCASC from 148 to 133 fF. Narrower stripes gain little (173 fF at 0.4 um), because the fringe field dominates. A stripe now carries about 0.33 mA at an estimated 0.65 mA/um, against 0.25 to 0.5 mA DC.
 - **KLayout found 60 non-rectangular via2 cuts at the VCASC bus ends.** The joins' cut arrays overlapped the buses' arrays, which were centred on a different grid. The joins now span only the gap between the two buses.
 - **LVS stops at the schematic's estimated wire loads.** CW1 to CW4 in `spice/pa_core.spice` are ideal capacitors, which LVS refuses. With them removed, the layout matches (17 devices, 6 ports), and the planted floating decoupling unit is caught. The extraction replaces them: 471 fF on DRAIN (CW4 estimated 150 fF to VSS) and 594 fF on MID (CW3 estimated 80 fF), partly to nets other than VSS.
+- **The resized stack shorted VCASC to VDD and to PD_H, and the MIM field broke DRC.** The driver was placed from the ring's left edge, so the 140-finger stack (700 um per cascode) moved it about 30 um right, and the VDD drop to the driver decoupling landed on a VCASC unit. The 200 um hvt pull-up's 12.5 um fingers raised the PD_H trunk into the VCASC route's metal 3. The cell's right edge followed the shunt column, which now ended short of the MIM field, so the field's right units lost their metal 3 enclosure. Fix: the driver is placed over the VDD units whatever the stack's width, the VCASC route runs at least 0.6 um above the PD_H trunk, and the cell reaches past the MIM field. The script now stops with an error if the VDD drop misses its units or the VCASC route misses the gate bus.
