@@ -10,7 +10,7 @@ SWITCH_WIDTH = 800.0
 SWITCH_LENGTH = 0.15
 CASCODE_WIDTH = 2 * 700.0
 CASCODE_LENGTH = 0.5
-CASCODE_FINGER = 10.0
+CASCODE_FINGER = 20.0
 FIRST_INVERTER = {"n_width": 18.0, "p_width": 36.0, "n_length": 0.15, "p_length": 0.15, "fingers": 4, "p_hvt": False}
 LAST_INVERTER = {"n_width": 72.0, "p_width": 200.0, "n_length": 0.15, "p_length": 0.15, "fingers": 16, "p_hvt": True}
 # width, length, fingers

@@ -109,3 +109,4 @@ The first circuit's figures are from its sign-off run, the new ones from one ben
 - **KLayout found 60 non-rectangular via2 cuts at the VCASC bus ends.** The joins' cut arrays overlapped the buses' arrays, which were centred on a different grid. The joins now span only the gap between the two buses.
 - **LVS stops at the schematic's estimated wire loads.** CW1 to CW4 in `spice/pa_core.spice` are ideal capacitors, which LVS refuses. With them removed, the layout matches (17 devices, 6 ports), and the planted floating decoupling unit is caught. The extraction replaces them: 471 fF on DRAIN (CW4 estimated 150 fF to VSS) and 594 fF on MID (CW3 estimated 80 fF), partly to nets other than VSS.
 - **The resized stack shorted VCASC to VDD and to PD_H, and the MIM field broke DRC.** The driver was placed from the ring's left edge, so the 140-finger stack (700 um per cascode) moved it about 30 um right, and the VDD drop to the driver decoupling landed on a VCASC unit. The 200 um hvt pull-up's 12.5 um fingers raised the PD_H trunk into the VCASC route's metal 3. The cell's right edge followed the shunt column, which now ended short of the MIM field, so the field's right units lost their metal 3 enclosure. Fix: the driver is placed over the VDD units whatever the stack's width, the VCASC route runs at least 0.6 um above the PD_H trunk, and the cell reaches past the MIM field. The script now stops with an error if the VDD drop misses its units or the VCASC route misses the gate bus.
+- **Cascode fingers of 25 um failed Magic's LU.2.** The tap bars stand about 2.1 um beyond each finger end, so the middle 2.2 um of a 25 um finger was more than 15 um from every P-tap. Fingers of 20 um pass (70 cascode fingers, switch 108 x 7.405 um). They cut the extracted core from 410 to 232 devices and the tt core bench from 57 to 40 CPU-seconds, and raised the switch stress by 10 to 14 mV. The cost is stripe current: at 50 mA a cascode drain stripe (0.5 um of metal 1, which alone passes under the VCASC bus) carries 1.43 mA and a switch MID stripe 0.93 mA, against 0.71 and 0.46 mA with 10 um fingers and about 0.33 mA at the estimated 0.65 mA/um. Neither finger length meets that estimate at 50 mA.
