@@ -24,8 +24,9 @@ XCAS2 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.
 
 * SHUNT TRIM
 * completes the class-E shunt capacitance with the cascode drain and pad.
-* 0.66 pF, so that about 0.4 pF of extracted drain wiring can be taken back out of it.
-XCSH DRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+* 0.29 pF: drawn at 18 x 18 um before extraction, then shrunk by the 0.37 pF that the
+* extracted drain wiring adds in its place.
+XCSH DRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * GATE DECOUPLING
 * 4 x 20 pF holds VCASC ripple under 100 mV pp at top code

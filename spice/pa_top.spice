@@ -16,5 +16,5 @@ CWD VDAC VSS 20f
 CWT VTR VSS 20f
 CWP PD_H VSS 30f
 CWR DRV VSS 10f
-CWO DRAIN VSS 150f ; DRAIN strap and pad; the drawn core's own wiring comes with its extraction
+CWO DRAIN VSS 100f ; DRAIN pad, outside the drawn core, whose wiring comes with its extraction
 .ends pa_top
