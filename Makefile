@@ -2,7 +2,7 @@
 CORNERS := tt ss_cold ss_hot ff_hot
 KIT_HEADERS := $(CORNERS:%=build/kit_%.spice)
 
-.PHONY: all test signoff wakeup blocks clean
+.PHONY: all test signoff wakeup wakeup_full blocks clean
 
 all: cosim seqnet layout $(KIT_HEADERS)
 
@@ -21,13 +21,23 @@ test:
 signoff: all
 	signoff run signoff/pa.toml
 
-# the main job: the whole circuit waking up to top code at tt
+# the main job: the whole circuit waking up to code 8 at tt, about 4 minutes
 wakeup: all
+	signoff sim benches/main.toml wakeup_quick --corner tt
+
+# the sign-off's wake-up to top code at tt, about 16 minutes
+wakeup_full: all
 	signoff sim signoff/pa.toml wakeup --corner tt
 
+# ngspice start-up lines that signoff writes for sky130; the block benches read the same
+build/spiceinit/.spiceinit:
+	mkdir -p $(@D)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10' \
+	  'set ngbehavior=hsa' > $@
+
 # block benches at tt, outside sign-off
-blocks: $(KIT_HEADERS)
-	for deck in benches/blocks/*_block.spice; do ngspice -b $$deck || exit 1; done
+blocks: $(KIT_HEADERS) build/spiceinit/.spiceinit
+	sh benches/blocks/run.sh $(CURDIR)/build/spiceinit build/blocks benches/blocks/*_block.spice
 
 clean:
 	rm -rf build

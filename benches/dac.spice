@@ -1,8 +1,8 @@
 dac bench: the cascode gate through all 64 codes at the highest trim, carrier off
 .include $ROOT/spice/pa_top.spice
 .include $ROOT/benches/network.spice
-* one code a microsecond; the post script samples the end of each step
-.param tcode=1u edge=200p
+* one code each 0.6 us, settled to 0.6 mV of a DC sweep; the post script samples the end of each step
+.param tcode=0.6u edge=200p
 
 * SUPPLIES
 VDD VDD 0 {vdd}
@@ -41,7 +41,8 @@ RLOAD OUT 0 50
 .save v(xpa.vcasc) v(xpa.vtr)
 .control
 set num_threads=1
-tran 1n 64u 0 5n
+option klu
+tran 1n 38.4u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata dac.txt v(xpa.vcasc) v(xpa.vtr)

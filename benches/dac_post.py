@@ -5,34 +5,24 @@ import sys
 
 import numpy as np
 
-from pa import measure
+from pa import measure, sim
 
-# the deck holds each code for 1 us, from code 0 at t = 0
-CODE_S = 1e-6
+# the deck holds each code for 0.6 us, from code 0 at t = 0
+CODE_S = 0.6e-6
 CODES = 64
-# average over the last fifth of each step
-SAMPLE_SHARE = 0.2
-
-
-def code_levels(time, values):
-    levels = []
-    for code in range(CODES):
-        end = (code + 1) * CODE_S
-        selected = (time >= end - SAMPLE_SHARE * CODE_S) & (time <= end)
-        if not np.any(selected):
-            raise measure.MeasureError(f"no samples at code {code}")
-        levels.append(float(np.mean(values[selected])))
-    return np.array(levels)
+VECTORS = ["v(xpa.vcasc)", "v(xpa.vtr)"]
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    record = measure.read_wrdata(folder / "dac.txt", ["v(xpa.vcasc)", "v(xpa.vtr)"])
-    time = record["time"]
-    if time[-1] < CODES * CODE_S - 1e-12:
-        raise measure.MeasureError("record ends before the last code")
-    vcasc = code_levels(time, record["v(xpa.vcasc)"])
-    vtr = code_levels(time, record["v(xpa.vtr)"])
+    try:
+        log = (folder / "run.log").read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"can't read the deck's log: {error}") from error
+    sim.check_operating_points(log)
+    record = measure.read_wrdata(folder / "dac.txt", VECTORS)
+    vcasc = measure.step_levels(record["time"], record["v(xpa.vcasc)"], CODE_S, CODES)
+    vtr = measure.step_levels(record["time"], record["v(xpa.vtr)"], CODE_S, CODES)
     steps = np.diff(vcasc)
     print(f"step_min_mv = {steps.min() * 1e3:.6g}")
     print(f"step_max_mv = {steps.max() * 1e3:.6g}")
@@ -44,6 +34,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, sim.SimulationError) as error:
         print(f"dac figures failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,8 @@ idle bench: power-down with the clock and carrier running, sequencer on transist
 .include $ROOT/spice/pa_top.spice
 .include $ROOT/benches/network.spice
 .include $ROOT/build/pa_sequencer_cells.spice
-.param tper={1/915e6} tclk={1/32e6}
+* RF_IN at 29 times CLK (928 MHz), so that both start whole periods together every clock period
+.param tclk={1/32e6} tper={tclk/29} tstart=6.25n
 
 * SUPPLIES
 VDD VDD 0 {vdd}
@@ -11,9 +12,9 @@ VCH SUPPLY 0 {vdd}
 
 * CLOCK, CARRIER AND PINS
 * the MCU keeps CLK and RF_IN running; EN stays low after the power-on reset
-VCK CKS 0 PULSE(0 {vdd} 5n 200p 200p {tclk/2-200p} {tclk})
+VCK CKS 0 PULSE(0 {vdd} {tstart} 200p 200p {tclk/2-200p} {tclk})
 RCK CKS CLK 50
-VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {tper/2-60p} {tper})
+VRF RFS 0 PULSE(0 {vdd} {tstart} 60p 60p {tper/2-60p} {tper})
 RRF RFS RF_IN 50
 VRS RSS 0 PWL(0 0 50n 0 50.2n {vdd})
 RRS RSS RST_N 1k
@@ -41,13 +42,15 @@ RLOAD OUT 0 50
 .save i(VDD) i(VDDH) i(VCH)
 .control
 set num_threads=1
-tran 5p 1.5u 0 50p
+option klu
+* The figure moved 0.357, 0.262, 0.245 and 0.235 uA at maximum steps of 50, 20, 10 and 5 ps (tt).
+tran 1p 100n 0 5p
 
 * CURRENTS
-* averaged over 1 us (32 clock periods) after 0.5 us of settling
-meas tran idd avg i(VDD) from=0.5u to=1.5u
-meas tran iddh avg i(VDDH) from=0.5u to=1.5u
-meas tran ichoke avg i(VCH) from=0.5u to=1.5u
+* over one common period of CLK and RF_IN from the third clock edge, 18.75 ns after RST_N rises
+meas tran idd avg i(VDD) from=68.75n to=100n
+meas tran iddh avg i(VDDH) from=68.75n to=100n
+meas tran ichoke avg i(VCH) from=68.75n to=100n
 let iq_vdd = -(idd+ichoke)*1e6
 let iq_vddh = -iddh*1e6
 let iq = iq_vdd+iq_vddh

@@ -11,13 +11,15 @@ CODES = [0, 1, 9, 18, 27, 36, 45, 54, 63]
 # both the range and the smallest rise are at their worst
 TRIMS = [15]
 BACKOFF_DB = 6.0
+# below this code the output is over 20 dB down, where the looser charge tolerance misleads
+LOOSE_CHARGE_FROM = 18
 VECTORS = ["time", "v(out)", "i(vch)"]
 
 
-def point(corner, code, trim_code):
+def point(corner, code, trim_code, tolerance):
     name = f"code{code}_trim{trim_code}"
     text = sim.top_deck(corner, name, code, trim_code, corner.vdd, corner.vddh, corner.temp,
-                        SETTLE_S, PERIODS, VECTORS[1:])
+                        SETTLE_S, PERIODS, VECTORS[1:], tolerance)
     record = sim.run(corner.folder, name, text, VECTORS)
     time = record["time"]
     power = measure.harmonic_power(time, record["v(out)"], 50.0, sim.CARRIER_HZ, time[-1], PERIODS)
@@ -40,13 +42,17 @@ def main():
     corner = sim.Corner()
     ranges, rises, backoff = [], [], []
     for trim_code in TRIMS:
-        powers = {code: measure.dbm(point(corner, code, trim_code)[0]) for code in CODES}
+        powers = {}
+        for code in CODES:
+            tolerance = sim.CHARGE_TOLERANCE if code >= LOOSE_CHARGE_FROM else sim.DEFAULT_CHARGE_TOLERANCE
+            powers[code] = measure.dbm(point(corner, code, trim_code, tolerance)[0])
         for code in CODES:
             print(f"pout_trim{trim_code}_code{code}_dbm = {powers[code]:.6g}")
         ranges.append(powers[63] - powers[1])
         rises.append(min(powers[high] - powers[low] for low, high in zip(CODES, CODES[1:])))
         code = backoff_code(powers)
-        power, drain = point(corner, code, trim_code)
+        # the drain current for efficiency, at the default charge tolerance
+        power, drain = point(corner, code, trim_code, sim.DEFAULT_CHARGE_TOLERANCE)
         backoff.append(measure.drain_efficiency(power, drain))
         print(f"range_trim{trim_code}_db = {ranges[-1]:.6g}")
         print(f"rise_min_trim{trim_code}_db = {rises[-1]:.6g}")

@@ -13,8 +13,9 @@ MIDDLE_TRIM = 8
 VECTORS = ["time", "v(out)", "v(drain)", "i(vch)", "i(vdd)", "i(vddh)", "v(xpa.vcasc)", "v(xpa.xcore.gate)"]
 
 
-def deck(corner, name, code, trim_code, vdd, vddh, temp):
-    return sim.top_deck(corner, name, code, trim_code, vdd, vddh, temp, SETTLE_S, PERIODS, VECTORS[1:])
+def deck(corner, name, code, trim_code, vdd, vddh, temp, tolerance=sim.CHARGE_TOLERANCE):
+    return sim.top_deck(corner, name, code, trim_code, vdd, vddh, temp, SETTLE_S, PERIODS, VECTORS[1:],
+                        tolerance)
 
 
 def turn_on_voltage(time, gate, drain, level, t_start):
@@ -72,8 +73,9 @@ def main():
     lower = max(code - 1, 0)
     step = search_power(lower + 1) - search_power(lower)
 
-    final = sim.run(corner.folder, "final",
-                    deck(corner, "final", TOP_CODE, code, corner.vdd, corner.vddh, corner.temp), VECTORS)
+    # efficiency, supply power and the second harmonic, at the default charge tolerance
+    final = sim.run(corner.folder, "final", deck(corner, "final", TOP_CODE, code, corner.vdd, corner.vddh,
+                                                 corner.temp, sim.DEFAULT_CHARGE_TOLERANCE), VECTORS)
     untrimmed = sim.run(corner.folder, "untrimmed",
                         deck(corner, "untrimmed", TOP_CODE, MIDDLE_TRIM, corner.vdd, corner.vddh, corner.temp),
                         VECTORS)

@@ -1,8 +1,9 @@
-"""Wake-up bench: enable to top code at the highest trim, sequencer in d_cosim.
+"""Wake-up bench: enable to a target code at the highest trim, sequencer in d_cosim.
 
 A separate run, started settled at the same code and trim with the carrier on,
 gives the final cascode gate voltage and output power.
 """
+import argparse
 import math
 import sys
 
@@ -12,69 +13,52 @@ from pa import measure, sim
 
 TOP_CODE = 63
 HIGHEST_TRIM = 15
+CLOCK_DELAY_S = 5e-9
 EN_RISE_S = 100e-9
 # past 5 us after EN, and 20 more periods
-RECORD_S = EN_RISE_S + 5.2e-6 + 22 / sim.CARRIER_HZ
+RECORD_S = 5.2e-6
 REFERENCE_SETTLE_S = 300e-9
 PERIODS = 20
 TOLERANCE_V = 0.010
+# carrier periods of RF_IN ahead of RF_EN
+CARRIER_LEAD = 16
 REFERENCE_PROBES = ["v(out)", "v(xpa.vcasc)"]
 WAKE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)"]
 
 
-def wake_deck(corner):
-    period = 1 / sim.CARRIER_HZ
-    clock = 1 / 32e6
-    vdd, vddh = corner.vdd, corner.vddh
-    saved = " ".join(WAKE_PROBES)
-    targets = "\n".join(f"RTG{bit} HIS TARGET{bit} 1k" for bit in range(6))
-    trims = "\n".join(f"RTR{bit} HIS TRIM{bit} 1k" for bit in range(4))
+def wake_deck(corner, target, record):
+    clock = 1 / sim.CLOCK_HZ
+    vdd = corner.vdd
+    bias_length = sim.bias_clocks((sim.ROOT / "rtl" / "pa_sequencer.sv").read_text())
+    rf_enable = sim.rf_enable_time(bias_length, CLOCK_DELAY_S, EN_RISE_S)
+    carrier_start = rf_enable - CARRIER_LEAD / sim.CARRIER_HZ
     cosim = (sim.ROOT / "benches" / "sequencer_cosim.spice").read_text().replace("$ROOT", str(sim.ROOT))
-    return f"""wakeup bench: enable to code {TOP_CODE}, trim {HIGHEST_TRIM}
-{corner.header}
-{sim.cells(corner.netlist)}
-{sim.kit_cells(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"])}
-{cosim}
-VDD VDD 0 {vdd}
-VDDH VDDH 0 {vddh}
-VCH SUPPLY 0 {vdd}
-VCK CKS 0 PULSE(0 {vdd} 5n 200p 200p {clock / 2 - 200e-12} {clock})
+    drive = f"""VCK CKS 0 PULSE(0 {vdd} {CLOCK_DELAY_S} 200p 200p {clock / 2 - 200e-12} {clock})
 RCK CKS CLK 50
 VRS RSS 0 PWL(0 0 50n 0 50.2n {vdd})
 RRS RSS RST_N 1k
 VEN ENS 0 PWL(0 0 {EN_RISE_S} 0 {EN_RISE_S + 200e-12} {vdd})
 REN ENS EN 1k
-VHI HIS 0 {vdd}
-{targets}
-{trims}
-VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {period / 2 - 60e-12} {period})
-RRF RFS RF_IN 50
+{sim.pin_sources("TARGET", target, 6, vdd)}
+{sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
+{sim.carrier(vdd, carrier_start)}
 XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD 0 pa_sequencer_cosim
-XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
-+ DRAIN VDD VDDH 0 pa_top
-XNET DRAIN OUT SUPPLY 0 network
-RLOAD OUT 0 50
-.save {saved}
-.control
-set num_threads=1
-option method=gear
-tran 2p {RECORD_S} 0 22p
-set wr_singlescale
-set wr_vecnames
-wrdata wakeup.txt {saved}
-.endc
-.end
-"""
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD 0 pa_sequencer_cosim"""
+    return sim.rf_deck(f"wakeup bench: enable to code {target}, trim {HIGHEST_TRIM}", corner,
+                       corner.vdd, corner.vddh, corner.temp, drive, EN_RISE_S + record, 0, WAKE_PROBES,
+                       "wakeup", cosim)
 
 
-def main():
+def main(target, record, together):
     corner = sim.Corner()
-    reference = sim.run(corner.folder, "reference",
-                        sim.top_deck(corner, "reference", TOP_CODE, HIGHEST_TRIM, corner.vdd, corner.vddh,
-                                     corner.temp, REFERENCE_SETTLE_S, PERIODS, REFERENCE_PROBES),
-                        ["time"] + REFERENCE_PROBES)
-    wake = sim.run(corner.folder, "wakeup", wake_deck(corner), ["time"] + WAKE_PROBES)
+    decks = [("reference", sim.top_deck(corner, "reference", target, HIGHEST_TRIM, corner.vdd, corner.vddh,
+                                        corner.temp, REFERENCE_SETTLE_S, PERIODS, REFERENCE_PROBES),
+              ["time"] + REFERENCE_PROBES),
+             ("wakeup", wake_deck(corner, target, record), ["time"] + WAKE_PROBES)]
+    if together:
+        reference, wake = sim.run_together(corner.folder, decks)
+    else:
+        reference, wake = (sim.run(corner.folder, *deck) for deck in decks)
 
     f0 = sim.CARRIER_HZ
     end = reference["time"][-1]
@@ -104,8 +88,14 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--target", type=int, default=TOP_CODE, choices=range(64), metavar="CODE")
+    parser.add_argument("--record", type=float, default=RECORD_S, metavar="SECONDS",
+                        help="recorded time after EN, 20 carrier periods more")
+    parser.add_argument("--together", action="store_true", help="run the reference and the wake-up at once")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.target, arguments.record + 22 / sim.CARRIER_HZ, arguments.together)
     except (sim.SimulationError, measure.MeasureError) as error:
         print(f"wakeup bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -167,3 +167,22 @@ def worst(values, sense):
     if sense == "max":
         return max(values)
     raise MeasureError(f"unknown sense {sense}")
+
+
+
+# STAIRCASES
+
+def step_levels(time, values, hold, count, share=0.2):
+    """Mean of each of `count` steps held `hold` seconds from t = 0, over its last `share`."""
+    if hold <= 0 or not 0 < share <= 1:
+        raise MeasureError("a step needs a positive hold and a share of it")
+    if time[-1] < count * hold - 1e-12:
+        raise MeasureError("record ends before the last step")
+    levels = []
+    for step in range(count):
+        end = (step + 1) * hold
+        selected = (time >= end - share * hold) & (time <= end)
+        if not np.any(selected):
+            raise MeasureError(f"no samples in step {step}")
+        levels.append(float(np.mean(values[selected])))
+    return np.array(levels)

@@ -1,4 +1,5 @@
 """Decks and ngspice runs for the command benches."""
+import math
 import os
 import pathlib
 import re
@@ -9,6 +10,12 @@ from pa.measure import MeasureError, read_wrdata
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAVES = ["pa_predriver", "pa_core", "pa_dac", "pa_opamp", "pa_bias"]
 CARRIER_HZ = 915e6
+CLOCK_HZ = 32e6
+# Charge tolerance of RF runs that measure output power and voltage peaks. Against
+# ngspice's default it moved mean supply currents by 0.3 to 0.5%, the second harmonic
+# by 0.16 dB and code 1 by 0.11 dB, so runs that measure those keep the default.
+CHARGE_TOLERANCE = 1e-13
+DEFAULT_CHARGE_TOLERANCE = 1e-14
 
 
 class SimulationError(RuntimeError):
@@ -57,20 +64,41 @@ def run(folder, name, text, vectors):
 
     The deck must write `{name}.txt` with wrdata; any ngspice error fails.
     """
+    return run_together(folder, [(name, text, vectors)])[0]
+
+
+def run_together(folder, decks):
+    """Write and run several (name, text, vectors) decks at once, one ngspice each.
+
+    Returns their wrdata columns in the same order; any failure fails all.
+    """
     folder = pathlib.Path(folder)
-    deck = folder / f"{name}.spice"
-    deck.write_text(text)
-    record = folder / f"{name}.txt"
-    if record.exists():
-        record.unlink()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation interrupted|aborted", result.stdout + result.stderr, re.I | re.M):
-        raise SimulationError(f"{deck}: ngspice failed, see {name}.log")
-    try:
-        return read_wrdata(record, vectors)
-    except MeasureError as error:
-        raise SimulationError(str(error)) from error
+    started = []
+    for name, text, vectors in decks:
+        deck = folder / f"{name}.spice"
+        deck.write_text(text)
+        record = folder / f"{name}.txt"
+        if record.exists():
+            record.unlink()
+        log = open(folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        started.append((name, vectors, process, log))
+    results = []
+    for name, vectors, process, log in started:
+        process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text()
+        if process.returncode != 0 or re.search(r"^\s*Error\b|simulation interrupted|aborted", text, re.I | re.M):
+            results.append(SimulationError(f"{folder / name}.spice: ngspice failed, see {name}.log"))
+            continue
+        try:
+            results.append(read_wrdata(folder / f"{name}.txt", vectors))
+        except MeasureError as error:
+            results.append(SimulationError(str(error)))
+    for result in results:
+        if isinstance(result, SimulationError):
+            raise result
+    return results
 
 
 def pin_sources(prefix, value, width, vdd):
@@ -83,36 +111,44 @@ def pin_sources(prefix, value, width, vdd):
     return "\n".join(lines)
 
 
-def top_deck(corner, name, code, trim_code, vdd, vddh, temp, settle, periods, probes):
-    """pa_top and the network at one code and trim, carrier on from a settled operating point.
-
-    Records `probes` over the last periods (and two more) into `{name}.txt`.
-    """
+def carrier(vdd, start=0.0):
+    """RF_IN from a 50 ohm source with 60 ps edges, held low until `start`."""
     period = 1 / CARRIER_HZ
-    stop = settle + periods * period
-    start = stop - (periods + 2) * period
-    saved = " ".join(probes)
-    return f"""{name}: code {code}, trim {trim_code}
-{conditions(corner.header, vdd, vddh, temp)}
-{cells(corner.netlist)}
+    return f"""VRF RFS 0 PULSE(0 {vdd} {start} 60p 60p {period / 2 - 60e-12} {period})
+RRF RFS RF_IN 50"""
+
+
+def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
+            charge_tolerance=CHARGE_TOLERANCE):
+    """pa_top into the network and the 50 ohm load, fed from the supplies, driven by `drive`.
+
+    `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and TRIM (or what drives
+    them); `parts` holds any further subcircuits. Records `probes` from `start` to
+    `stop` into `{name}.txt`.
+    """
+    body = f"""{parts}
 VDD VDD 0 {vdd}
 VDDH VDDH 0 {vddh}
 VCH SUPPLY 0 {vdd}
-VBE BES 0 {vdd}
-RBE BES BIAS_EN 1k
-VRE RES 0 {vdd}
-RRE RES RF_EN 1k
-{pin_sources("CODE", code, 6, vdd)}
-{pin_sources("TRIM", trim_code, 4, vdd)}
-VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {period / 2 - 60e-12} {period})
-RRF RFS RF_IN 50
-XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 DRAIN VDD VDDH 0 pa_top
+{drive}
+XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
++ DRAIN VDD VDDH 0 pa_top
 XNET DRAIN OUT SUPPLY 0 network
 RLOAD OUT 0 50
+"""
+    xspice = re.search(r"^a\S*\s", body, re.I | re.M)
+    saved = " ".join(probes)
+    # XSPICE devices lower trtol to 1 unless xtrtol says otherwise, doubling the points
+    xspice_tolerance = "set xtrtol=7\n" if xspice else ""
+    return f"""{title}
+{conditions(corner.header, vdd, vddh, temp)}
+{cells(corner.netlist)}
+{body}
 .save {saved}
 .control
 set num_threads=1
-option method=gear
+{xspice_tolerance}option klu
+option method=gear chgtol={charge_tolerance:g}
 tran 2p {stop} {start} 22p
 set wr_singlescale
 set wr_vecnames
@@ -122,18 +158,54 @@ wrdata {name}.txt {saved}
 """
 
 
-def kit_cells(names):
-    """The kit's standard-cell subcircuits that a command deck instantiates."""
-    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
-        "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise SimulationError(f"can't read the kit's cell netlist: {error}") from error
-    parts = []
-    for name in names:
-        found = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S)
-        if not found:
-            raise SimulationError(f"no cell {name} in {library}")
-        parts.append(found.group(0))
-    return "\n".join(parts)
+def top_deck(corner, name, code, trim_code, vdd, vddh, temp, settle, periods, probes,
+             charge_tolerance=CHARGE_TOLERANCE):
+    """pa_top and the network at one code and trim, carrier on from a settled operating point.
+
+    Records `probes` over the last periods (and two more) into `{name}.txt`.
+    """
+    period = 1 / CARRIER_HZ
+    stop = settle + periods * period
+    start = stop - (periods + 2) * period
+    drive = f"""VBE BES 0 {vdd}
+RBE BES BIAS_EN 1k
+VRE RES 0 {vdd}
+RRE RES RF_EN 1k
+{pin_sources("CODE", code, 6, vdd)}
+{pin_sources("TRIM", trim_code, 4, vdd)}
+{carrier(vdd)}"""
+    return rf_deck(f"{name}: code {code}, trim {trim_code}", corner, vdd, vddh, temp, drive, stop, start, probes,
+                   name, charge_tolerance=charge_tolerance)
+
+
+# SEQUENCER TIMING
+
+def bias_clocks(source):
+    """Clock periods of the sequencer's BIAS state, from its RTL."""
+    found = re.search(r"BIAS_LAST\s*=\s*\d*'d(\d+)", source)
+    if not found:
+        raise SimulationError("no BIAS_LAST in rtl/pa_sequencer.sv")
+    return int(found.group(1)) + 1
+
+
+def rf_enable_time(bias_length, clock_delay, enable, clock_hz=CLOCK_HZ):
+    """When the sequencer raises RF_EN after EN rises.
+
+    The clock gate opens for the first clock edge after EN; that edge and the next
+    fill the two-stage synchroniser, the third enters BIAS, and RF_EN rises with
+    the edge that ends BIAS.
+    """
+    period = 1 / clock_hz
+    first = clock_delay + math.ceil((enable - clock_delay) / period) * period
+    if first - enable < 0.1 * period:
+        raise SimulationError("EN rises too close to a clock edge for a known start")
+    return first + (2 + bias_length) * period
+
+
+def check_operating_points(log):
+    """Fail on an operating point that only ngspice's transient fallback reached.
+
+    Such a point can leave a latch metastable, so its figures are not the circuit's.
+    """
+    if re.search(r"transient op", log, re.I):
+        raise SimulationError("an operating point needed ngspice's transient fallback")

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from pa import sim
+from pa import measure, sim
 
 HEADER = """* run at tt
 .param MC_MM_SWITCH=0
@@ -35,3 +36,80 @@ def test_corner_without_signoff_environment_fails():
     with pytest.raises(sim.SimulationError):
         sim.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "x", "SIGNOFF_VDDH": "3.3", "SIGNOFF_TEMP": "27",
                     "SIGNOFF_HEADER": "/absent", "SIGNOFF_NETLIST": "/absent", "SIGNOFF_DIR": "."})
+
+
+
+class Corner:
+    header = ".temp 85\n.param vdd=1.98 vddh=3.6\n"
+    netlist = ".subckt pa_core DRV VCASC PD_H DRAIN VDD VSS\n.ends pa_core\n"
+
+
+# SEQUENCER TIMING
+
+def test_bias_clocks_from_the_rtl():
+    assert sim.bias_clocks("localparam logic [5:0] BIAS_LAST = 6'd47;  // 48 clocks") == 48
+    with pytest.raises(sim.SimulationError):
+        sim.bias_clocks("localparam logic [5:0] BIAS_END = 6'd47;")
+
+
+def test_rf_enable_time_known_answer():
+    # an Icarus run of pa_sequencer with these edges raised RF_EN at 1692.5 ns
+    assert sim.rf_enable_time(48, 5e-9, 100e-9) == pytest.approx(1692.5e-9, abs=1e-12)
+    # EN one clock later moves RF_EN one clock later; a longer BIAS state, one clock a count
+    assert sim.rf_enable_time(48, 5e-9, 131.25e-9) == pytest.approx(1723.75e-9, abs=1e-12)
+    assert sim.rf_enable_time(49, 5e-9, 100e-9) == pytest.approx(1723.75e-9, abs=1e-12)
+
+
+def test_rf_enable_time_refuses_en_at_a_clock_edge():
+    with pytest.raises(sim.SimulationError):
+        sim.rf_enable_time(48, 5e-9, 129.5e-9)
+
+
+# DECKS
+
+def test_rf_deck_options_and_xspice_tolerance():
+    plain = sim.top_deck(Corner, "run", 63, 15, 1.8, 3.3, 27, 100e-9, 20, ["v(out)"])
+    assert "option klu" in plain
+    assert "option method=gear chgtol=1e-13" in plain
+    assert "xtrtol" not in plain
+    assert ".temp 27" in plain and ".temp 85" not in plain
+    assert ".save v(out)\n" in plain
+    fine = sim.top_deck(Corner, "run", 1, 15, 1.8, 3.3, 27, 100e-9, 20, ["v(out)"], 1e-14)
+    assert "chgtol=1e-14" in fine
+    logic = sim.rf_deck("t", Corner, 1.8, 3.3, 27, sim.carrier(1.8, 1e-6), 2e-6, 0, ["v(out)"], "run",
+                        "Aseq [a] [b] sequencer\n")
+    assert "set xtrtol=7" in logic
+    assert "PULSE(0 1.8 1e-06 " in logic
+
+
+def test_operating_point_fallback_fails():
+    sim.check_operating_points("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    with pytest.raises(sim.SimulationError):
+        sim.check_operating_points("Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+# STAIRCASES
+
+def test_step_levels_of_a_staircase():
+    hold = 0.6e-6
+    time = np.linspace(0, 64 * hold, 64 * 400 + 1)
+    code = np.minimum(np.floor(time / hold), 63)
+    # each step settles from the last level with a 20 ns time constant
+    since = time - code * hold
+    values = 0.6 + 0.025 * code - 0.025 * np.exp(-since / 20e-9)
+    levels = measure.step_levels(time, values, hold, 64)
+    assert levels[0] == pytest.approx(0.6, abs=1e-6)
+    assert levels[63] == pytest.approx(0.6 + 0.025 * 63, abs=1e-6)
+    assert np.diff(levels).min() == pytest.approx(0.025, rel=1e-4)
+
+
+def test_step_levels_short_or_bad_record_fails():
+    hold = 0.6e-6
+    time = np.linspace(0, 63 * hold, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.step_levels(time, time, hold, 64)
+    with pytest.raises(measure.MeasureError):
+        measure.step_levels(time, time, -hold, 10)
+    sparse = np.array([0.0, 64 * hold])
+    with pytest.raises(measure.MeasureError):
+        measure.step_levels(sparse, sparse, hold, 64)

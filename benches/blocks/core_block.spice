@@ -35,9 +35,9 @@ RLOAD OUT 0 50
 .meas tran de_pct param='100*pl_avg/(-ich*vdd)'
 .meas tran p_drv_mw param='-idd*vdd*1000'
 .meas tran ripple_mv param='(vc_max-vc_min)*1000'
+.option method=gear
+* ngspice -b runs the .tran itself; a run command here would repeat it
 .control
 set num_threads=1
-option method=gear
-run
 .endc
 .end
