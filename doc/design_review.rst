@@ -135,3 +135,160 @@ Second review
      - A set with a 3.1 VDD peak (K_L = 1.0 at 100 ohm, 0.3 pF trim). The drain-gate voltage is 4.55 V at most over VCASC 0.9 to 2.1 V at ff_hot.
      - wakeup: vdg_cascode_max_v
      - fixed
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists, benches and documents and by
+rerunning some of its benches. Each case is named by its number in that review. Runs
+are sign-off benches (``signoff sim signoff/pa.toml BENCH``) on the schematic unless a
+row says otherwise; ``make`` targets write their records to ``doc/records/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Status
+   * - T1
+     - The whole sign-off took about 600 CPU-minutes and 100 minutes on 8 cores.
+     - high
+     - One deck writer for every RF bench with ``option klu``, gear and a charge tolerance of 1e-13 where the figures allow it, ``xtrtol=7`` with d_cosim, no kit buffers around d_cosim, RF_IN held until shortly before RF_EN, the DAC in 0.6 us steps.
+     - the CPU table in the README, from the last whole run
+     - fixed on the schematic; the extracted core in every row is still open (listed)
+   * - T2
+     - The idle bench ran 1.5 us at 34 ms a point and was not converged in step.
+     - high
+     - RF_IN at 29 times CLK, one common period averaged from 68.75 ns, 5 ps maximum step (0.357, 0.262, 0.245 and 0.235 uA at 50, 20, 10 and 5 ps, tt).
+     - idle: iq_ua
+     - fixed
+   * - T3
+     - The README's main job took 80 minutes.
+     - medium
+     - ``make wakeup`` wakes the whole circuit to code 8; the full wake-up is ``make wakeup_full``.
+     - benches/main.toml: wakeup_quick
+     - fixed
+   * - C1
+     - The drain was at 2.5 to 3.8 V when the switch turned on.
+     - high
+     - The network retuned at 80 ohm with the smaller cascode; the trim bench prints vd_turnon_v (1.58 to 1.72 V on the schematic with the 18 um MIM). The retune on the extracted core is not done.
+     - trim: vd_turnon_v
+     - still open (listed)
+   * - C2
+     - The gate duty followed RF_IN's duty.
+     - medium
+     - The accepted RF_IN duty is 45 to 55%, with its figures in the design notes; the gate duty is 52 to 54% at 50% and does not shrink at ss.
+     - scratch runs of the trim bench's deck at 45, 50 and 55%
+     - fixed (stated)
+   * - C3
+     - Extraction would add drain capacitance that a 0.3 pF MIM could not absorb.
+     - high
+     - The MIM was grown to 0.66 pF, then shrunk to 0.29 pF by the extracted drain wiring. On the extracted core the trim bench gives 13.11 dBm at ss_hot.
+     - trim at ss_hot with the extracted core (design notes)
+     - fixed for pa_core's own row; rows of pa.toml on the schematic (listed)
+   * - C4
+     - No decoupling of the driver supply in pa_core, and ideal supplies in every bench.
+     - medium
+     - 40 pF of MIM between VDD and VSS in pa_core; a recorded run with 1 nH bonds in VDD and DRAIN and 0.5 nH in VSS.
+     - ``make package``
+     - fixed
+   * - C5
+     - H2 at the load about -20 dBc.
+     - low
+     - Printed. The 80 ohm match has a lower Q, so H2 is now -16 to -18 dBc.
+     - trim: h2_dbc
+     - printed
+   * - P1
+     - Codes 54 to 63 rose by 0.029 dB at ss_cold.
+     - high
+     - Cascode 2 x 700 um, network at 80 ohm, string shortened so that trim 15 reaches the knee of a 3 sigma low part.
+     - sweep: rise_min_db
+     - fixed (attempt 2)
+   * - P2
+     - The trim searched on the power plateau and returned 15 when the target was out of reach.
+     - medium-high
+     - The trim targets power at code 45 (0.41 dB a trim step) and fails on a target out of reach or a garbled reading.
+     - trim: trim_step_db; tests/test_trim.py
+     - fixed
+   * - P3
+     - The buffer's offset at code 0 had a sigma of 7.1 mV at ss_cold.
+     - high
+     - Input pair 4 times and mirror 8 times larger: 4.0 mV total (scratch operating points, 16 samples). A control-range row with 10 mismatch samples at ss_cold.
+     - range: range_db, 10 samples at ss_cold (control_range_mismatch)
+     - fixed
+   * - P4
+     - ``m=17 mult=17`` on kit devices.
+     - none
+     - Kept.
+     - \-
+     - kept
+   * - S1
+     - Two pull-ups leaked 5.2 uA at ff_hot.
+     - high
+     - Both pfet_01v8_hvt with 1.4 times the width.
+     - idle at ff_hot: iq_ua
+     - fixed (attempt 2)
+   * - S2
+     - A falling VDD stopped the driver with the switch on while PD_H was still low.
+     - medium
+     - A VDD-present detector on a thin-oxide stack, tripping above the driver's failure, and PD_H clamps on DRV and the switch gate in pa_core.
+     - trip: vdd_fall_trip_v; ``make vdd-fall``; ``make crossings``
+     - fixed, except at ff with VDDH 3.0 V (listed)
+   * - S3
+     - RF_IN pumped the NAND's series node below VSS.
+     - medium
+     - RF_EN on the grounded NAND device. The benches drive RF_IN between VSS and VDD.
+     - scratch run of pa_predriver at ff_hot (design notes)
+     - fixed
+   * - S4
+     - VCASC discharges with about 2.5 us after PD_H rises.
+     - low
+     - Stated in the README: the clamp is slow on purpose.
+     - \-
+     - stated
+   * - D1
+     - ``make blocks`` did not read sign-off's ``.spiceinit``.
+     - medium
+     - The block benches run with the same start-up lines.
+     - ``make blocks``
+     - fixed
+   * - D2
+     - ``core_block.spice`` ran twice and ``make blocks`` passed failed measures.
+     - medium
+     - One run; a failed measure fails ``make blocks``.
+     - ``make blocks``
+     - fixed
+   * - D3
+     - Untested measurement code.
+     - medium
+     - Tests of mean_over, period_average on a ramp, settling on a ringing signal, the supply sign, step_levels, sim.conditions, the trim procedure and the VDD-fall figures.
+     - ``make test``
+     - fixed
+   * - D4
+     - No set-up step; CI ran pytest directly and passed any verdict but FAIL and ERROR.
+     - medium
+     - ``requirements.txt`` and a set-up step; ``.ci/run`` calls ``make test`` and runs every configuration, passing only PASS or OPEN.
+     - ``.ci/run``
+     - fixed
+   * - D5
+     - Wrong statements in comments and notes.
+     - low
+     - Each corrected.
+     - \-
+     - fixed
+   * - D6
+     - Generated-looking netlists with no generator; a citation with no title; a machine path for the kit.
+     - low
+     - ``spice/pa_dac_tree.py`` writes the DAC's string and tree and a test checks it; the DAC block bench counts with a written function; the citation names its title; the kit cells are no longer read.
+     - ``make test``
+     - fixed
+   * - D7
+     - ``wakeup.py`` repeated the tail of ``top_deck``.
+     - low
+     - Both use ``pa.sim.rf_deck``.
+     - \-
+     - fixed

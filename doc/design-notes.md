@@ -24,7 +24,7 @@ Each design failure met while building the first circuit, with its cause and fix
 - **The DAC's mirror ratios were 2x off.** Mirrors of different widths fell into different model bins. Fixed with identical 2/1.5 um units and resistor-biased cascodes, which bring the ratio error to 0.1 to 0.9%.
 - **The DAC leaked 0.41 uA from VDD at ff_hot.** This came from minimum-length thin inverters at the level-shifter inputs. Fixed by lengthening them to L = 0.5 um.
 - **A mid-scale code step glitched by 250 mV.** Bit 5 switched first through a weak latch. Fixed with stronger latches and drivers scaled to the tree's fan-out. The glitch is now 50 to 150 mV for 1 to 2 ns.
-- **The first op-amp had 42 deg of phase margin.** Its output pole sat at only 1.7 x the unity-gain frequency. Fixed with a weak-inversion output sink, a feed-forward capacitor across the divider and a 7 pF Miller capacitor. The margin is now 67 to 76 deg.
+- **The first op-amp had 42 deg of phase margin.** Its output pole sat at only 1.7 x the unity-gain frequency. Fixed with a weak-inversion output sink, a feed-forward capacitor across the divider and a 7 pF Miller capacitor. The margin was then 67 to 76 deg, and is 61 to 68 deg at code 63 with the larger input pair of the mismatch fix (stability bench at tt, ss_cold and ff_hot).
 - **The op-amp overshot by 0.33 V on wake-up at ss_cold.** The class-A sink's gate fell to VSS while the source slewed C_dec. A slew clamp on the sink gate brings the overshoot to 28 mV. The clamp's floating stack node then drew up to 142 uA in power-down. A power-down clamp on that node fixed it.
 - **V_REF fell 8% toward cold.** The start-up pull-up overpowered its sense device and kept injecting current. It is now a 0.5 uA stacked pull-up.
 - **ISTR moved 2.9% over VDDH.** The cause was the output conductance of the thick PMOS in weak inversion. Cascodes brought this to 0.3%.
