@@ -112,3 +112,45 @@ The first circuit's figures are from its sign-off run, the new ones from one ben
 - **LVS stops at the schematic's estimated wire loads.** CW1 to CW4 in `spice/pa_core.spice` are ideal capacitors, which LVS refuses. With them removed, the layout matches (17 devices, 6 ports), and the planted floating decoupling unit is caught. The extraction replaces them: 471 fF on DRAIN (CW4 estimated 150 fF to VSS) and 594 fF on MID (CW3 estimated 80 fF), partly to nets other than VSS.
 - **The resized stack shorted VCASC to VDD and to PD_H, and the MIM field broke DRC.** The driver was placed from the ring's left edge, so the 140-finger stack (700 um per cascode) moved it about 30 um right, and the VDD drop to the driver decoupling landed on a VCASC unit. The 200 um hvt pull-up's 12.5 um fingers raised the PD_H trunk into the VCASC route's metal 3. The cell's right edge followed the shunt column, which now ended short of the MIM field, so the field's right units lost their metal 3 enclosure. Fix: the driver is placed over the VDD units whatever the stack's width, the VCASC route runs at least 0.6 um above the PD_H trunk, and the cell reaches past the MIM field. The script now stops with an error if the VDD drop misses its units or the VCASC route misses the gate bus.
 - **Cascode fingers of 25 um failed Magic's LU.2.** The tap bars stand about 2.1 um beyond each finger end, so the middle 2.2 um of a 25 um finger was more than 15 um from every P-tap. Fingers of 20 um pass (70 cascode fingers, switch 108 x 7.405 um). They cut the extracted core from 410 to 232 devices and the tt core bench from 57 to 40 CPU-seconds, and raised the switch stress by 10 to 14 mV. The cost is stripe current: at 50 mA a cascode drain stripe (0.5 um of metal 1, which alone passes under the VCASC bus) carries 1.43 mA and a switch MID stripe 0.93 mA, against 0.71 and 0.46 mA with 10 um fingers and about 0.33 mA at the estimated 0.65 mA/um. Neither finger length meets that estimate at 50 mA.
+
+## Run time
+
+The RF benches write their decks in one place, `pa/sim.py` (`rf_deck`): `option klu`, gear with a 22 ps maximum step, `chgtol=1e-13` where the run measures output power and voltage peaks, `set xtrtol=7` where XSPICE devices are present, and only the probed vectors saved. The wake-up deck drives the sequencer's pins through 1 kohm from bridges with 200 ps edges (no kit cells around d_cosim), and holds RF_IN low until 16 carrier periods before RF_EN rises. That time comes from the BIAS state's length in `rtl/pa_sequencer.sv` (48 clocks): RF_EN rises with the 51st gated clock edge after EN, 1.5925 us after EN; an Icarus run of the sequencer agrees.
+
+Before: the README's tt column, from the last whole sign-off run on the same circuit, or a run of the unchanged benches at tt where the README holds no figure. After: `signoff sim signoff/pa.toml BENCH --corner tt` on the schematic. CPU is user and system time of that command; other jobs shared the machine, and the same decks took up to 1.6 times longer when it was busy.
+
+| bench | figure | before | after | moved | tolerance |
+|---|---|---|---|---|---|
+| trim | peak output power (dBm) | 14.32 | 14.321 | 0.001 dB | 0.05 dB |
+| trim | output power at the middle trim (dBm) | 14.47 | 14.467 | 0.003 dB | 0.05 dB |
+| trim | VCASC at top code (V), unchanged run | 1.6242 | 1.6242 | 0.0 mV | 10 mV |
+| trim | drain peak (V) | 5.58 | 5.5831 | 0.3 mV | 20 mV |
+| trim | drain efficiency (%) | 63.9 | 63.933 | 0.03 | |
+| trim | driver and control power (mW) | 5.87 | 5.870 | 0.0 | |
+| sweep | control range (dB) | 37.4 | 37.416 | 0.004 dB against 37.412 unchanged | 0.05 dB |
+| sweep | smallest rise (dB) | 0.068 | 0.0720 | 0.004 dB against 0.0677 unchanged | 0.05 dB |
+| sweep | efficiency 6 dB backed off (%) | 33.9 | 33.91 | 0.0 | |
+| wakeup | wake-up time (us) | 3.83 | 3.8244 | under 6 ns | |
+| wakeup | VCASC of the settled run (V), unchanged deck | 2.14210 | 2.14202 | 0.08 mV | 10 mV |
+| wakeup | output power at the end (dBm) | 14.59 | 14.596 | 0.006 dB | 0.05 dB |
+| wakeup | power after wake-up against settled (dB) | 0.003 | 0.0030 | 0.000 dB | 0.05 dB |
+| wakeup | peak switch drain-source voltage (V) | 1.34 | 1.3349 | under 5 mV | 20 mV |
+| wakeup | peak cascode drain-gate voltage (V) | 3.97 | 3.9696 | under 5 mV | 20 mV |
+| wakeup | VCASC ripple (mV) | 78 | 78.3 | 0.3 mV | 10 mV |
+| dac | smallest VCASC step (mV) | 23.2 | 23.677 | 0.5 mV | 10 mV |
+| dac | VCASC at code 63 (V) | 2.14 | 2.1387 | 0.1 mV against 2.1388 unchanged | 10 mV |
+| dac | smallest step, 20 mismatch samples (mV) | 21.1 | 21.33 | 0.2 mV | 10 mV |
+
+The CPU of each bench after the change is in the README, from the last whole run.
+
+- **`chgtol=1e-13` moved supply currents, the second harmonic and code 1.** It had been measured on top-code power and stress only. At tt it moved drain efficiency by -0.29 points (63.93 to 63.64 %), driver power by +0.36 %, the second harmonic by -0.16 dB and code-1 power by +0.11 dB, which moved the control range by 0.10 dB. Runs with a 5 ps step gave 63.92 %, -19.42 dBc and -23.00 dBm, so the looser tolerance moved each figure away from the converged one. Runs that measure supply current, the second harmonic or codes below 18 (the trim bench's run at the found trim, the sweep's codes 0, 1 and 9 and its back-off run) keep ngspice's default of 1e-14; the trim search, the middle trim, the sweep's upper codes and both wake-up decks use 1e-13. The second harmonic is not converged at 22 ps even so: -19.89 dBc against -19.42 dBc at 5 ps, and code-1 power is -22.82 against -23.00 dBm.
+- **The dac bench's operating points each needed gmin stepping.** A DC sweep of the code (`dc` over a source that sets the pins through 1 kohm) agreed with the 1 us-step transient within 0.77 mV at every code, but Newton's direct iteration failed at every point, even when the code did not change, so each point took about 570 iterations and the run 39 to 48 s, near the transient's 50 s. Smaller decks traced it to pa_bias with its PD_H input driven by a transistor (the enable shifter's output stage): with PD_H from a source or a resistor the same circuit converged in 18 iterations. The bench is therefore a faster transient: each code held 0.6 us with a 50 ns maximum step and KLU, 17 s a run. Its code levels agree with the DC sweep within 0.56 mV at tt, 0.34 mV at ss_cold and 0.83 mV at ff_hot, and with the old transient within 0.49 mV at tt. The DC sweep's steps are uniform (23.74 to 23.75 mV at tt), so the spread of the transient's steps (23.68 to 23.98 mV) is settling, not the string. `benches/dac_post.py` fails if the initial operating point needed ngspice's transient fallback.
+- **The idle figure drifted with the maximum step.** With RF_IN at 29 times CLK (928 MHz), both sources start whole periods together every clock period from 6.25 ns, and the bench averages over the common period from the third clock edge, 68.75 to 100 ns; the four clock periods from 68.75 ns agreed within 0.2% at tt. Averaged from the sampled currents, it read 0.357, 0.262, 0.245 and 0.2345 uA at maximum steps of 50, 20, 10 and 5 ps (tt), so the bench uses 5 ps. The first circuit's 0.35 uA was a 50 ps figure.
+- **The main job could not be a full wake-up in 5 minutes.** The 22 ps maximum step holds through the 1.6 us before RF_EN too, about 77,000 of the points of any wake-up. A wake-up to code 16 with the settled run alongside took 5.1 minutes on a busy machine. The main job (`make wakeup`, bench wakeup_quick) wakes up to code 8. On the first circuit it recorded 2.25 us past EN in 5.2 CPU-minutes at tt and settled in 2.13 us. With the larger buffer it had not settled to 10 mV by 2.25 us nor by 2.6 us (0.778 V against 0.791 V, 12 CPU-minutes), so the main job fails today.
+- **The wake-up bench at ss_cold is close to the limit of 20 CPU-minutes.** It took 19.2 CPU-minutes (301,383 points); tt took 15.4 (306,467 points, against 844,724 before).
+- **`make blocks` read no start-up file, and the pa_core bench ran its transient twice.** `make blocks` now runs each deck with the sign-off's start-up lines (`build/spiceinit/.spiceinit`) and fails when ngspice fails, when the start-up file was not read, or when any measure fails. The pa_core bench ran its `.tran` once by itself and again with `run` in its control block; the second pass printed `failed` for four measures. It now runs once.
+
+## The drawn core in the sign-off
+
+- **The extracted core made every RF run three to four times dearer.** Magic extracts each finger as a device. With 10 um cascode fingers pa_core had 410 devices and 6.4 pF of wiring, and with 20 um fingers 232 devices. With the extracted core in `signoff/pa.toml`, the trim bench took 10.3 CPU-minutes at tt (14.53 dBm, 62.4%, trim 10) and gave 13.11 dBm and 59.4% at ss_hot, but the idle and main-job runs had not finished after 12 CPU-minutes. The rows of `signoff/pa.toml` therefore stay on the schematic for now, and only the stress row of `signoff/pa_core.toml` runs on the extracted core.
+- **Shrinking the MIM for the extraction broke the schematic's stress row.** The extracted drain wiring adds about 0.37 pF, so the shunt MIM went from 18 to 12 um. The rows that still run on the schematic then see 0.37 pF less on the drain: in the last whole run the cascode's drain-gate peak rose to 5.90 V at ff_hot (4.54 V at top code with the 18 um MIM in a scratch run), output power to 15.05 dBm at tt, and efficiency fell to 52.5% at ff_hot. Both the MIM and the wake-up time (5.13 us at ss_hot after the buffer grew) are listed, and the next step is to run the RF rows on the extracted core within the budget.
