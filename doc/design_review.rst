@@ -158,8 +158,8 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
      - The whole sign-off took about 600 CPU-minutes and 100 minutes on 8 cores.
      - high
      - One deck writer for every RF bench with ``option klu``, gear and a charge tolerance of 1e-13 where the figures allow it, ``xtrtol=7`` with d_cosim, no kit buffers around d_cosim, RF_IN held until shortly before RF_EN, the DAC in 0.6 us steps.
-     - the CPU table in the README, from the last whole run
-     - fixed on the schematic; the extracted core in every row is still open (listed)
+     - the bench table in the README, from the last whole run: 227 CPU-minutes and 41.5 minutes on 8 cores
+     - still open (listed)
    * - T2
      - The idle bench ran 1.5 us at 34 ms a point and was not converged in step.
      - high
@@ -169,9 +169,9 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - T3
      - The README's main job took 80 minutes.
      - medium
-     - ``make wakeup`` wakes the whole circuit to code 8; the full wake-up is ``make wakeup_full``.
+     - ``make wakeup`` wakes the whole circuit to code 8; the full wake-up is ``make wakeup_full``. With the larger buffer the short run does not settle within its record, and it takes 12 CPU-minutes.
      - benches/main.toml: wakeup_quick
-     - fixed
+     - still open
    * - C1
      - The drain was at 2.5 to 3.8 V when the switch turned on.
      - high
