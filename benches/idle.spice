@@ -39,20 +39,35 @@ XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TR
 XNET DRAIN OUT SUPPLY 0 network
 RLOAD OUT 0 50
 
-.save i(VDD) i(VDDH) i(VCH)
+* CHARGE METERS
+* Each supply's charge, integrated by the simulator's own rule. An average of the sampled
+* currents drifted with the step (0.262, 0.245, 0.235 uA at 20, 10, 5 ps, tt); the charge does not.
+FQDD 0 QVDD VDD 1
+FQCH 0 QVDD VCH 1
+CQDD QVDD 0 1p
+RQDD QVDD 0 1G
+FQDH 0 QVDDH VDDH 1
+CQDH QVDDH 0 1p
+RQDH QVDDH 0 1G
+
+.save v(QVDD) v(QVDDH)
 .control
 set num_threads=1
 option klu
-* The figure moved 0.357, 0.262, 0.245 and 0.235 uA at maximum steps of 50, 20, 10 and 5 ps (tt).
-tran 1p 100n 0 5p
+* 0.2309, 0.2303, 0.2284 and 0.2284 uA at maximum steps of 50, 20, 10 and 5 ps (tt)
+tran 1p 100.1n 0 10p
 
 * CURRENTS
-* over one common period of CLK and RF_IN from the third clock edge, 18.75 ns after RST_N rises
-meas tran idd avg i(VDD) from=68.75n to=100n
-meas tran iddh avg i(VDDH) from=68.75n to=100n
-meas tran ichoke avg i(VCH) from=68.75n to=100n
-let iq_vdd = -(idd+ichoke)*1e6
-let iq_vddh = -iddh*1e6
+* over one common period of CLK and RF_IN from the third clock edge, 18.75 ns after RST_N
+* rises: the charge that crossed each meter's capacitor, and its resistor's share
+meas tran qdd_start find v(QVDD) at=68.75n
+meas tran qdd_end find v(QVDD) at=100n
+meas tran qdd_mean avg v(QVDD) from=68.75n to=100n
+meas tran qdh_start find v(QVDDH) at=68.75n
+meas tran qdh_end find v(QVDDH) at=100n
+meas tran qdh_mean avg v(QVDDH) from=68.75n to=100n
+let iq_vdd = -(1p*(qdd_end-qdd_start)/31.25n+qdd_mean/1G)*1e6
+let iq_vddh = -(1p*(qdh_end-qdh_start)/31.25n+qdh_mean/1G)*1e6
 let iq = iq_vdd+iq_vddh
 echo "iq_vdd_ua = $&iq_vdd"
 echo "iq_vddh_ua = $&iq_vddh"

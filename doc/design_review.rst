@@ -163,7 +163,7 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - T2
      - The idle bench ran 1.5 us at 34 ms a point and was not converged in step.
      - high
-     - RF_IN at 29 times CLK, one common period averaged from 68.75 ns, 5 ps maximum step (0.357, 0.262, 0.245 and 0.235 uA at 50, 20, 10 and 5 ps, tt).
+     - RF_IN at 29 times CLK, the supply charge over one common period from 68.75 ns, 10 ps maximum step (0.2309, 0.2303, 0.2284 and 0.2284 uA at 50, 20, 10 and 5 ps, tt).
      - idle: iq_ua
      - fixed
    * - T3

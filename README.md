@@ -75,7 +75,7 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 | wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded 5.2 us past EN | 28 min | 4 |
 | range | command | codes 1 and 63 at trim 15, 10 mismatch samples at ss_cold | 2 min a sample | 10 |
 | dac | deck | one carrier-free transient through all 64 codes at trim 15, 0.6 us a code | 17 s | 24 (20 mismatch samples) |
-| idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, one common period at a 5 ps step | 11 min | 4 |
+| idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 10 ps step | 4.1 min at ff_hot (alone, after the last whole run) | 4 |
 | stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 6 s | 4 |
 | startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 22 s | 14 (10 mismatch samples) |
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it | 12 s | 0 |

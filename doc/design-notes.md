@@ -145,7 +145,7 @@ The CPU of each bench after the change is in the README, from the last whole run
 
 - **`chgtol=1e-13` moved supply currents, the second harmonic and code 1.** It had been measured on top-code power and stress only. At tt it moved drain efficiency by -0.29 points (63.93 to 63.64 %), driver power by +0.36 %, the second harmonic by -0.16 dB and code-1 power by +0.11 dB, which moved the control range by 0.10 dB. Runs with a 5 ps step gave 63.92 %, -19.42 dBc and -23.00 dBm, so the looser tolerance moved each figure away from the converged one. Runs that measure supply current, the second harmonic or codes below 18 (the trim bench's run at the found trim, the sweep's codes 0, 1 and 9 and its back-off run) keep ngspice's default of 1e-14; the trim search, the middle trim, the sweep's upper codes and both wake-up decks use 1e-13. The second harmonic is not converged at 22 ps even so: -19.89 dBc against -19.42 dBc at 5 ps, and code-1 power is -22.82 against -23.00 dBm.
 - **The dac bench's operating points each needed gmin stepping.** A DC sweep of the code (`dc` over a source that sets the pins through 1 kohm) agreed with the 1 us-step transient within 0.77 mV at every code, but Newton's direct iteration failed at every point, even when the code did not change, so each point took about 570 iterations and the run 39 to 48 s, near the transient's 50 s. Smaller decks traced it to pa_bias with its PD_H input driven by a transistor (the enable shifter's output stage): with PD_H from a source or a resistor the same circuit converged in 18 iterations. The bench is therefore a faster transient: each code held 0.6 us with a 50 ns maximum step and KLU, 17 s a run. Its code levels agree with the DC sweep within 0.56 mV at tt, 0.34 mV at ss_cold and 0.83 mV at ff_hot, and with the old transient within 0.49 mV at tt. The DC sweep's steps are uniform (23.74 to 23.75 mV at tt), so the spread of the transient's steps (23.68 to 23.98 mV) is settling, not the string. `benches/dac_post.py` fails if the initial operating point needed ngspice's transient fallback.
-- **The idle figure drifted with the maximum step.** With RF_IN at 29 times CLK (928 MHz), both sources start whole periods together every clock period from 6.25 ns, and the bench averages over the common period from the third clock edge, 68.75 to 100 ns; the four clock periods from 68.75 ns agreed within 0.2% at tt. Averaged from the sampled currents, it read 0.357, 0.262, 0.245 and 0.2345 uA at maximum steps of 50, 20, 10 and 5 ps (tt), so the bench uses 5 ps. The first circuit's 0.35 uA was a 50 ps figure.
+- **The idle figure drifted with the maximum step.** With RF_IN at 29 times CLK (928 MHz), both sources start whole periods together every clock period from 6.25 ns, and the bench averages over the common period from the third clock edge, 68.75 to 100 ns; the four clock periods from 68.75 ns agreed within 0.2% at tt. Averaged from the sampled currents, it read 0.357, 0.262, 0.245, 0.2345 and 0.2296 uA at maximum steps of 50, 20, 10, 5 and 2.5 ps (tt), still falling. The deck now integrates each supply's current into a 1 pF meter capacitor, so the charge is taken by the simulator's own integration rule: 0.2309, 0.2303, 0.2284 and 0.2284 uA at 50, 20, 10 and 5 ps (tt, first circuit), and the bench uses 10 ps. The first circuit's 0.35 uA was a 50 ps figure. On the present circuit the meter reads 0.311 uA at ff_hot in 4.1 CPU-minutes, against 0.3145 uA from the 5 ps sampled average of the last whole run.
 - **The main job could not be a full wake-up in 5 minutes.** The 22 ps maximum step holds through the 1.6 us before RF_EN too, about 77,000 of the points of any wake-up. A wake-up to code 16 with the settled run alongside took 5.1 minutes on a busy machine. The main job (`make wakeup`, bench wakeup_quick) wakes up to code 8. On the first circuit it recorded 2.25 us past EN in 5.2 CPU-minutes at tt and settled in 2.13 us. With the larger buffer it had not settled to 10 mV by 2.25 us nor by 2.6 us (0.778 V against 0.791 V, 12 CPU-minutes), so the main job fails today.
 - **The wake-up bench at ss_cold is close to the limit of 20 CPU-minutes.** It took 19.2 CPU-minutes (301,383 points); tt took 15.4 (306,467 points, against 844,724 before).
 - **`make blocks` read no start-up file, and the pa_core bench ran its transient twice.** `make blocks` now runs each deck with the sign-off's start-up lines (`build/spiceinit/.spiceinit`) and fails when ngspice fails, when the start-up file was not read, or when any measure fails. The pa_core bench ran its `.tran` once by itself and again with `run` in its control block; the second pass printed `failed` for four measures. It now runs once.
