@@ -4,7 +4,7 @@ KIT_HEADERS := $(CORNERS:%=build/kit_%.spice)
 
 .PHONY: all test signoff wakeup wakeup_full blocks clean
 
-all: cosim seqnet layout $(KIT_HEADERS)
+all: cosim seqnet layout extract $(KIT_HEADERS)
 
 include mk/sequencer.mk
 include mk/records.mk

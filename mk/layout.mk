@@ -7,3 +7,12 @@ PYTHON_EXE ?= python3
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/pa_core.py build/layout/pa_core.gds doc/pa_core_layout.png
+
+# The extracted core that signoff/pa.toml simulates: Magic's capacitance-only netlist
+# of the drawn pa_core (signoff extract), with the parallel fingers of each device
+# merged into one nf device, which halves the time of every RF run
+.PHONY: extract
+
+extract: layout
+	signoff extract signoff/pa_core.toml pa_core
+	python3 layout/fingers.py build/extracted/pa_core.spice > build/extracted/pa_core.merged.spice
