@@ -3,25 +3,13 @@ import sys
 
 from pa import measure, sim
 
-SETTLE_S = 150e-9
-PERIODS = 20
 HIGHEST_TRIM = 15
-VECTORS = ["time", "v(out)"]
-
-
-def power_dbm(corner, code):
-    name = f"code{code}"
-    text = sim.top_deck(corner, name, code, HIGHEST_TRIM, corner.vdd, corner.vddh, corner.temp,
-                        SETTLE_S, PERIODS, VECTORS[1:])
-    record = sim.run(corner.folder, name, text, VECTORS)
-    time = record["time"]
-    return measure.dbm(measure.harmonic_power(time, record["v(out)"], 50.0, sim.CARRIER_HZ, time[-1], PERIODS))
 
 
 def main():
     corner = sim.Corner()
-    bottom = power_dbm(corner, 1)
-    top = power_dbm(corner, 63)
+    bottom = measure.dbm(sim.output_at_code(corner, 1, HIGHEST_TRIM)[0])
+    top = measure.dbm(sim.output_at_code(corner, 63, HIGHEST_TRIM)[0])
     print(f"pout_code1_dbm = {bottom:.6g}")
     print(f"pout_code63_dbm = {top:.6g}")
     print(f"range_db = {top - bottom:.6g}")

@@ -6,15 +6,14 @@ import numpy as np
 
 from pa import measure, sim, trim
 
-SETTLE_S = 100e-9
-PERIODS = 20
+PERIODS = sim.PERIODS
 TOP_CODE = 63
 MIDDLE_TRIM = 8
 VECTORS = ["time", "v(out)", "v(drain)", "i(vch)", "i(vdd)", "i(vddh)", "v(xpa.vcasc)", "v(xpa.xcore.gate)"]
 
 
-def deck(corner, name, code, trim_code, vdd, vddh, temp, tolerance=sim.CHARGE_TOLERANCE):
-    return sim.top_deck(corner, name, code, trim_code, vdd, vddh, temp, SETTLE_S, PERIODS, VECTORS[1:],
+def deck(corner, name, code, trim_code, vdd, vddh, temp, tolerance=None):
+    return sim.top_deck(corner, name, code, trim_code, vdd, vddh, temp, sim.SETTLE_S, PERIODS, VECTORS[1:],
                         tolerance)
 
 

@@ -17,8 +17,9 @@ CLOCK_DELAY_S = 5e-9
 EN_RISE_S = 100e-9
 # past 5 us after EN, and 20 more periods
 RECORD_S = 5.2e-6
+# VCASC of the reference moved 2.4 mV from 100 to 300 ns of carrier at tt
 REFERENCE_SETTLE_S = 300e-9
-PERIODS = 20
+PERIODS = sim.PERIODS
 TOLERANCE_V = 0.010
 # carrier periods of RF_IN ahead of RF_EN
 CARRIER_LEAD = 16

@@ -4,15 +4,23 @@ Usage: python3 layout/fingers.py EXTRACTED > MERGED
 
 Magic writes each finger of the switch and the cascode as its own transistor. With
 capacitance-only extraction every finger of a device joins the same four nets, so the
-fingers are one transistor of nf fingers: the merged device has the summed width,
-drain and source areas and perimeters, and the per-finger width that picks the kit's
-model bin. Wiring capacitors and MIM capacitors pass unchanged. Any line this does not
+fingers are transistors of nf fingers: each merged device has the summed width, drain
+and source areas and perimeters, and the per-finger width that picks the kit's model
+bin. Wiring capacitors and MIM capacitors pass unchanged. Any line this does not
 understand stops the merge.
+
+The kit's models give every instance its own body network (rbodymod 1, 50 ohm each), which
+does not scale with nf, so one device of N fingers has N times the body resistance of
+the fingers drawn apart. Devices of at most MOST_FINGERS keep that within a factor of ten.
 """
+import math
 import re
 import sys
 
 DIMENSIONS = ("ad", "as", "pd", "ps")
+# against Magic's netlist at tt, code 63, trim 15: 0.002 dB, 0.1 point of efficiency and
+# 2 mV of drain peak with 10; 0.027 dB, 0.9 point and 23 mV with the 70 cascode fingers as one
+MOST_FINGERS = 10
 
 
 class FingerError(ValueError):
@@ -80,9 +88,13 @@ def merge(text):
     for index, (key, group) in enumerate(groups.items()):
         model, gate, body, length, width, drain, source = key
         count = group["count"]
-        sizes = " ".join(f"{name}={group[name]:.6g}" for name in DIMENSIONS)
-        devices.append(f"XF{index} {drain} {gate} {source} {body} {model} "
-                       f"w={width * count:.6g} l={length:.6g} nf={count} {sizes}")
+        parts = math.ceil(count / MOST_FINGERS)
+        # fingers shared out evenly, the first devices taking one more
+        shares = [count // parts + (1 if part < count % parts else 0) for part in range(parts)]
+        for part, fingers in enumerate(shares):
+            sizes = " ".join(f"{name}={group[name] * fingers / count:.6g}" for name in DIMENSIONS)
+            devices.append(f"XF{index}_{part} {drain} {gate} {source} {body} {model} "
+                           f"w={width * fingers:.6g} l={length:.6g} nf={fingers} {sizes}")
     return "\n".join(head + devices + tail) + "\n"
 
 

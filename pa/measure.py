@@ -169,6 +169,36 @@ def worst(values, sense):
     raise MeasureError(f"unknown sense {sense}")
 
 
+# POWER OVER THE CODES
+
+def _code_powers(codes, powers_dbm):
+    codes, powers = list(codes), [float(power) for power in powers_dbm]
+    if len(codes) != len(powers) or len(codes) < 2:
+        raise MeasureError("codes and powers must pair up, at least two of them")
+    if any(high <= low for low, high in zip(codes, codes[1:])):
+        raise MeasureError("codes must rise")
+    if any(math.isnan(power) for power in powers):
+        raise MeasureError("a power is missing")
+    return codes, powers
+
+
+def smallest_rise(codes, powers_dbm):
+    """Smallest rise of power (dB) between consecutive codes, a fall counted negative."""
+    codes, powers = _code_powers(codes, powers_dbm)
+    return min(high - low for low, high in zip(powers, powers[1:]))
+
+
+def backoff_code(codes, powers_dbm, backoff_db):
+    """The code `backoff_db` below the last code's power, interpolated in dB between codes."""
+    codes, powers = _code_powers(codes, powers_dbm)
+    goal = powers[-1] - backoff_db
+    for index in range(len(codes) - 1):
+        low, high = powers[index], powers[index + 1]
+        if low <= goal <= high and high > low:
+            share = (goal - low) / (high - low)
+            return round(codes[index] + share * (codes[index + 1] - codes[index]))
+    raise MeasureError(f"no code lies {backoff_db} dB below the last code")
+
 
 # STAIRCASES
 

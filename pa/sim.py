@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 
+from pa import measure
 from pa.measure import MeasureError, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -13,9 +14,15 @@ CARRIER_HZ = 915e6
 CLOCK_HZ = 32e6
 # Charge tolerance of RF runs that measure output power and voltage peaks. Against
 # ngspice's default it moved mean supply currents by 0.3 to 0.5%, the second harmonic
-# by 0.16 dB and code 1 by 0.11 dB, so runs that measure those keep the default.
+# by 0.16 dB and code 1 by 0.6 dB, so runs that measure those keep the default.
 CHARGE_TOLERANCE = 1e-13
 DEFAULT_CHARGE_TOLERANCE = 1e-14
+# below this code the output is over 15 dB down, where the looser tolerance misleads
+LOOSE_CHARGE_FROM = 18
+# a run at one code starts from its operating point with the loop settled; 100 ns of
+# carrier moved code 1 and code 63 by under 0.02 dB against 300 ns
+SETTLE_S = 100e-9
+PERIODS = 20
 
 
 class SimulationError(RuntimeError):
@@ -158,12 +165,20 @@ wrdata {name}.txt {saved}
 """
 
 
+def charge_tolerance_at(code):
+    """The charge tolerance of a run that measures output power at `code`."""
+    return CHARGE_TOLERANCE if code >= LOOSE_CHARGE_FROM else DEFAULT_CHARGE_TOLERANCE
+
+
 def top_deck(corner, name, code, trim_code, vdd, vddh, temp, settle, periods, probes,
-             charge_tolerance=CHARGE_TOLERANCE):
+             charge_tolerance=None):
     """pa_top and the network at one code and trim, carrier on from a settled operating point.
 
-    Records `probes` over the last periods (and two more) into `{name}.txt`.
+    Records `probes` over the last periods (and two more) into `{name}.txt`. The
+    charge tolerance defaults to the one for output power at `code`.
     """
+    if charge_tolerance is None:
+        charge_tolerance = charge_tolerance_at(code)
     period = 1 / CARRIER_HZ
     stop = settle + periods * period
     start = stop - (periods + 2) * period
@@ -176,6 +191,22 @@ RRE RES RF_EN 1k
 {carrier(vdd)}"""
     return rf_deck(f"{name}: code {code}, trim {trim_code}", corner, vdd, vddh, temp, drive, stop, start, probes,
                    name, charge_tolerance=charge_tolerance)
+
+
+def output_at_code(corner, code, trim_code, name=None, charge_tolerance=None):
+    """Output power at the fundamental and drain supply power (W) at one code and trim.
+
+    At the corner's supplies and temperature, after SETTLE_S of carrier, over PERIODS.
+    """
+    name = name or f"code{code}_trim{trim_code}"
+    vectors = ["time", "v(out)", "i(vch)"]
+    text = top_deck(corner, name, code, trim_code, corner.vdd, corner.vddh, corner.temp, SETTLE_S, PERIODS,
+                    vectors[1:], charge_tolerance)
+    record = run(corner.folder, name, text, vectors)
+    time = record["time"]
+    power = measure.harmonic_power(time, record["v(out)"], 50.0, CARRIER_HZ, time[-1], PERIODS)
+    drain = corner.vdd * -measure.mean_over(time, record["i(vch)"], CARRIER_HZ, time[-1], PERIODS)
+    return power, drain
 
 
 # SEQUENCER TIMING

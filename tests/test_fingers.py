@@ -23,7 +23,7 @@ Cw0 D VSS 1.5e-14
 
 
 def devices(text):
-    return {" ".join(line.split()[1:]) for line in text.splitlines() if line.startswith("XF")}
+    return [" ".join(line.split()[1:]) for line in text.splitlines() if line.startswith("XF")]
 
 
 def test_parallel_fingers_become_one_device_with_sums_on_each_side():
@@ -37,6 +37,18 @@ def test_other_gates_and_finger_widths_stay_apart():
     assert f"D VSS mid VSS {NFET} w=5 l=0.15 nf=1 ad=1 as=2 pd=4 ps=6" in merged
     assert f"D G mid VSS {NFET} w=7 l=0.15 nf=1 ad=1 as=2 pd=4 ps=6" in merged
     assert len(merged) == 3
+
+
+def test_many_fingers_are_shared_out_at_most_ten_a_device():
+    extra = [f"X{index} D G mid VSS {NFET} ad=1 pd=4 as=2 ps=6 w=5 l=0.15" for index in range(10, 33)]
+    merged = devices(fingers.merge(EXTRACTED.replace(".ends", "\n".join(extra) + "\n.ends")))
+    # the 3 fingers above and these 23: 26 as 9, 9 and 8, each with its share of the sums
+    shares = sorted(line for line in merged if line.startswith(f"D G mid VSS {NFET} w=") and "w=7 " not in line)
+    assert [line.split()[7] for line in shares] == ["nf=8", "nf=9", "nf=9"]
+    assert [line.split()[5] for line in shares] == ["w=40", "w=45", "w=45"]
+    source_areas = [float(line.split()[9].removeprefix("as=")) for line in shares]
+    assert sum(source_areas) == pytest.approx(7 + 23 * 2, rel=1e-5)
+    assert source_areas[0] == pytest.approx(53 * 8 / 26, rel=1e-5)
 
 
 def test_capacitors_pass_unchanged():

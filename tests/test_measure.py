@@ -214,3 +214,37 @@ def test_read_wrdata_missing_and_garbled(tmp_path):
     path.write_text("")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["v(out)"])
+
+
+# POWER OVER THE CODES
+
+def test_smallest_rise_finds_the_flattest_pair_and_a_fall():
+    codes = [0, 9, 18, 27]
+    assert measure.smallest_rise(codes, [-30.0, -10.0, 5.0, 5.5]) == pytest.approx(0.5)
+    assert measure.smallest_rise(codes, [-30.0, -10.0, 5.5, 5.0]) == pytest.approx(-0.5)
+    assert measure.smallest_rise(codes, [-30.0, -29.8, 5.0, 15.0]) == pytest.approx(0.2)
+
+
+def test_backoff_code_interpolates_in_db():
+    codes = [0, 9, 18, 27, 36]
+    # 6 dB below 12 dBm is 6 dBm, a third of the way from code 18 (4 dBm) to 27 (10 dBm): 21
+    assert measure.backoff_code(codes, [-30.0, -5.0, 4.0, 10.0, 12.0], 6.0) == 21
+    assert measure.backoff_code(codes, [-30.0, -5.0, 4.0, 10.0, 12.0], 2.0) == 27
+
+
+@pytest.mark.parametrize("codes, powers", [
+    ([0, 9], [1.0]),
+    ([9, 0], [1.0, 2.0]),
+    ([0, 9], [1.0, float("nan")]),
+    ([0], [1.0]),
+])
+def test_code_powers_garbled_fail(codes, powers):
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_rise(codes, powers)
+    with pytest.raises(measure.MeasureError):
+        measure.backoff_code(codes, powers, 6.0)
+
+
+def test_backoff_code_out_of_range_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.backoff_code([0, 9, 18], [10.0, 11.0, 12.0], 6.0)

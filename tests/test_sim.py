@@ -82,6 +82,12 @@ def test_rf_deck_options_and_xspice_tolerance():
     assert "PULSE(0 1.8 1e-06 " in logic
 
 
+def test_low_codes_keep_the_default_charge_tolerance():
+    for code, tolerance in [(0, "1e-14"), (17, "1e-14"), (18, "1e-13"), (63, "1e-13")]:
+        deck = sim.top_deck(Corner, "run", code, 15, 1.8, 3.3, 27, 100e-9, 20, ["v(out)"])
+        assert f"chgtol={tolerance}\n" in deck
+
+
 def test_operating_point_fallback_fails():
     sim.check_operating_points("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     with pytest.raises(sim.SimulationError):
