@@ -54,8 +54,9 @@ RQDH QVDDH 0 1G
 .control
 set num_threads=1
 option klu
-* 0.2309, 0.2303, 0.2284 and 0.2284 uA at maximum steps of 50, 20, 10 and 5 ps (tt)
-tran 1p 100.1n 0 10p
+* 0.2309, 0.2303, 0.2284 and 0.2284 uA at maximum steps of 50, 20, 10 and 5 ps (tt, first
+* circuit): 20 ps is within 1%
+tran 1p 100.1n 0 20p
 
 * CURRENTS
 * over one common period of CLK and RF_IN from the third clock edge, 18.75 ns after RST_N

@@ -15,8 +15,9 @@ TOP_CODE = 63
 HIGHEST_TRIM = 15
 CLOCK_DELAY_S = 5e-9
 EN_RISE_S = 100e-9
-# past 5 us after EN, and 20 more periods
-RECORD_S = 5.2e-6
+# to the specification's 5 us after EN; 22 periods more are added for the power after a
+# settling at the limit
+RECORD_S = 5.0e-6
 # VCASC of the reference moved 2.4 mV from 100 to 300 ns of carrier at tt
 REFERENCE_SETTLE_S = 300e-9
 PERIODS = sim.PERIODS
