@@ -1,17 +1,31 @@
 .subckt pa_dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BIAS_EN ISTR PD_H VDAC VTR VDD VDDH VSS
 
 * VDD-PRESENT DETECTOR
-* VDD is present once it drives a few uA through an lvt pfet and an nfet diode in series, and
-* the mirror sinks the pull-up's 1.5 uA: 1.26 V at tt, 1.50 V at ss_cold, 1.18 V at ss_hot and
-* 1.07 V at ff_hot (trip bench). The stack's two thin-oxide thresholds follow the driver chain,
-* which stops switching at 1.12, 1.29, 1.11 and 0.97 V. BIAS_EN gates the stack and the sense, so
-* power-down reads as VDD missing (PD_H high, as BIAS_EN low gives anyway) and draws nothing.
-* The pull-up carries about 1.5 uA only while the sense is on.
-Xdetect_drop detect_gate detect_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdetect_diode_n detect_gate detect_gate detect_foot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdetect_enable detect_foot BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdetect_mirror detect_sense detect_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-Xdetect_cascode vdd_missing_raw BIAS_EN detect_sense VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps the thin sense under VDD
+* The driver chain fails when its hvt pull-ups can no longer charge the switch gate within half
+* a carrier period. A long hvt pfet with its gate at VSS copies that into a resistor, which stands
+* for the gate's load at the carrier rate; VDD is present once the drop passes the NAND's threshold.
+* The comparison stays in the VDD domain, so VDDH does not move the trip. Falling trip 1.36 V at tt,
+* 1.45 V at ss_cold, 1.31 V at ss_hot, 1.28 V at ff_hot, 0.09 V or more above the driver's failure
+* at every corner and crossing (trip bench). BIAS_EN gates the load and the NAND, so power-down
+* reads as VDD missing (PD_H high, as BIAS_EN low gives anyway) and draws nothing.
+Xdetect_pull_a detect_mid VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdetect_pull_b detect_drive VSS detect_mid VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a short channel tracked the driver worse: 0.14 V low at ff, 85 C
+Xdetect_load detect_drive detect_foot VSS sky130_fd_pr__res_high_po_0p35 l=600 ; 600 kohm, about 2 uA at 1.62 V
+Xdetect_enable detect_foot BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwire_detect detect_drive VSS 5f
+
+* VDD-present and enabled
+Xdetect_nand_a detect_nand detect_drive detect_nand_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdetect_nand_b detect_nand_mid BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdetect_nand_pa detect_nand detect_drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdetect_nand_pb detect_nand BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdetect_buffer_n detect_on detect_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdetect_buffer_p detect_on detect_nand VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* To VDDH
+* the thick sense sees the full VDD on its gate at the trip, far above the pull-up's 1.5 uA
+Xdetect_sense vdd_missing_raw detect_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdetect_pullup vdd_missing_raw VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdetect_inverter_n vdd_present vdd_missing_raw VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low trip point
 Xdetect_inverter_p vdd_present vdd_missing_raw VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
