@@ -235,9 +235,9 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - S2
      - A falling VDD stopped the driver with the switch on while PD_H was still low.
      - medium
-     - A VDD-present detector on a thin-oxide stack, tripping above the driver's failure, and PD_H clamps on DRV and the switch gate in pa_core.
+     - A VDD-present detector that compares a long hvt pfet with a resistor in the VDD domain, tripping 0.09 V or more above the driver's failure at every corner and crossing and with VDDH from 3.0 to 3.6 V, and PD_H clamps on DRV and the switch gate in pa_core.
      - trip: vdd_fall_trip_v; ``make vdd-fall``; ``make crossings``
-     - fixed, except at ff with VDDH 3.0 V (listed)
+     - fixed
    * - S3
      - RF_IN pumped the NAND's series node below VSS.
      - medium
