@@ -38,7 +38,7 @@ Each design failure met while building the first circuit, with its cause and fix
 - **RF_IN pumped the predriver's NAND below VSS.** With RF_EN low, each falling RF_IN edge coupled the series node of the NAND through the grounded device, to -0.17 V, so the upper device saw 2.16 V at ff_hot. RF_EN now drives the grounded device and RF_IN the one at the output. In a scratch run of pa_predriver at ff_hot with RF_EN low and RF_IN running, the series node now stays near 1.5 V and the upper device sees at most 0.90 V, against 0.04 V and 2.19 V with the old order.
 - **Package inductance.** With 1 nH bonds in VDD and DRAIN and 0.5 nH in VSS, top code at ss_hot gives 12.63 dBm and 56.2% against 13.24 dBm and 58.0% without them, with 143 mV peak to peak on the core's ground and 214 mV on its VDD (`make package`, schematic, before the output stage was resized). The 40 pF of driver decoupling in pa_core keeps the ground bounce below the 240 mV that 0.5 nH alone gave without it. Part of the loss is the 1 nH drain bond in series with the network, which a board would absorb in its match.
 
-- **The trip point falls with VDDH.** At the crossing of ff, 85 C and 1.62 V with VDDH at 3.0 V, the detector trips at 0.975 V with VDD falling (trip bench on the crossings configuration), against 1.07 V at ff_hot with VDDH at 3.6 V. That is no higher than the 0.97 V at which the driver chain stops switching at ff_hot. The pull-up is a thick pfet with its gate at VSS, so its current falls with VDDH and the mirror needs less VDD to overcome it. It is listed in `signoff/pending`.
+- **The trip point falls with VDDH.** At the crossing of ff, 85 C and 1.62 V with VDDH at 3.0 V, the detector trips at 0.975 V with VDD falling (trip bench on the crossings configuration), against 1.07 V at ff_hot with VDDH at 3.6 V. That is no higher than the 0.97 V at which the driver chain stops switching at ff_hot. The pull-up is a thick pfet with its gate at VSS, so its current falls with VDDH and the mirror needs less VDD to overcome it. The detector was rebuilt for it (VDD-present detector at the crossings, below).
 
 ## Mismatch
 
@@ -154,3 +154,30 @@ The CPU of each bench after the change is in the README, from the last whole run
 
 - **The extracted core made every RF run three to four times dearer.** Magic extracts each finger as a device. With 10 um cascode fingers pa_core had 410 devices and 6.4 pF of wiring, and with 20 um fingers 232 devices. With the extracted core in `signoff/pa.toml`, the trim bench took 10.3 CPU-minutes at tt (14.53 dBm, 62.4%, trim 10) and gave 13.11 dBm and 59.4% at ss_hot, but the idle and main-job runs had not finished after 12 CPU-minutes. The rows of `signoff/pa.toml` therefore stay on the schematic for now, and only the stress row of `signoff/pa_core.toml` runs on the extracted core.
 - **Shrinking the MIM for the extraction broke the schematic's stress row.** The extracted drain wiring adds about 0.37 pF, so the shunt MIM went from 18 to 12 um. The rows that still run on the schematic then see 0.37 pF less on the drain: in the last whole run the cascode's drain-gate peak rose to 5.90 V at ff_hot (4.54 V at top code with the 18 um MIM in a scratch run), output power to 15.05 dBm at tt, and efficiency fell to 52.5% at ff_hot. Both the MIM and the wake-up time (5.13 us at ss_hot after the buffer grew) are listed, and the next step is to run the RF rows on the extracted core within the budget.
+
+## VDD-present detector at the crossings
+
+Runs named "driver scratch" are pa_predriver and the extracted pa_core (`build/extracted/pa_core.merged.spice`) with the network and 50 ohm, the carrier on, PD_H held low through 1 kohm and VCASC at 1.8 V behind 1 kohm, while VDD falls over 2 us (from 1.62 V, or 1.5 V at ff_hot); the driver fails where the switch gate's swing in a 10 ns window first falls below VDD/2. Runs named "detector scratch" are the detector's devices alone under a DC sweep of VDD, with BIAS_EN tied to VDD through 1 kohm. Both use sign-off's `.spiceinit` and the kit's corner files. Trip figures are the trip bench (`signoff sim`, 40 us ramps, schematic pa_dac) on `signoff/pa.toml` or on `benches/crossings/crossings.toml`.
+
+- **The driver now fails above the old detector's trip.** With the hvt pull-ups of the idle fix in pa_predriver and pa_core, the driver stops switching at 1.20 V at tt, 1.34 V at ss_cold, 1.21 V at ss_hot, 1.13 V at ff_hot and 1.25 V at ff, -40 C (driver scratch), against the 1.12, 1.29, 1.11 and 0.97 V measured before them. The gate's swing collapses low first, and the switch then sticks on with about 85 mA from VDD below 1.20 V at ss_cold, 1.02 V at ff, -40 C, 1.00 V at tt and 0.97 V at ss_hot; at ff, 85 C it did not stick on above 0.7 V. The old detector tripped at 1.18 V at ss_hot, 1.07 V at ff_hot and 0.975 V at ff, 85 C, 1.62 V with VDDH 3.0 V (ff_hot_low), all below the driver's failure. Fix: the new detector below.
+- **The trip fell with VDDH.** The detector compared the VDD stack's mirrored current with a thick pfet pull-up from VDDH whose gate sat at VSS, so the reference current grew about as (VDDH - V_T)^2. At ff, 85 C the trip was 1.071 V with VDDH at 3.6 V and 0.981 V at 3.0 V (detector scratch; 1.067 and 0.975 V on the trip bench). Fix: the comparison now stays in the VDD domain, and a thick nfet, whose gate sees the full VDD at the trip, only carries the result to VDDH. The trip is now the same to 1 mV with VDDH at 3.0 and 3.6 V at tt, at ss and at ff, each at -40 and 85 C (detector scratch), and 1.446 V at ss_cold and 1.280 V at ff_hot with VDDH at either end (trip bench on a scratch configuration with the VDDH swapped).
+- **Two diodes spread twice as far as the driver.** The VDD at which 1 uA flows through the lvt pfet and nfet diodes ran from 0.89 V (ff, 85 C) to 1.41 V (ss, -40 C), against 1.13 to 1.34 V for the driver's failure, and in weak inversion it moved by -2.8 mV/K at ss against the driver's -1.0 mV/K (detector scratch). The driver fails when its hvt pull-ups can no longer charge the switch gate within half a carrier period, so the detector now copies that: a long hvt pfet (two in series, each 1 by 2 um) with its gate at VSS drives 600 kohm of res_high_po, which stands for the gate's load at the carrier rate, and a NAND with BIAS_EN reads the drop. It trips at 1.457 V at ss, -40 C and 1.313 V at ss, 85 C (detector scratch), -1.15 mV/K.
+- **A short-channel pfet tracked the driver worse at ff.** Sixteen hvt pfets of 1 by 0.15 um in series against 400 kohm tripped at 0.98 V at ff, 85 C with high R and C (detector scratch), 0.14 V below the driver, although they matched it within 0.04 V at tt; the long pfet against 600 kohm gives 1.22 V there. The resistor's corner is now the detector's largest error: 1.31 V with high R against 1.38 V with low R at ss, 85 C, and 1.28 against 1.22 V at ff, 85 C (trip bench).
+
+Trip of the new detector, VDD falling and rising (trip bench), against the driver's failure (driver scratch):
+
+| corner | configuration | falling (V) | rising (V) | driver fails (V) | margin (V) |
+|---|---|---|---|---|---|
+| tt | pa.toml | 1.360 | 1.370 | 1.196 | 0.164 |
+| ss_cold | pa.toml, crossings | 1.446 | 1.468 | 1.339 | 0.107 |
+| ss_hot | pa.toml | 1.308 | 1.317 | 1.208 | 0.100 |
+| ff_hot | pa.toml | 1.280 | 1.286 | 1.126 | 0.154 |
+| ff_hot_low (ff, 85 C, 1.62 V, VDDH 3.0 V) | crossings | 1.280 | 1.285 | 1.126 | 0.154 |
+| ff_cold (ff, -40 C, 1.98 V, VDDH 3.6 V) | crossings | 1.415 | 1.431 | 1.253 | 0.162 |
+| ss_rc_low (ss, 85 C, low R and C) | crossings | 1.379 | 1.385 | 1.208 | 0.171 |
+| ff_rc_high (ff, 85 C, high R and C) | crossings | 1.218 | 1.225 | 1.126 | 0.092 |
+
+The highest rising trip, 1.468 V at ss_cold, stays 0.15 V below the specification's lowest VDD. With BIAS_EN high the detector draws 2.6 uA from VDD at tt and 1.8 V (the old stack 15.1 uA), 3.2 uA at ff, 85 C and 1.98 V, and the unchanged 1.6 uA from VDDH; in power-down, 0.02 nA from VDD and 0.56 nA from VDDH at ff, 85 C (detector scratch with the output inverters, transient). The idle bench at ff_hot gives 0.308 uA for the macro (0.311 uA before), and the startup bench at ss_cold 1.18 us (1.19 us before). The short benches at the five crossings (`make crossings`, `doc/records/crossings.txt`) meet every row; the smallest figures there are a phase margin of 60.0 deg (ss_rc_low), a start-up of 1.18 us (ss_cold), a DAC step of 12.9 mV (ff_rc_high) and a control range of 36.3 dB (ff_cold, extracted pa_core, against 38.4 dB on the schematic in the previous record).
+
+- **A fast VDD fall trips later, and at ss_cold only 29 mV above the driver's failure.** In the VDD-fall record (`make vdd-fall`: 1.62 V to 0 V in 2 us, 0.81 V/us, with the carrier on at top code, schematic pa_core), PD_H rises at 1.308 V at tt, 1.368 V at ss_cold, 1.254 V at ss_hot and 1.243 V at ff_hot, 37 to 78 mV below the slow trip. At ss, -40 C the NAND's devices are near threshold at 1.4 V: in the same fall the resistor's drop lags its DC value by about 30 mV, but the NAND's output takes about 140 ns to rise (detector scratch, PD_H chain 1.374 V against the 1.457 V DC trip). The switch still never stays on: after the trip the gate stays below 0.14 mV and the VDD current below 0.20 mA at every corner, and at ss_cold the switch sticks on only below 1.20 V. The largest VDD current, 28.7 mA, is normal operation at the start of the fall. Open: a faster NAND or some hysteresis, if falls this fast must keep 50 mV.
+- **Mismatch moves the trip by under 4 mV.** With the kit's mismatch, 20 samples each, the falling trip had a sigma of 3.4 mV at ss, -40 C (1.453 to 1.463 V) and 3.9 mV at ff, 85 C with high R (1.215 to 1.227 V) (detector scratch).
