@@ -179,5 +179,5 @@ Trip of the new detector, VDD falling and rising (trip bench), against the drive
 
 The highest rising trip, 1.468 V at ss_cold, stays 0.15 V below the specification's lowest VDD. With BIAS_EN high the detector draws 2.6 uA from VDD at tt and 1.8 V (the old stack 15.1 uA), 3.2 uA at ff, 85 C and 1.98 V, and the unchanged 1.6 uA from VDDH; in power-down, 0.02 nA from VDD and 0.56 nA from VDDH at ff, 85 C (detector scratch with the output inverters, transient). The idle bench at ff_hot gives 0.308 uA for the macro (0.311 uA before), and the startup bench at ss_cold 1.18 us (1.19 us before). The short benches at the five crossings (`make crossings`, `doc/records/crossings.txt`) meet every row; the smallest figures there are a phase margin of 60.0 deg (ss_rc_low), a start-up of 1.18 us (ss_cold), a DAC step of 12.9 mV (ff_rc_high) and a control range of 36.3 dB (ff_cold, extracted pa_core, against 38.4 dB on the schematic in the previous record).
 
-- **A fast VDD fall trips later, and at ss_cold only 29 mV above the driver's failure.** In the VDD-fall record (`make vdd-fall`: 1.62 V to 0 V in 2 us, 0.81 V/us, with the carrier on at top code, schematic pa_core), PD_H rises at 1.308 V at tt, 1.368 V at ss_cold, 1.254 V at ss_hot and 1.243 V at ff_hot, 37 to 78 mV below the slow trip. At ss, -40 C the NAND's devices are near threshold at 1.4 V: in the same fall the resistor's drop lags its DC value by about 30 mV, but the NAND's output takes about 140 ns to rise (detector scratch, PD_H chain 1.374 V against the 1.457 V DC trip). The switch still never stays on: after the trip the gate stays below 0.14 mV and the VDD current below 0.20 mA at every corner, and at ss_cold the switch sticks on only below 1.20 V. The largest VDD current, 28.7 mA, is normal operation at the start of the fall. Open: a faster NAND or some hysteresis, if falls this fast must keep 50 mV.
+- **A fast VDD fall trips later, and at ss_cold only 29 mV above the driver's failure.** In the VDD-fall record (`make vdd-fall`: 1.62 V to 0 V in 2 us, 0.81 V/us, with the carrier on at top code, schematic pa_core), PD_H rises at 1.308 V at tt, 1.368 V at ss_cold, 1.254 V at ss_hot and 1.243 V at ff_hot, 37 to 78 mV below the slow trip. At ss, -40 C the NAND's devices are near threshold at 1.4 V: in the same fall the resistor's drop lags its DC value by only about 30 mV, but when VDD has fallen to 1.40 V, with the drop at 0.40 V and well under the NAND's threshold of about 0.5 V, the NAND's output has only reached 0.26 V (detector scratch; its output stage flips at 1.374 V against the 1.457 V DC trip). The switch still never stays on: after the trip the gate stays below 0.14 mV and the VDD current below 0.20 mA at every corner, and at ss_cold the switch sticks on only below 1.20 V. The largest VDD current, 28.7 mA, is normal operation at the start of the fall. Open: a faster NAND or some hysteresis, if falls this fast must keep 50 mV.
 - **Mismatch moves the trip by under 4 mV.** With the kit's mismatch, 20 samples each, the falling trip had a sigma of 3.4 mV at ss, -40 C (1.453 to 1.463 V) and 3.9 mV at ff, 85 C with high R (1.215 to 1.227 V) (detector scratch).
