@@ -61,8 +61,7 @@ VDD VDD 0 {vdd}
 VCH SUPPLY 0 {vdd}
 VRE RES 0 {vdd}
 RRE RES RF_EN 1k
-VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {period / 2 - 60e-12} {period})
-RRF RFS RF_IN 50
+{sim.carrier(vdd)}
 XPRE RF_IN RF_EN DRV VDD 0 pa_predriver
 * the buffer's output behind its isolation resistor
 VCG GATES 0 {vcasc:.6f}

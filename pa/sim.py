@@ -5,6 +5,8 @@ import pathlib
 import re
 import subprocess
 
+import numpy as np
+
 from pa import measure
 from pa.measure import MeasureError, read_wrdata
 
@@ -118,10 +120,28 @@ def pin_sources(prefix, value, width, vdd):
     return "\n".join(lines)
 
 
+# RF_IN is a smooth square wave, vdd/2 (1 + tanh(k sin(w t - pi/2))): 10-90% edges of
+# 2 atanh(0.8) / (k w), 48 ps at k = 8, like a 60 ps trapezoid's, but with no corners, so it
+# sets no breakpoints. Against the trapezoid it took about a quarter fewer points, and moved
+# code-63 power by 0.014 dB and code-1 power by 0.046 dB (tt, extracted core).
+CARRIER_SHARPNESS = 8
+
+
+def carrier_level(time, vdd, start=0.0):
+    """RF_IN's open-circuit voltage at `time` (seconds): low until `start`, then the carrier."""
+    omega = 2 * math.pi * CARRIER_HZ
+    phase = omega * (np.asarray(time, dtype=float) - start) - math.pi / 2
+    level = vdd / 2 * (1 + np.tanh(CARRIER_SHARPNESS * np.sin(phase)))
+    return np.where(np.asarray(time) < start, 0.0, level)
+
+
 def carrier(vdd, start=0.0):
-    """RF_IN from a 50 ohm source with 60 ps edges, held low until `start`."""
-    period = 1 / CARRIER_HZ
-    return f"""VRF RFS 0 PULSE(0 {vdd} {start} 60p 60p {period / 2 - 60e-12} {period})
+    """RF_IN from a 50 ohm source, the carrier of `carrier_level`, held low until `start`."""
+    omega = 2 * math.pi * CARRIER_HZ
+    wave = f"{vdd / 2:g}*(1+tanh({CARRIER_SHARPNESS}*sin({omega:.10g}*(time-{start:.10g})-{math.pi / 2:.10f})))"
+    if start > 0:
+        wave = f"time < {start:.10g} ? 0 : {wave}"
+    return f"""BRF RFS 0 V = {wave}
 RRF RFS RF_IN 50"""
 
 

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -79,7 +81,49 @@ def test_rf_deck_options_and_xspice_tolerance():
     logic = sim.rf_deck("t", Corner, 1.8, 3.3, 27, sim.carrier(1.8, 1e-6), 2e-6, 0, ["v(out)"], "run",
                         "Aseq [a] [b] sequencer\n")
     assert "set xtrtol=7" in logic
-    assert "PULSE(0 1.8 1e-06 " in logic
+    assert "time < 1e-06 ? 0 : 0.9*(1+tanh(8*sin(" in logic
+
+
+# CARRIER
+
+def test_carrier_edges_period_and_duty():
+    period = 1 / sim.CARRIER_HZ
+    time = np.arange(0, 4 * period, 0.05e-12)
+    level = sim.carrier_level(time, 1.8)
+    rising = time[1:][(level[:-1] < 0.9) & (level[1:] >= 0.9)]
+    assert np.diff(rising) == pytest.approx(period, rel=1e-4)
+    first = rising[0]
+    # 10-90% of the first rising edge: 2 atanh(0.8) / (8 w)
+    edge = (time > first - period / 4) & (time < first + period / 4)
+    low = time[edge][np.argmax(level[edge] >= 0.18)]
+    high = time[edge][np.argmax(level[edge] >= 1.62)]
+    assert high - low == pytest.approx(47.8e-12, abs=1e-12)
+    assert np.mean(level > 0.9) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_carrier_held_low_until_its_start():
+    period = 1 / sim.CARRIER_HZ
+    start = 1e-6
+    assert sim.carrier_level([start - 1e-12, start], 1.8, start) == pytest.approx([0.0, 0.0], abs=1e-6)
+    # the first rising crossing a quarter period after the start
+    time = np.arange(start, start + period, 0.05e-12)
+    level = sim.carrier_level(time, 1.8, start)
+    assert time[np.argmax(level >= 0.9)] == pytest.approx(start + period / 4, abs=0.1e-12)
+
+
+def test_carrier_deck_line_is_the_same_wave():
+    start = 1e-6
+    line = sim.carrier(1.8, start).splitlines()[0]
+    expression = line.split("V = ", 1)[1]
+    condition, wave = expression.split(" ? 0 : ")
+    for time in [start - 0.3e-9, start + 0.1e-9, start + 0.27e-9, start + 0.55e-9, start + 0.8e-9]:
+        value = eval(wave, {"tanh": math.tanh, "sin": math.sin, "time": time})
+        expected = float(sim.carrier_level(time, 1.8, start))
+        if time < start:
+            assert eval(condition, {"time": time})
+            assert expected == 0.0
+        else:
+            assert value == pytest.approx(expected, abs=1e-9)
 
 
 def test_low_codes_keep_the_default_charge_tolerance():

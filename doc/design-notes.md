@@ -150,7 +150,8 @@ The CPU of each bench after the change is in the README, from the last whole run
 - **The wake-up bench at ss_cold is close to the limit of 20 CPU-minutes.** It took 19.2 CPU-minutes (301,383 points); tt took 15.4 (306,467 points, against 844,724 before).
 - **`make blocks` read no start-up file, and the pa_core bench ran its transient twice.** `make blocks` now runs each deck with the sign-off's start-up lines (`build/spiceinit/.spiceinit`) and fails when ngspice fails, when the start-up file was not read, or when any measure fails. The pa_core bench ran its `.tran` once by itself and again with `run` in its control block; the second pass printed `failed` for four measures. It now runs once.
 
-- **The control side sets the price of every RF point.** ngspice's own counts for a top-code run on the extracted core (tt): 2,385 equations, 8,842 time points (1,124 rejected), 3.5 Newton iterations a point, 71% of the time in loading the devices. Of the 370 transistors in pa_top, pa_dac holds 300 (the 126 switches of the tree and 11 level shifters of 14 devices each), and the output stage 20. A scratch copy with six devices taken out of each shifter ran 16% faster, so the time follows the transistor count of the DAC, which the architecture fixes. The solver's settings are near their best: a 30 ps maximum step saved 7% but moved the drain-gate peak by 24 mV, reltol 3e-3 saved 22% and moved it by 40 mV, trtol 3 with a 100 ps step cost 30% more, `bypass` and a smooth tanh carrier without breakpoints saved nothing, and a looser abstol and vntol saved 5%.
+- **The control side sets the price of every RF point.** ngspice's own counts for a top-code run on the extracted core (tt): 2,385 equations, 8,842 time points (1,124 rejected), 3.5 Newton iterations a point, 71% of the time in loading the devices. Of the 370 transistors in pa_top, pa_dac holds 300 (the 126 switches of the tree and 11 level shifters of 14 devices each), and the output stage 20. A scratch copy with six devices taken out of each shifter ran 16% faster, so the time follows the transistor count of the DAC, which the architecture fixes. The solver's settings are near their best: a 30 ps maximum step saved 7% but moved the drain-gate peak by 24 mV, reltol 3e-3 saved 22% and moved it by 40 mV, trtol 3 with a 100 ps step cost 30% more, `bypass` saved nothing, and a looser abstol and vntol saved 5%.
+- **The carrier's corners cost a fifth of the points.** A trapezoid's four corners a period are breakpoints, and ngspice cuts the step to a tenth after each: a top-code run took 65 points a period where the 22 ps step alone gives 50. RF_IN is now a smooth square wave with the same 48 ps 10-90% edges (`pa/sim.py`, `carrier`), which sets no breakpoints: 6,935 against 8,258 points and about a quarter less CPU (34 against 45 s at code 1, 36 against 50 s at code 63, tt). Being another stimulus, it moved the figures a little: code-63 power +0.014 dB, code-1 power -0.046 dB, the drain-gate peak -7 mV (tt, trim 15), and in the core bench the switch's peak +3 mV and the drain peak +32 mV.
 - **The wake-up deck spends a quarter of its points before the carrier.** At tt it took 24 CPU-minutes on a loaded machine, 294,000 points: 76,000 in the 1.66 us before RF_EN, where only the 22 ps maximum step sets the pace, and 60 a nanosecond with the carrier on. ngspice keeps one maximum step for a whole run. The record now ends at the specification's 5 us after EN, with 22 carrier periods for the power after a settling at the limit (it was 5.2 us).
 - **The runs at one code settle in 100 ns.** On the extracted core at tt, 100 ns of carrier against 300 ns moved code 1 by 0.005 dB and code 63 by 0.011 dB; 50 ns moved code 1 by 0.098 dB (VCASC still 1.8 mV low after the carrier's kick), so `pa/sim.py` holds 100 ns for the trim, sweep and range benches. The wake-up's settled reference keeps 300 ns, since its VCASC moved 2.4 mV from 100 to 300 ns. On the extracted core `chgtol=1e-13` moved code 1 by 0.6 dB (0.11 dB on the first circuit), so every run below code 18 keeps the default, by one rule in `pa/sim.py` (`charge_tolerance_at`) that the sweep and range benches share with their one power-at-code run.
 - **The idle charge is converged at 20 ps.** The meter read 0.2303 uA at 20 ps against 0.2284 uA at 10 and 5 ps (tt, first circuit), within 1%, and 0.3106 against 0.311 uA at ff_hot on the present circuit, so the idle bench now steps at 20 ps (3.3 CPU-minutes at ff_hot, from 4.1).
