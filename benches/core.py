@@ -74,7 +74,7 @@ RLOAD OUT 0 50
 .save {saved}
 .control
 set num_threads=1
-option klu method=gear chgtol=1e-13
+option klu method=trap chgtol=1e-13
 tran 2p {stop} {start} 22p
 set wr_singlescale
 set wr_vecnames

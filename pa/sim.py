@@ -19,7 +19,14 @@ CLOCK_HZ = 32e6
 # by 0.16 dB and code 1 by 0.6 dB, so runs that measure those keep the default.
 CHARGE_TOLERANCE = 1e-13
 DEFAULT_CHARGE_TOLERANCE = 1e-14
-# below this code the output is over 15 dB down, where the looser tolerance misleads
+# Integration at the 22 ps maximum step. Against a 5 ps gear run at tt, gear read the
+# drain-gate peak 95 mV (code 63) and 99 mV (code 36) low and power 0.05 to 0.06 dB low;
+# the trapezoidal rule read them 4 and 18 mV and 0.007 and 0.016 dB low, with 14% fewer
+# points. Below code 18 both read code 1 about 0.3 dB low, gear 0.07 dB nearer.
+METHOD = "trap"
+LOW_CODE_METHOD = "gear"
+# below this code the output is over 15 dB down, where the looser tolerance and the
+# trapezoidal rule mislead
 LOOSE_CHARGE_FROM = 18
 # a run at one code starts from its operating point with the loop settled; 100 ns of
 # carrier moved code 1 and code 63 by under 0.02 dB against 300 ns
@@ -146,7 +153,7 @@ RRF RFS RF_IN 50"""
 
 
 def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
-            charge_tolerance=CHARGE_TOLERANCE):
+            charge_tolerance=CHARGE_TOLERANCE, method=METHOD):
     """pa_top into the network and the 50 ohm load, fed from the supplies, driven by `drive`.
 
     `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and TRIM (or what drives
@@ -175,7 +182,7 @@ RLOAD OUT 0 50
 .control
 set num_threads=1
 {xspice_tolerance}option klu
-option method=gear chgtol={charge_tolerance:g}
+option method={method} chgtol={charge_tolerance:g}
 tran 2p {stop} {start} 22p
 set wr_singlescale
 set wr_vecnames
@@ -185,9 +192,11 @@ wrdata {name}.txt {saved}
 """
 
 
-def charge_tolerance_at(code):
-    """The charge tolerance of a run that measures output power at `code`."""
-    return CHARGE_TOLERANCE if code >= LOOSE_CHARGE_FROM else DEFAULT_CHARGE_TOLERANCE
+def numerics_at(code):
+    """(integration method, charge tolerance) of a run that measures output power at `code`."""
+    if code >= LOOSE_CHARGE_FROM:
+        return METHOD, CHARGE_TOLERANCE
+    return LOW_CODE_METHOD, DEFAULT_CHARGE_TOLERANCE
 
 
 def top_deck(corner, name, code, trim_code, vdd, vddh, temp, settle, periods, probes,
@@ -195,10 +204,11 @@ def top_deck(corner, name, code, trim_code, vdd, vddh, temp, settle, periods, pr
     """pa_top and the network at one code and trim, carrier on from a settled operating point.
 
     Records `probes` over the last periods (and two more) into `{name}.txt`. The
-    charge tolerance defaults to the one for output power at `code`.
+    integration method follows `code`, and so does the charge tolerance unless given.
     """
+    method, code_tolerance = numerics_at(code)
     if charge_tolerance is None:
-        charge_tolerance = charge_tolerance_at(code)
+        charge_tolerance = code_tolerance
     period = 1 / CARRIER_HZ
     stop = settle + periods * period
     start = stop - (periods + 2) * period
@@ -210,7 +220,7 @@ RRE RES RF_EN 1k
 {pin_sources("TRIM", trim_code, 4, vdd)}
 {carrier(vdd)}"""
     return rf_deck(f"{name}: code {code}, trim {trim_code}", corner, vdd, vddh, temp, drive, stop, start, probes,
-                   name, charge_tolerance=charge_tolerance)
+                   name, charge_tolerance=charge_tolerance, method=method)
 
 
 def output_at_code(corner, code, trim_code, name=None, charge_tolerance=None):

@@ -72,7 +72,7 @@ def test_rf_enable_time_refuses_en_at_a_clock_edge():
 def test_rf_deck_options_and_xspice_tolerance():
     plain = sim.top_deck(Corner, "run", 63, 15, 1.8, 3.3, 27, 100e-9, 20, ["v(out)"])
     assert "option klu" in plain
-    assert "option method=gear chgtol=1e-13" in plain
+    assert "option method=trap chgtol=1e-13" in plain
     assert "xtrtol" not in plain
     assert ".temp 27" in plain and ".temp 85" not in plain
     assert ".save v(out)\n" in plain
@@ -126,10 +126,13 @@ def test_carrier_deck_line_is_the_same_wave():
             assert value == pytest.approx(expected, abs=1e-9)
 
 
-def test_low_codes_keep_the_default_charge_tolerance():
-    for code, tolerance in [(0, "1e-14"), (17, "1e-14"), (18, "1e-13"), (63, "1e-13")]:
+def test_low_codes_keep_gear_and_the_default_charge_tolerance():
+    for code, numerics in [(0, "gear chgtol=1e-14"), (17, "gear chgtol=1e-14"), (18, "trap chgtol=1e-13"),
+                           (63, "trap chgtol=1e-13")]:
         deck = sim.top_deck(Corner, "run", code, 15, 1.8, 3.3, 27, 100e-9, 20, ["v(out)"])
-        assert f"chgtol={tolerance}\n" in deck
+        assert f"option method={numerics}\n" in deck
+    fine = sim.top_deck(Corner, "run", 63, 15, 1.8, 3.3, 27, 100e-9, 20, ["v(out)"], 1e-14)
+    assert "option method=trap chgtol=1e-14\n" in fine
 
 
 def test_operating_point_fallback_fails():
