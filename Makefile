@@ -21,7 +21,7 @@ test:
 signoff: all
 	signoff run signoff/pa.toml
 
-# the main job: the whole circuit waking up to code 8 at tt, about 4 minutes
+# the main job: the whole circuit waking up to code 8 at tt, about 9 CPU-minutes
 wakeup: all
 	signoff sim benches/main.toml wakeup_quick --corner tt
 

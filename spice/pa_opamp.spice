@@ -28,7 +28,9 @@ Xstack_lower stack_mid stack_mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 n
 Xslew_clamp VDDH stack_top first_stage VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=25.8 ps=25.8
 
 * MILLER COMPENSATION
-Xzero first_stage miller VSS sky130_fd_pr__res_high_po_1p41 l=20 ; about 5 kohm, LHP zero near 5 MHz
+* About 10 kohm: the left-half-plane zero near 2.5 MHz sits on the output pole (sink gm over
+* C_dec), for about 8 deg more margin than 5 kohm.
+Xzero first_stage miller VSS sky130_fd_pr__res_high_po_1p41 l=40
 Xmiller miller output sky130_fd_pr__cap_mim_m3_1 w=59 l=59 ; 7 pF
 
 * ISOLATION
@@ -40,7 +42,12 @@ Xisolation output VCASC VSS sky130_fd_pr__res_high_po w=5 l=1.5
 Xdivider_top1 VSENSE divider_mid VSS sky130_fd_pr__res_high_po_0p69 l=693
 Xdivider_top2 divider_mid feedback VSS sky130_fd_pr__res_high_po_0p69 l=693
 Xdivider_bottom feedback VTR VSS sky130_fd_pr__res_high_po_0p69 l=693
-Xforward VSENSE feedback sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; cancels the pole of the divider on the pair's gate
+* The capacitors repeat the divider's 2:1: 0.39 pF on top against 0.2 pF plus about half the
+* pair's 1.4 pF gate below, so the divider stays flat in frequency. A top capacitor alone large
+* enough for the margin (0.51 pF) put its zero, 1/(2 pi 2R C), below the unity-gain frequency,
+* and the closed loop turned it into a pole: a 0.4 us tail that cost 0.9 us of wake-up.
+Xforward VSENSE feedback sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xbackward feedback VTR sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xwire_feedback feedback VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; wire load estimate
 
 * POWER-DOWN

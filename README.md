@@ -54,7 +54,7 @@ Set-up, once, for the tests and the measurements:
 
     python3 -m pip install -r requirements.txt
 
-The main job, the whole circuit waking up to code 8 at tt with the sequencer in d_cosim (12 CPU-minutes at tt; in its last run it had not settled to 10 mV by the end of its 2.6 us record, 0.778 V against 0.791 V, so it stops with an error for now):
+The main job, the whole circuit waking up to code 8 at tt with the sequencer in d_cosim (8.5 CPU-minutes at tt on the extracted core, against a target of 5; it settles to 10 mV 2.30 us after EN, within its 2.6 us record):
 
     make wakeup
 

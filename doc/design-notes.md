@@ -154,3 +154,30 @@ The CPU of each bench after the change is in the README, from the last whole run
 
 - **The extracted core made every RF run three to four times dearer.** Magic extracts each finger as a device. With 10 um cascode fingers pa_core had 410 devices and 6.4 pF of wiring, and with 20 um fingers 232 devices. With the extracted core in `signoff/pa.toml`, the trim bench took 10.3 CPU-minutes at tt (14.53 dBm, 62.4%, trim 10) and gave 13.11 dBm and 59.4% at ss_hot, but the idle and main-job runs had not finished after 12 CPU-minutes. The rows of `signoff/pa.toml` therefore stay on the schematic for now, and only the stress row of `signoff/pa_core.toml` runs on the extracted core.
 - **Shrinking the MIM for the extraction broke the schematic's stress row.** The extracted drain wiring adds about 0.37 pF, so the shunt MIM went from 18 to 12 um. The rows that still run on the schematic then see 0.37 pF less on the drain: in the last whole run the cascode's drain-gate peak rose to 5.90 V at ff_hot (4.54 V at top code with the 18 um MIM in a scratch run), output power to 15.05 dBm at tt, and efficiency fell to 52.5% at ff_hot. Both the MIM and the wake-up time (5.13 us at ss_hot after the buffer grew) are listed, and the next step is to run the RF rows on the extracted core within the budget.
+
+## Wake-up settling
+
+Runs named "no-carrier scratch" are decks under `build/` with sign-off's `.spiceinit`, the kit headers of `benches/blocks/kit_header.sh` and the sign-off's cells (extracted pa_core): pa_top into the network and 50 ohm, RF_EN and RF_IN held low, BIAS_EN and the code pins from sources behind 1 kohm with 200 ps edges on the sequencer's timing (BIAS_EN 92.8 ns after EN, code 63 at 3.5615 us after EN), trim 15, 8 us with a 5 ns maximum step. Settling is taken from EN against VCASC at 8 us. They reproduce the wake-up bench within 0.05 to 0.13 us: 4.53, 4.87, 5.00 and 4.23 us at tt, ss_cold, ss_hot and ff_hot, against 4.61, 4.95, 5.13 and 4.28 us in the last whole run. "Stability scratch" is the stability bench's deck with another pa_opamp.
+
+- **The forward capacitor slowed the final approach.** The 16 x 16 um capacitor across the divider's 660 kohm top, brought in with the larger input pair, put the divider's zero at 1/(2 pi 2R C_f), about 0.45 MHz, below the loop's unity-gain frequency of 0.76 to 1.18 MHz. In feedback, that zero becomes a pole of the closed loop. At ss_hot VCASC trailed its final value by 290 mV when code 63 arrived, and by 150, 73, 27 and 8.8 mV 0.25, 0.5, 1.0 and 1.5 us later, a time constant of 0.44 to 0.51 us (no-carrier scratch). Meanwhile the pair's own input, 3 VDAC - 2 VTR, was within 1.3 mV after 1 us, so the DAC and the replicas were not the cause. Two swaps located it (no-carrier scratch, ss_hot, the present DAC and core). With the first circuit's buffer (pair 120/2, mirror 40/2, capacitor 8 x 8 um), VCASC settled in 3.90 us, so the lower V_FS did not slow it. The first circuit's buffer with only the capacitor raised to 16 x 16 um took 5.29 us.
+- **The larger input pair needs the divider compensated.** Each device of the 240/4 pair has 1.37 pF of gate capacitance (ss_hot, code 63), about 0.68 pF of it seen from the divider's 220 kohm midpoint, a pole near 1 MHz. Going back to the 8 x 8 um capacitor with the new pair cost phase: 45.7 deg at code 63, ss_hot (stability scratch), and the wake-up rang 65 mV above its final value and took 5.22 us (no-carrier scratch). Without the capacitor it took 6.71 us.
+- **Fix: a divider that is flat in frequency, and the Miller zero on the output pole.** The top capacitor is now 14 x 14 um (0.39 pF), and a 10 x 10 um capacitor (0.2 pF) runs from the divider's midpoint to VTR, so the capacitors repeat the resistors' 2:1 with the pair's gate included. With the 5 kohm Miller zero resistor, such capacitor pairs (14/14, 16/12 and 16/16 um) left 53.9 to 58.7 deg at ff_hot, so the resistor went from l = 20 to l = 40 um (about 10 kohm). That moves the zero from about 5 MHz to about 2.5 MHz, onto the output pole, and gained 7.8 to 10.4 deg at code 63 at the four corners with the 16/12 um pair (stability scratch). The pair, the mirror, every current and the power are unchanged, so the code-0 offset (set by the pair and mirror areas) and the power-down current do not move.
+
+| figure | before tt / ss_cold / ss_hot / ff_hot | after tt / ss_cold / ss_hot / ff_hot | run |
+|---|---|---|---|
+| wake-up to code 63, no carrier (us) | 4.53 / 4.87 / 5.00 / 4.23 | 3.96 / 4.16 / 4.12 / 3.85 | no-carrier scratch |
+| phase margin, worst of codes 0, 1 and 63 (deg) | 64.6 / 67.2 / 64.9 / 61.5 | 68.8 / 73.8 / 68.8 / 63.6 | stability bench |
+| phase margin at code 0 (deg) | 70.1 / 74.0 / 70.3 / 66.3 | 75.3 / 82.0 / 75.1 / 69.2 | stability bench |
+| wake-up to code 63 (us) | 4.61 / 4.95 / 5.13 / 4.28 | - / 4.20 / 4.14 / - | wakeup bench (before: last whole run) |
+| overshoot of VCASC over its final value, no carrier (mV) | 0 at every corner | 1.2 / 0 / 0.4 / 6.0 | no-carrier scratch |
+| smallest VCASC step over 64 codes at trim 15 (mV) | 15.25 at ss_cold | 17.15 at ss_cold | dac bench, no mismatch samples |
+| bias start-up (us) | 1.19 at ss_cold | 1.19 at ss_cold | startup bench |
+| power-down current, both rails (uA) | 0.31 at ff_hot | 0.31 at ff_hot | idle bench |
+
+The wake-up benches ran on the extracted core and took 19.7 (ss_hot) and 19.9 (ss_cold) CPU-minutes, each just under the 20-minute limit of a single bench run. At ss_cold the wake-up gave 14.14 dBm, 0.005 dB from the settled run, a switch drain-source peak of 1.08 V and a cascode drain-gate peak of 3.33 V. At ss_hot it gave 13.50 dBm, 0.015 dB, 0.97 V and 3.08 V.
+
+- **The dac bench's levels had not settled either.** It holds each code 0.6 us, and the slow approach left its levels short. The smallest step moved from 15.25 to 17.15 mV at ss_cold, and VCASC at code 63 from 2.0152 to 2.0185 V, against 2.0205 V at the stability bench's operating point. The old figure included part of the settling error, not only the string's step.
+
+- **Other fixes tried.** With the Miller zero moved and a 12 x 12 um top capacitor alone, the wake-up took 3.90 to 4.15 us (no-carrier scratch) and the margin was 61.3 deg at ff_hot. We kept the capacitor pair: it gives 2.3 deg more margin at ff_hot, and its divider does not depend on the pair's gate capacitance alone. A tail of 40 uA (from 20 uA) with the capacitor pair gave 3.77 to 4.14 us, but only 59.8 deg at ff_hot, for 66 uW more.
+- **The main job did not settle for the same reason.** At code 8 and tt, the old buffer still trailed by 12.2 mV at the end of the 2.6 us record (no-carrier scratch: 0.7784 V against 0.7906 V), the 0.778 V against 0.791 V that the main job reported. It settled only 2.69 us after EN. With the fix, the no-carrier scratch settles at 2.29 us. The main job (`signoff sim benches/main.toml wakeup_quick --corner tt`, extracted core) settles at 2.298 us, with VCASC's final value 0.79138 V and the power 0.73 dB from the settled run's 20 periods after the settling point.
+- **The main job still takes 8.5 CPU-minutes against 5.** The last run took 510 s of CPU (7:18 wall, both decks together on a shared machine). The reference deck (300 ns and 22 periods, from the operating point with the carrier on) took about 80 s. The wake-up deck took the rest, 139,655 points. Of those, 76,782 (55%) come before the carrier starts, 1.67 us at the 22 ps maximum step that `pa.sim.rf_deck` applies to the whole run. The other 62,873 are 65.5 points a carrier period over the last 1.05 us. The circuit fix added none of them. A shorter record saves little: the settling point plus 20 periods needs 2.32 us, and 0.2 us less record is about 12,000 points. Reaching 5 minutes needs the deck writer to lift the 22 ps limit while the carrier is off (for example, breakpoints from a carrier-timed source under a larger maximum step). That lies in `pa/sim.py`, outside this change.
