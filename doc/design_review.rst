@@ -169,7 +169,7 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - T3
      - The README's main job took 80 minutes.
      - medium
-     - ``make wakeup`` wakes the whole circuit to code 8; the full wake-up is ``make wakeup_full``. With the larger buffer the short run does not settle within its record, and it takes 12 CPU-minutes.
+     - ``make wakeup`` wakes the whole circuit to code 8; the full wake-up is ``make wakeup_full``. With the buffer's divider made flat in frequency the short run settles 2.30 us after EN, within its 2.6 us record, but takes 8.5 CPU-minutes on the extracted core, 55% of the wake-up deck's points before the carrier starts.
      - benches/main.toml: wakeup_quick
      - still open
    * - C1

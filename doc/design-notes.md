@@ -168,16 +168,18 @@ Runs named "no-carrier scratch" are decks under `build/` with sign-off's `.spice
 | wake-up to code 63, no carrier (us) | 4.53 / 4.87 / 5.00 / 4.23 | 3.96 / 4.16 / 4.12 / 3.85 | no-carrier scratch |
 | phase margin, worst of codes 0, 1 and 63 (deg) | 64.6 / 67.2 / 64.9 / 61.5 | 68.8 / 73.8 / 68.8 / 63.6 | stability bench |
 | phase margin at code 0 (deg) | 70.1 / 74.0 / 70.3 / 66.3 | 75.3 / 82.0 / 75.1 / 69.2 | stability bench |
-| wake-up to code 63 (us) | 4.61 / 4.95 / 5.13 / 4.28 | - / 4.20 / 4.14 / - | wakeup bench (before: last whole run) |
+| wake-up to code 63 (us) | 4.61 / 4.95 / 5.13 / 4.28 | 3.98 / 4.20 / 4.14 / 3.85 | wakeup bench (before: last whole run) |
 | overshoot of VCASC over its final value, no carrier (mV) | 0 at every corner | 1.2 / 0 / 0.4 / 6.0 | no-carrier scratch |
 | smallest VCASC step over 64 codes at trim 15 (mV) | 15.25 at ss_cold | 17.15 at ss_cold | dac bench, no mismatch samples |
 | bias start-up (us) | 1.19 at ss_cold | 1.19 at ss_cold | startup bench |
 | power-down current, both rails (uA) | 0.31 at ff_hot | 0.31 at ff_hot | idle bench |
 
-The wake-up benches ran on the extracted core and took 19.7 (ss_hot) and 19.9 (ss_cold) CPU-minutes, each just under the 20-minute limit of a single bench run. At ss_cold the wake-up gave 14.14 dBm, 0.005 dB from the settled run, a switch drain-source peak of 1.08 V and a cascode drain-gate peak of 3.33 V. At ss_hot it gave 13.50 dBm, 0.015 dB, 0.97 V and 3.08 V.
+The wake-up benches ran on the extracted core. Output power at the end, its difference from the settled run, the switch drain-source peak and the cascode drain-gate peak were 15.09 dBm, 0.012 dB, 1.07 V and 4.12 V at tt; 14.14 dBm, 0.005 dB, 1.08 V and 3.33 V at ss_cold; 13.50 dBm, 0.015 dB, 0.97 V and 3.08 V at ss_hot; and 15.52 dBm, 0.018 dB, 1.05 V and 4.77 V at ff_hot.
+
+- **The wake-up bench runs over 20 CPU-minutes on the extracted core.** It took 25.4 (tt), 19.9 (ss_cold), 19.7 (ss_hot) and 24.8 (ff_hot) CPU-minutes, two corners at a time on a shared machine, against 15.4 at tt on the schematic core. The fix does not change its points: the record is fixed at 5.2 us past EN. The limit is a single bench run of 20 CPU-minutes, so tt and ff_hot break it.
 
 - **The dac bench's levels had not settled either.** It holds each code 0.6 us, and the slow approach left its levels short. The smallest step moved from 15.25 to 17.15 mV at ss_cold, and VCASC at code 63 from 2.0152 to 2.0185 V, against 2.0205 V at the stability bench's operating point. The old figure included part of the settling error, not only the string's step.
 
 - **Other fixes tried.** With the Miller zero moved and a 12 x 12 um top capacitor alone, the wake-up took 3.90 to 4.15 us (no-carrier scratch) and the margin was 61.3 deg at ff_hot. We kept the capacitor pair: it gives 2.3 deg more margin at ff_hot, and its divider does not depend on the pair's gate capacitance alone. A tail of 40 uA (from 20 uA) with the capacitor pair gave 3.77 to 4.14 us, but only 59.8 deg at ff_hot, for 66 uW more.
 - **The main job did not settle for the same reason.** At code 8 and tt, the old buffer still trailed by 12.2 mV at the end of the 2.6 us record (no-carrier scratch: 0.7784 V against 0.7906 V), the 0.778 V against 0.791 V that the main job reported. It settled only 2.69 us after EN. With the fix, the no-carrier scratch settles at 2.29 us. The main job (`signoff sim benches/main.toml wakeup_quick --corner tt`, extracted core) settles at 2.298 us, with VCASC's final value 0.79138 V and the power 0.73 dB from the settled run's 20 periods after the settling point.
-- **The main job still takes 8.5 CPU-minutes against 5.** The last run took 510 s of CPU (7:18 wall, both decks together on a shared machine). The reference deck (300 ns and 22 periods, from the operating point with the carrier on) took about 80 s. The wake-up deck took the rest, 139,655 points. Of those, 76,782 (55%) come before the carrier starts, 1.67 us at the 22 ps maximum step that `pa.sim.rf_deck` applies to the whole run. The other 62,873 are 65.5 points a carrier period over the last 1.05 us. The circuit fix added none of them. A shorter record saves little: the settling point plus 20 periods needs 2.32 us, and 0.2 us less record is about 12,000 points. Reaching 5 minutes needs the deck writer to lift the 22 ps limit while the carrier is off (for example, breakpoints from a carrier-timed source under a larger maximum step). That lies in `pa/sim.py`, outside this change.
+- **The main job still takes 8.5 CPU-minutes against 5.** The last run took 510 s of CPU (7:18 wall, both decks together on a shared machine). The reference deck (300 ns and 22 periods, from the operating point with the carrier on) took about 80 s. The wake-up deck took the rest, 139,655 points. Of those, 76,782 (55%) come before the carrier starts, 1.67 us at the 22 ps maximum step that `pa.sim.rf_deck` applies to the whole run. The same deck stopped at the carrier's start took 206 s for them, at 2.0 Newton iterations a point (scratch, `rusage`). The other 62,873 points, 65.5 a carrier period over the last 1.05 us, took about 224 s. The circuit fix added none of them. A shorter record saves little: the settling point plus 20 periods needs 2.32 us, and 0.2 us less record is about 12,000 points. Reaching 5 minutes needs a deck whose 22 ps limit holds only while the carrier runs. ngspice keeps one maximum step for a whole transient, so that is a change to the deck writer in `pa/sim.py`, outside this change. Even with no cost at all before the carrier, the job would still take about 5.2 minutes, so it would also need the record cut to about 2.4 us.
