@@ -180,6 +180,6 @@ The wake-up benches ran on the extracted core. Output power at the end, its diff
 
 - **The dac bench's levels had not settled either.** It holds each code 0.6 us, and the slow approach left its levels short. The smallest step moved from 15.25 to 17.15 mV at ss_cold, and VCASC at code 63 from 2.0152 to 2.0185 V, against 2.0205 V at the stability bench's operating point. The old figure included part of the settling error, not only the string's step.
 
-- **Other fixes tried.** With the Miller zero moved and a 12 x 12 um top capacitor alone, the wake-up took 3.90 to 4.15 us (no-carrier scratch) and the margin was 61.3 deg at ff_hot. We kept the capacitor pair: it gives 2.3 deg more margin at ff_hot, and its divider does not depend on the pair's gate capacitance alone. A tail of 40 uA (from 20 uA) with the capacitor pair gave 3.77 to 4.14 us, but only 59.8 deg at ff_hot, for 66 uW more.
+- **Other fixes tried.** With the Miller zero moved and a 12 x 12 um top capacitor alone, the wake-up took 3.90 to 4.15 us (no-carrier scratch) and the margin was 61.3 deg at ff_hot. The capacitor pair stays: it gives 2.3 deg more margin at ff_hot, and its divider does not rest on the pair's gate capacitance alone. A tail of 40 uA (from 20 uA) with the capacitor pair gave 3.77 to 4.14 us, but only 59.8 deg at ff_hot, for 66 uW more.
 - **The main job did not settle for the same reason.** At code 8 and tt, the old buffer still trailed by 12.2 mV at the end of the 2.6 us record (no-carrier scratch: 0.7784 V against 0.7906 V), the 0.778 V against 0.791 V that the main job reported. It settled only 2.69 us after EN. With the fix, the no-carrier scratch settles at 2.29 us. The main job (`signoff sim benches/main.toml wakeup_quick --corner tt`, extracted core) settles at 2.298 us, with VCASC's final value 0.79138 V and the power 0.73 dB from the settled run's 20 periods after the settling point.
 - **The main job still takes 8.5 CPU-minutes against 5.** The last run took 510 s of CPU (7:18 wall, both decks together on a shared machine). The reference deck (300 ns and 22 periods, from the operating point with the carrier on) took about 80 s. The wake-up deck took the rest, 139,655 points. Of those, 76,782 (55%) come before the carrier starts, 1.67 us at the 22 ps maximum step that `pa.sim.rf_deck` applies to the whole run. The same deck stopped at the carrier's start took 206 s for them, at 2.0 Newton iterations a point (scratch, `rusage`). The other 62,873 points, 65.5 a carrier period over the last 1.05 us, took about 224 s. The circuit fix added none of them. A shorter record saves little: the settling point plus 20 periods needs 2.32 us, and 0.2 us less record is about 12,000 points. Reaching 5 minutes needs a deck whose 22 ps limit holds only while the carrier runs. ngspice keeps one maximum step for a whole transient, so that is a change to the deck writer in `pa/sim.py`, outside this change. Even with no cost at all before the carrier, the job would still take about 5.2 minutes, so it would also need the record cut to about 2.4 us.
