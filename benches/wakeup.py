@@ -24,16 +24,22 @@ PERIODS = sim.PERIODS
 TOLERANCE_V = 0.010
 # carrier periods of RF_IN ahead of RF_EN
 CARRIER_LEAD = 16
+# carrier periods from the end of the coarse steps to the carrier's start
+FINE_LEAD = 2
 REFERENCE_PROBES = ["v(out)", "v(xpa.vcasc)"]
 WAKE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)"]
+
+
+def carrier_start():
+    """When RF_IN starts, CARRIER_LEAD periods before the sequencer raises RF_EN."""
+    bias_length = sim.bias_clocks((sim.ROOT / "rtl" / "pa_sequencer.sv").read_text())
+    rf_enable = sim.rf_enable_time(bias_length, CLOCK_DELAY_S, EN_RISE_S)
+    return rf_enable - CARRIER_LEAD / sim.CARRIER_HZ
 
 
 def wake_deck(corner, target, record):
     clock = 1 / sim.CLOCK_HZ
     vdd = corner.vdd
-    bias_length = sim.bias_clocks((sim.ROOT / "rtl" / "pa_sequencer.sv").read_text())
-    rf_enable = sim.rf_enable_time(bias_length, CLOCK_DELAY_S, EN_RISE_S)
-    carrier_start = rf_enable - CARRIER_LEAD / sim.CARRIER_HZ
     cosim = (sim.ROOT / "benches" / "sequencer_cosim.spice").read_text().replace("$ROOT", str(sim.ROOT))
     drive = f"""VCK CKS 0 PULSE(0 {vdd} {CLOCK_DELAY_S} 200p 200p {clock / 2 - 200e-12} {clock})
 RCK CKS CLK 50
@@ -43,12 +49,16 @@ VEN ENS 0 PWL(0 0 {EN_RISE_S} 0 {EN_RISE_S + 200e-12} {vdd})
 REN ENS EN 1k
 {sim.pin_sources("TARGET", target, 6, vdd)}
 {sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
-{sim.carrier(vdd, carrier_start)}
+{sim.carrier(vdd, carrier_start())}
 XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD 0 pa_sequencer_cosim"""
+    # the same numerics as the settled reference at the target code
+    method, tolerance = sim.numerics_at(target)
+    # until shortly before the carrier, bias start-up and the clock alone set the step
+    coarse_until = carrier_start() - FINE_LEAD / sim.CARRIER_HZ
     return sim.rf_deck(f"wakeup bench: enable to code {target}, trim {HIGHEST_TRIM}", corner,
                        corner.vdd, corner.vddh, corner.temp, drive, EN_RISE_S + record, 0, WAKE_PROBES,
-                       "wakeup", cosim)
+                       "wakeup", cosim, tolerance, method, coarse_until)
 
 
 def main(target, record, together):
@@ -70,6 +80,7 @@ def main(target, record, together):
     ripple = np.ptp(reference["v(xpa.vcasc)"][last])
 
     time = wake["time"]
+    sim.check_fine_steps(time, carrier_start())
     ends, average = measure.period_average(time, wake["v(xpa.vcasc)"], f0, EN_RISE_S, time[-1])
     settle = measure.settling_time(ends, average, final_vcasc, TOLERANCE_V, EN_RISE_S)
     # a short run from the settled state: the 20 periods after the settling point

@@ -166,3 +166,25 @@ def test_step_levels_short_or_bad_record_fails():
     sparse = np.array([0.0, 64 * hold])
     with pytest.raises(measure.MeasureError):
         measure.step_levels(sparse, sparse, hold, 64)
+
+
+# TRANSIENT
+
+def test_transient_coarse_until_pauses_and_resumes_at_the_fine_step():
+    assert sim.transient(2e-6, 0) == "tran 2p 2e-06 0 22p"
+    lines = sim.transient(5e-6, 0, 1.6e-6).splitlines()
+    assert lines == ["set nostepsizelimit", "stop when time > 1.6e-06", "tran 22p 5e-06 0",
+                     "unset nostepsizelimit", "delete all", "resume"]
+
+
+def test_check_fine_steps():
+    fine = np.concatenate([[0.0, 1e-9, 2e-9], 2e-9 + np.arange(1, 200) * 20e-12])
+    sim.check_fine_steps(fine, 2e-9)
+    with pytest.raises(sim.SimulationError):
+        sim.check_fine_steps(fine, 0.5e-9)
+    coarse = fine.copy()
+    coarse[150:] += 10e-12
+    with pytest.raises(sim.SimulationError):
+        sim.check_fine_steps(coarse, 2e-9)
+    with pytest.raises(sim.SimulationError):
+        sim.check_fine_steps(fine, 1e-6)
