@@ -10,7 +10,7 @@ SWITCH_WIDTH = 800.0
 SWITCH_LENGTH = 0.15
 CASCODE_WIDTH = 2 * 700.0
 CASCODE_LENGTH = 0.5
-CASCODE_FINGER = 20.0
+CASCODE_FINGER = 12.5
 FIRST_INVERTER = {"n_width": 18.0, "p_width": 36.0, "n_length": 0.15, "p_length": 0.15, "fingers": 4, "p_hvt": False}
 LAST_INVERTER = {"n_width": 72.0, "p_width": 200.0, "n_length": 0.15, "p_length": 0.15, "fingers": 16, "p_hvt": True}
 # width, length, fingers
@@ -34,6 +34,24 @@ CLAMP_REGION = 0.5
 CLAMP_STRIPE = 0.4
 # thin and thick inverter halves share their gate bar across this gap
 INVERTER_GAP = 1.1
+
+# STRIPE CURRENT
+# At 50 mA DC a stripe serving two fingers carries 100 mA x finger / device width: 0.89 mA on the
+# cascode's 12.5 um fingers, 0.58 mA on the switch's 4.65 um fingers. Metal 2 over each metal 1
+# stripe carries it at the estimated 0.65 mA/um (below). The cascode drain leaves upward through
+# via stacks to metal 4 risers, so no drain stripe runs beside a MID stripe on metal 2.
+SWITCH_COVER = 0.49
+# MID cover tapered with the current it carries: wide near the cascode's bottom end,
+# narrow up to the length that metal 1 alone carries from the top end
+MID_COVER = 1.0
+MID_WIDE = 3.0
+MID_NARROW = 0.6
+MID_BARE = 4.0
+DRAIN_RISER = 0.8
+DRAIN_STACK = (0.4, 0.8)
+# drain stacks at these fractions of the cascode finger, from its bottom end; metal 1
+# carries at most 4 um of finger current to a stack
+DRAIN_STACKS = (0.32, 0.68)
 
 # STRAPS
 # Widths from current per um of metal, as in the cascode class-E thesis, Chapter 3, Section 3.1.
@@ -174,10 +192,10 @@ def extend(canvas, row, index, y):
     canvas.rect("met1", centre - row.stripe / 2, min(y, row.stripe_bottom), centre + row.stripe / 2, max(y, row.stripe_top))
 
 
-def gate_bar(canvas, row, side, regions):
-    """Poly bar joining the gates on one side, contacted up to metal 2 over the given regions.
+def gate_bar(canvas, row, side, regions, to_met3=False):
+    """Poly bar joining the gates on one side, contacted up to metal 2 (or 3) over the given regions.
 
-    Returns the y of the bar's metal 2 edge nearest the diffusion.
+    Returns the y of the bar's bus edge nearest the diffusion.
     """
     edge, sense = (row.y1, 1) if side == "top" else (row.y0, -1)
 
@@ -198,16 +216,44 @@ def gate_bar(canvas, row, side, regions):
         box("li1", 0.165, 0.17, 0.5, centre)
         box("met1", 0.16, 0.12, 0.55, centre)
         box("via", 0.075, 0.26, 0.41, centre)
+        if to_met3:
+            box("met2", 0.185, 0.12, 0.55, centre)
+            box("via2", 0.1, 0.235, 0.435, centre)
     return edge + sense * 0.12
 
 
-def bus(canvas, row, side, regions, x1, x2, height, top_metal="met2"):
-    """Gate bar and the bus over it; returns the bus box."""
-    edge = gate_bar(canvas, row, side, regions)
+def bus(canvas, row, side, regions, x1, x2, height, metal="met2"):
+    """Gate bar and the bus over it on one metal; returns the bus box."""
+    edge = gate_bar(canvas, row, side, regions, to_met3=metal == "met3")
     far = edge + height if side == "top" else edge - height
     box = (x1, min(edge, far), x2, max(edge, far))
-    canvas.stack(*box, "met2", top_metal)
+    canvas.rect(metal, *box)
     return box
+
+
+def cover(canvas, row, index, y1, y2, width):
+    """Metal 2 over one stripe from y1 to y2, with via 1 cuts where it lies over the region."""
+    centre = row.centres[index]
+    canvas.rect("met2", centre - width / 2, y1, centre + width / 2, y2)
+    low, high = max(y1, row.stripe_bottom), min(y2, row.stripe_top)
+    canvas.cuts("via", centre - 0.13, low, centre + 0.13, high, 0.15, 0.17, 0.055)
+
+
+def riser(canvas, row, index, fractions, top):
+    """Via stacks from one metal 1 stripe to a metal 4 riser that runs up to top."""
+    centre = row.centres[index]
+    width, height = DRAIN_STACK
+    bottoms = []
+    for fraction in fractions:
+        y = snap(row.y0 + fraction * row.height - height / 2)
+        x1, x2 = centre - width / 2, centre + width / 2
+        canvas.cuts("via", centre - 0.13, y, centre + 0.13, y + height, 0.15, 0.17, 0.055)
+        canvas.rect("met2", x1, y, x2, y + height)
+        canvas.cuts("via2", x1, y, x2, y + height, 0.2, 0.2, 0.065)
+        canvas.rect("met3", x1, y, x2, y + height)
+        canvas.cuts("via3", x1, y, x2, y + height, 0.2, 0.2, 0.065)
+        bottoms.append(y)
+    canvas.rect("met4", centre - DRAIN_RISER / 2, min(bottoms), centre + DRAIN_RISER / 2, top)
 
 
 def via_column(canvas, row, index, y1, y2):
@@ -337,37 +383,44 @@ def draw(canvas):
     # the VSS sheet under the MIM field ends with the cell
     cell_right = max(column_right, vcasc_plates[3][2]) + MIM_MARGIN
 
-    # switch: VSS regions down, MID regions up
+    # switch: VSS regions down, MID regions up, each stripe doubled on metal 2 under the
+    # metal 3 gate buses
     draw_row(canvas, switch, "n")
     even = list(range(0, switch_fingers + 1, 2))
     odd = list(range(1, switch_fingers + 1, 2))
     for index in even:
         extend(canvas, switch, index, y_vss1)
+        cover(canvas, switch, index, y_vss1 - 1.0, switch.stripe_top, SWITCH_COVER)
     for index in odd:
         extend(canvas, switch, index, y_mid0)
-    gate_low = bus(canvas, switch, "bottom", odd, left - JOIN, right + JOIN, GATE_BUS)
-    gate_high = bus(canvas, switch, "top", even, left - JOIN, right + JOIN, GATE_BUS)
+        cover(canvas, switch, index, switch.stripe_bottom, y_mid0 + 1.0, SWITCH_COVER)
+    gate_low = bus(canvas, switch, "bottom", odd, left - JOIN, right + JOIN, GATE_BUS, "met3")
+    gate_high = bus(canvas, switch, "top", even, left - JOIN, right + JOIN, GATE_BUS, "met3")
+    # joins on metal 2 and 3: the driver's output arrives on metal 2
     for x in (left - JOIN, right):
-        canvas.rect("met2", x, gate_low[1], x + JOIN, gate_high[3])
+        canvas.stack(x, gate_low[1], x + JOIN, gate_high[3], "met2", "met3")
 
-    # cascode: MID regions down, DRAIN regions up
+    # cascode: MID regions down on metal 1 and 2 under the metal 3 gate bus, DRAIN regions
+    # up through via stacks to metal 4 risers over the metal 2 gate bus
     draw_row(canvas, cascode, "n", thick=True)
     even = list(range(0, cascode_fingers + 1, 2))
     odd = list(range(1, cascode_fingers + 1, 2))
     for index in even:
         extend(canvas, cascode, index, y_mid1)
+        cover(canvas, cascode, index, y_mid1 - 1.0, cascode.y0 + MID_WIDE, MID_COVER)
+        cover(canvas, cascode, index, cascode.y0 + MID_WIDE, cascode.y1 - MID_BARE, MID_NARROW)
     for index in odd:
-        extend(canvas, cascode, index, y_drain0)
+        riser(canvas, cascode, index, DRAIN_STACKS, y_drain0 + 1.0)
     vcasc_low = bus(canvas, cascode, "bottom", odd, left - JOIN, right + JOIN, VCASC_BUS, "met3")
-    vcasc_high = bus(canvas, cascode, "top", even, left - JOIN, right + JOIN, VCASC_BUS, "met3")
-    # joins between the buses, whose own cuts reach over the joins' ends
+    vcasc_high = bus(canvas, cascode, "top", even, left - JOIN, right + JOIN, VCASC_BUS, "met2")
+    # joins between the buses
     for x in (left - JOIN, right):
         canvas.stack(x, vcasc_low[3], x + JOIN, vcasc_high[1], "met2", "met3")
 
     # MID strap, and cascode gate feeds down to the MIM field
-    canvas.rect("met1", left, y_mid0, right, y_mid1)
+    canvas.stack(left, y_mid0, right, y_mid1, "met1", "met2")
     canvas.label("met1", "MID", centre, (y_mid0 + y_mid1) / 2)
-    canvas.label("met2", "GATE", centre, (gate_low[1] + gate_low[3]) / 2)
+    canvas.label("met3", "GATE", centre, (gate_low[1] + gate_low[3]) / 2)
     feed_room = (cascode.x1 - cascode.x0 - VCASC_FEED) / (VCASC_FEEDS - 1)
     for index in range(VCASC_FEEDS):
         x = snap(cascode.x0 + index * feed_room)
