@@ -175,9 +175,9 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - C1
      - The drain was at 2.5 to 3.8 V when the switch turned on.
      - high
-     - The network retuned at 80 ohm with the smaller cascode; the trim bench prints vd_turnon_v (1.58 to 1.72 V on the schematic with the 18 um MIM). The retune on the extracted core is not done.
-     - trim: vd_turnon_v
-     - still open (listed)
+     - Retuned on the extracted core: 7 x 7 um MIM, 10 ohm of excess reactance in the series resonator, 70 ohm match. The drain at turn-on is 0.85 to 1.07 V at the trim found (1.50 V at tt before); the cascode's drain-gate peak at ff_hot (5.21 V) and the power rise at ss_cold (0.130 dB) stop it there.
+     - trim: vd_turnon_v; wakeup at ff_hot; sweep at ss_cold
+     - improved; zero-voltage switching is not reached
    * - C2
      - The gate duty followed RF_IN's duty.
      - medium
@@ -187,9 +187,9 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - C3
      - Extraction would add drain capacitance that a 0.3 pF MIM could not absorb.
      - high
-     - The MIM was grown to 0.66 pF, then shrunk to 0.29 pF by the extracted drain wiring. On the extracted core the trim bench gives 13.11 dBm at ss_hot.
+     - The MIM was grown to 0.66 pF, then shrunk by the extracted drain wiring; the rows of pa.toml now run on the extracted core, where the network was retuned with a 7 x 7 um MIM. The trim bench gives 13.42 dBm at ss_hot.
      - trim at ss_hot with the extracted core (design notes)
-     - fixed for pa_core's own row; rows of pa.toml on the schematic (listed)
+     - fixed
    * - C4
      - No decoupling of the driver supply in pa_core, and ideal supplies in every bench.
      - medium

@@ -18,7 +18,7 @@ VCASC_CLAMP = (1.0, 4.0, 1)
 DRV_CLAMP = (4.0, 0.5, 2)
 GATE_CLAMP = (20.0, 0.5, 4)
 # width, length of each MIM unit
-SHUNT_MIM = (12.0, 12.0)
+SHUNT_MIM = (7.0, 7.0)
 GATE_DECOUPLING = [(100.0, 100.0)] * 4
 DRIVER_DECOUPLING = [(100.0, 100.0)] * 2
 

@@ -23,10 +23,11 @@ XCAS1 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.
 XCAS2 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.5 as=101.5 pd=720.3 ps=720.3
 
 * SHUNT TRIM
-* completes the class-E shunt capacitance with the cascode drain and pad.
-* 0.29 pF: drawn at 18 x 18 um before extraction, then shrunk by the 0.37 pF that the
-* extracted drain wiring adds in its place.
-XCSH DRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* completes the class-E shunt capacitance with the cascode drain and its extracted
+* wiring (0.33 pF). 7 x 7 um: a smaller MIM moves the drain toward zero volts at
+* turn-on without flattening the top codes, until the drain-gate peak at ff_hot
+* nears its limit.
+XCSH DRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * GATE DECOUPLING
 * 4 x 20 pF holds VCASC ripple under 100 mV pp at top code

@@ -16,7 +16,7 @@ verramp_pa is a 915 MHz class-E power amplifier macro in SKY130 for a sub-GHz wi
  pa_sequencer (SystemVerilog, CLK 32 MHz): EN, TARGET[5:0] ──► BIAS_EN, RF_EN, CODE[5:0], READY
 ```
 
-The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.62 V to 1.17 V over the 16 trim codes at tt and is a res_high_po ratio times a temperature-flat V_REF. The trim sets it once per part at 1.8 V and 27 C, on output power at code 45. The cascode is 2 x 700 um and the switch 800 um. The output network is a finite-choke class-E set at 80 ohm (K_L = 1.0) followed by a low-pass L-match to 50 ohm, with Q 25 inductors and Q 100 board capacitors (`benches/network.spice`). pa_core is drawn by `layout/pa_core.py` (`doc/pa_core_layout.png`).
+The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.62 V to 1.17 V over the 16 trim codes at tt and is a res_high_po ratio times a temperature-flat V_REF. The trim sets it once per part at 1.8 V and 27 C, on output power at code 45. The cascode is 2 x 700 um and the switch 800 um. The output network is a finite-choke class-E set at 70 ohm (K_L = 1.14, 10 ohm of excess reactance in the series resonator, tuned on the extracted core with a 7 x 7 um MIM shunt in pa_core) followed by a low-pass L-match to 50 ohm, with Q 25 inductors and Q 100 board capacitors (`benches/network.spice`). pa_core is drawn by `layout/pa_core.py` (`doc/pa_core_layout.png`).
 
 ## Results
 

@@ -154,3 +154,63 @@ The CPU of each bench after the change is in the README, from the last whole run
 
 - **The extracted core made every RF run three to four times dearer.** Magic extracts each finger as a device. With 10 um cascode fingers pa_core had 410 devices and 6.4 pF of wiring, and with 20 um fingers 232 devices. With the extracted core in `signoff/pa.toml`, the trim bench took 10.3 CPU-minutes at tt (14.53 dBm, 62.4%, trim 10) and gave 13.11 dBm and 59.4% at ss_hot, but the idle and main-job runs had not finished after 12 CPU-minutes. The rows of `signoff/pa.toml` therefore stay on the schematic for now, and only the stress row of `signoff/pa_core.toml` runs on the extracted core.
 - **Shrinking the MIM for the extraction broke the schematic's stress row.** The extracted drain wiring adds about 0.37 pF, so the shunt MIM went from 18 to 12 um. The rows that still run on the schematic then see 0.37 pF less on the drain: in the last whole run the cascode's drain-gate peak rose to 5.90 V at ff_hot (4.54 V at top code with the 18 um MIM in a scratch run), output power to 15.05 dBm at tt, and efficiency fell to 52.5% at ff_hot. Both the MIM and the wake-up time (5.13 us at ss_hot after the buffer grew) are listed, and the next step is to run the RF rows on the extracted core within the budget.
+
+## Stripe current
+
+Coupling figures are Magic's capacitance-only extraction of `layout/pa_core.py` (`make extract`); DRC, LVS and the planted fault are `signoff run signoff/pa_core.toml`.
+
+- **The finger stripes carried two to four times the estimated current density.** At 50 mA DC a stripe that serves two fingers carries 100 mA x finger / device width: 1.43 mA on the 0.5 um metal 1 of a 20 um cascode finger (2.9 mA/um) and 0.93 mA on a 7.4 um switch finger (1.9 mA/um), against the 0.65 mA/um estimate of metal 1 and 2 (the cascode class-E thesis, Chapter 3, Section 3.1). The cause is the span: 50 mA over a 70 um wide array, where each net has half the stripes, is 1.43 mA per um of stripe whatever the finger count. No stack of metal 1 and 2 carries that, and where a stripe passed under a metal 2 gate bus only its metal 1 was left. Metal 2 over metal 1 (0.65 mA per 0.5 um pair) needs fingers of at most 9.1 um on the cascode and 5.2 um on the switch.
+- **Fix.** Each stripe now carries its current at the estimate at 50 mA DC:
+  - Cascode fingers of 12.5 um (112 fingers) and a switch of 172 x 4.65 um, so the two spans still match (112.5 and 112.3 um): 0.89 mA per cascode stripe, 0.58 mA per switch stripe.
+  - Switch: 0.49 um of metal 2 over every stripe, with via 1 along the region: 0.64 mA for 0.58 mA.
+  - Cascode MID: metal 2 tapered with the current, 1.0 um over the bottom 3 um and on through the bus to the strap (0.98 mA for 0.89 mA), 0.6 um up to 4 um from the top end (0.72 mA for 0.68 mA), and none above, where metal 1 alone carries at most 0.29 mA.
+  - Cascode drain: two via stacks a stripe, at 0.32 and 0.68 of the finger, up to 0.8 um metal 4 risers (1.2 mA for 0.89 mA) that join the drain band. Metal 1 carries at most 3.6 um of finger current (0.26 mA, 0.51 mA/um), and no drain stripe passes under the VCASC bus any more.
+  - The switch's gate buses and the cascode's lower VCASC bus are on metal 3 alone, so the stripes cross under them on metal 1 and 2; the bars reach metal 3 through a via 1 and via 2 stack at each contact. The upper VCASC bus is on metal 2 alone, under the metal 4 risers. The MID strap is metal 1 and 2.
+- **The first drain stacks had no via 1.** The cut box was the cut's own width, which leaves no room for its margin, so LVS found 56 floating drain nets. The via boxes now span the cut and its margin.
+- **Coupling.** The drain's wiring coupling to MID rose from 132 to 171 fF, to VCASC from 70 to 75 fF and to VSS from 69 to 85 fF; MID to VSS rose from 150 to 246 fF (the switch's VSS and MID stripes are both on two metals) and GATE to MID from 38 to 64 fF. Variants of the MID metal 2 and the drain stacks gave 194 fF drain to MID with a 1.0 um cover along the whole MID stripe, 144 fF with no cover (which misses the estimate), and about 25 fF less with one 0.5 x 1.2 um drain stack a stripe instead of two. The taper and 0.4 x 0.8 um stacks keep it at 171 fF.
+- **Device count.** Magic now extracts 338 devices (232 before); the merge of `layout/fingers.py` keeps nine in `signoff/pa.toml`. Fingers of 12.5 um pass Magic's LU.2 like the 20 um ones. `signoff run signoff/pa_core.toml` ends SIGNOFF PASS: DRC, LVS, the planted floating decoupling fault, and the core bench with a worst switch drain-source peak of 1.12 V on the 80 ohm network and 1.15 V after the retune below.
+
+## Retune on the extracted core
+
+Runs named "bench" are `signoff sim signoff/pa.toml BENCH --corner CORNER --samples 0` on the extracted, finger-merged core of the layout above. Runs named "scratch" are the trim bench's deck (`pa.sim.top_deck`, 100 ns settling, 20 periods, ngspice's default charge tolerance) at one code and trim, with the network's values and the MIM's size changed in the deck; at tt, code 63, trim 10 it gave the trim bench's figures to the last digit. "Sweep scratch" is the same deck with the sweep's 150 ns settling and 1e-13 charge tolerance, which gave the sweep bench's powers within 2 mdB.
+
+- **The drain was at 1.50 V at switch turn-on on the extracted core.** With the 80 ohm set (L0 27.8 nH, C0 1.087 pF, L-match 1.684 pF and 6.74 nH) and the 12 x 12 um MIM, the trim bench at tt gave 14.78 dBm, 64.2 %, a 5.65 V drain peak and vd_turnon_v 1.50 V at trim 10. At ff_hot, code 63, trim 15 (scratch) the drain-gate peak was 4.62 V and the drain at turn-on 1.37 V. The set had been detuned for a lower drain peak on the schematic.
+- **Levers (scratch at tt, code 63, trim 10).** Each step toward zero-voltage switching raised the drain peak and cost efficiency, because the stack's on-resistance, not the charge left on the drain at turn-on, dominates the loss: half C V^2 f is about 1.4 mW of the 47 mW drain power for 1.4 pF at 1.5 V (calc).
+
+| change from the 80 ohm set | pout (dBm) | DE (%) | drain-gate peak (V) | drain at turn-on (V) |
+|---|---|---|---|---|
+| none | 14.78 | 64.2 | 3.98 | 1.50 |
+| MIM 8 x 8 um | 14.93 | 63.5 | 4.45 | 1.06 |
+| MIM 4 x 4 um | 15.03 | 62.4 | 4.81 | 0.88 |
+| L0 30.5 nH | 14.77 | 63.6 | 4.22 | 1.00 |
+| L0 33 nH | 14.59 | 62.6 | 4.43 | 0.63 |
+| L0 36 nH | 14.19 | 61.2 | 4.63 | 0.40 |
+| LRFC 11 nH | 15.00 | 60.5 | 4.68 | 0.63 |
+| C0 1.338 pF (same excess reactance as L0 33 nH) | 14.74 | 62.6 | 4.54 | 0.58 |
+| MIM 16 x 16 um and L0 37 nH | 13.80 | 62.0 | 4.16 | 0.81 |
+| L0 33 nH and 70 ohm L-match | 14.79 | 60.8 | 4.41 | 0.60 |
+
+  Excess reactance in L0 moves the turn-on voltage furthest for the least drain peak; a larger MIM with more L0 lowers the peak further but costs power that ss_hot cannot spare; a lower R_L buys power (0.2 dB from 80 to 70 ohm at tt) for about 1.8 points of efficiency, less than 1/R_L because the top code runs in the stack's triode region.
+- **The first retune flattened the top codes at ss_cold.** L0 33 nH with the 80 ohm match brought the drain at turn-on to 0.65 V (tt), 0.70 V (ss_cold), 0.80 V (ss_hot) and 0.56 V (ff_hot) at the trim found (trim bench), with 14.72, 13.88, 13.08 and 14.80 dBm and 63.8, 66.9, 58.5 and 56.4 %, and the wake-up bench at ff_hot gave a 5.09 V drain-gate peak. But the sweep bench at ss_cold gave a 0.068 dB rise from code 54 to 63, against 0.1 dB. In scratch at ss_cold, trim 15, the rise fell from 0.112 dB with L0 27.8 nH to 0.061 dB with 33 nH: the excess reactance makes top-code power less sensitive to the stack's resistance, which is what the top codes change. A smaller MIM did not flatten them (0.116 dB with 8 x 8 um, 0.119 dB with 6 x 6 um), and a lower R_L steepened them a little (0.061, 0.075 and 0.090 dB at 80, 70 and 60 ohm with L0 33 nH).
+- **The second retune missed the rise by 0.2 mdB.** The MIM at 8 x 8 um, L0 30.5 nH and a 70 ohm match gave 0.0998 dB at ss_cold (sweep bench) and a 5.24 V drain-gate peak at ff_hot (wake-up bench).
+- **Fix: a smaller MIM and less excess reactance.** The MIM is now 7 x 7 um, L0 29.5 nH (10 ohm of excess reactance with C0 1.087 pF) and the L-match 1.571 pF and 5.50 nH for 70 ohm; the choke stays 13.9 nH (K_L 1.14). Sweep scratch at ss_cold, trim 15: rise 0.127 dB with the 8 x 8 um MIM and L0 29.5 nH, 0.130 dB with 7 x 7 um. Figures at the trim found (trim bench; sweep bench at ss_cold; wake-up bench at ff_hot):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|
+| trim code found | 11 | 11 | 11 | 11 | trim |
+| peak output power (dBm) | 15.29 | 14.52 | 13.42 | 15.16 | trim |
+| drain efficiency (%) | 61.7 | 64.8 | 55.6 | 54.5 | trim |
+| drain at switch turn-on, vd_turnon_v (V) | 0.85 | 0.85 | 0.98 | 1.07 | trim |
+| drain peak (V) | 6.32 | 5.66 | 5.09 | 6.47 | trim |
+| power at the middle trim 8 (dBm) | 14.86 | 14.36 | 12.75 | 14.06 | trim |
+| second harmonic (dBc) | -14.5 | -15.1 | -15.6 | -14.5 | trim |
+| smallest rise over 9 codes, trim 15 (dB) | | 0.130 | | | sweep |
+| control range, trim 15 (dB) | | 39.16 | | | sweep |
+| drain efficiency 6 dB backed off (%) | | 34.0 | | | sweep |
+| cascode drain-gate peak, wake-up at trim 15 (V) | | | | 5.21 | wakeup |
+| switch drain-source peak, wake-up at trim 15 (V) | | | | 1.10 | wakeup |
+| wake-up time (us) | | | | 4.29 | wakeup |
+
+  At tt the drain at turn-on fell from 1.50 to 0.85 V, power rose from 14.78 to 15.29 dBm and efficiency fell from 64.2 to 61.7 %. At code 63, trim 15 the drain at turn-on is 0.89 V at ss_cold (sweep scratch) and 0.95 V at ff_hot (scratch).
+- **Where it stops.** Two rows hold the drain above zero at turn-on. The cascode's drain-gate peak at ff_hot, trim 15, is 5.21 V in the wake-up bench against 5.5 V; the wake-up bench read within 25 mV of the scratch top-code peak in each of the three sets run (5.09 against 5.12, 5.24 against 5.25, 5.21 against 5.23 V), so the ramp adds nothing over top code. One more nH on L0 added 0.09 V to that peak at ff_hot (33 to 34 nH with a 75 ohm match), each um less on the MIM's side about 0.12 V at tt (12 to 8 um), and 6 x 6 um with L0 27.8 nH already gave 5.29 V (scratch). The power rise at ss_cold stops the excess reactance at about 1.7 nH: 2.7 nH gave 0.0998 dB. The 70 ohm match keeps ss_hot at 13.42 dBm, 0.92 dB above this cut's 12.5 dBm, and costs the stretch ceiling of 14.5 dBm at tt, ss_cold and ff_hot (14.78 dBm at tt before).
+- **The wake-up bench now takes more than 20 CPU-minutes at ff_hot.** On the extracted core it took 23.6, 22.6 and 21.5 CPU-minutes for the three sets above, against 15 to 19 at tt and ss_cold on the schematic.
