@@ -5,7 +5,7 @@ Each design failure met while building the first circuit, with its cause and fix
 ## Output stage and network
 
 - **The cascode would not simulate at 2 mm.** ngspice stopped with "could not find a valid modelname". The kit bins its MOS models on the total width of an instance, and no nfet_g5v0d10v5 or nfet_01v8 bin goes past 1.01 mm. The cascode is two 1000 um instances in parallel.
-- **The first network gave 12 dBm at 37% drain efficiency.** We tuned it by the finite-choke table (q = 1.412, R_L = 130 ohm) with a series resonator of loaded Q 5. With Q 25 inductors, the resonator's 650 ohm of reactance cost about 26 ohm of loss against 130 ohm. The table's shunt capacitance also ignored the cascode's own drain, which is most of it. We now use a loaded Q of 2, move to a 100 ohm drain load with K_L = 1.0, and tune the MIM shunt trim against the real drain. This gives 14.6 dBm at 63% at tt with the gate held at 1.9 V.
+- **The first network gave 12 dBm at 37% drain efficiency.** It was tuned by the finite-choke table (q = 1.412, R_L = 130 ohm) with a series resonator of loaded Q 5. With Q 25 inductors, the resonator's 650 ohm of reactance cost about 26 ohm of loss against 130 ohm. The table's shunt capacitance also ignored the cascode's own drain, which is most of it. The network now has a loaded Q of 2 and a 100 ohm drain load with K_L = 1.0, and the MIM shunt trim is tuned against the real drain. This gives 14.6 dBm at 63% at tt with the gate held at 1.9 V.
 - **The drain peak of the table's set was too high for the drain-gate limit.** The q = 1.412 set peaks near 3.6 to 3.9 VDD in simulation. At 1.98 V that leaves no margin to 5.5 V once VCASC falls during the ramp. A grid over K_L, the shunt trim and the excess reactance found sets with a 3.1 to 3.2 VDD peak and the same efficiency. The chosen set (K_L = 1.0, 0.3 pF trim, no excess reactance) peaks at 3.05 to 3.12 VDD at ff_hot for VCASC from 1.5 to 2.1 V. The worst drain-gate voltage over the ramp is 4.55 V, at VCASC = 1.3 to 1.5 V.
 
 ## Benches and run time
@@ -34,7 +34,7 @@ Each design failure met while building the first circuit, with its cause and fix
 
 ## Supplies and power-down
 
-- **A slowly falling VDD could leave the switch on.** The VDD-present detector tripped at 0.58 to 0.66 V, but the driver chain stops switching well above that, with its output stuck between the rails. We measured where the switch gate's swing collapses below VDD/2 as VDD falls from 1.62 V over 2 us with the carrier on (scratch runs of pa_predriver and pa_core): 1.12 V at tt, 1.29 V at ss_cold, 1.11 V at ss_hot and 0.97 V at ff_hot. A detector built on one thick-oxide threshold against a starved pull-up had a trip point that only leakage decided (picoamps at ss_cold), so it could not be moved up. The detector is now a stack of an lvt pfet and an nfet diode whose few microamps a mirror compares with a 1.5 uA pull-up. Its two thin-oxide thresholds follow the driver chain, and it trips at 1.26 V (tt), 1.50 V (ss_cold), 1.18 V (ss_hot) and 1.07 V (ff_hot) with VDD falling (trip bench, 40 us ramps, schematic). BIAS_EN gates the stack, so power-down draws nothing from it. PD_H now also clamps pa_core's input and the switch gate. In a VDD fall from 1.62 V to 0 V in 2 us with the carrier on at top code (`make vdd-fall`, schematic, every corner), PD_H rises at 1.03 to 1.46 V, the switch gate stays below 1 mV afterwards, and the VDD current after the trip is at most 0.26 mA. The current never exceeds the 24.6 mA of normal operation at 1.62 V, where the first circuit drew 64 to 104 mA.
+- **A slowly falling VDD could leave the switch on.** The VDD-present detector tripped at 0.58 to 0.66 V, but the driver chain stops switching well above that, with its output stuck between the rails. The switch gate's swing collapses below VDD/2 as VDD falls from 1.62 V over 2 us with the carrier on (scratch runs of pa_predriver and pa_core): 1.12 V at tt, 1.29 V at ss_cold, 1.11 V at ss_hot and 0.97 V at ff_hot. A detector built on one thick-oxide threshold against a starved pull-up had a trip point that only leakage decided (picoamps at ss_cold), so it could not be moved up. The detector is now a stack of an lvt pfet and an nfet diode whose few microamps a mirror compares with a 1.5 uA pull-up. Its two thin-oxide thresholds follow the driver chain, and it trips at 1.26 V (tt), 1.50 V (ss_cold), 1.18 V (ss_hot) and 1.07 V (ff_hot) with VDD falling (trip bench, 40 us ramps, schematic). BIAS_EN gates the stack, so power-down draws nothing from it. PD_H now also clamps pa_core's input and the switch gate. In a VDD fall from 1.62 V to 0 V in 2 us with the carrier on at top code (`make vdd-fall`, schematic, every corner), PD_H rises at 1.03 to 1.46 V, the switch gate stays below 1 mV afterwards, and the VDD current after the trip is at most 0.26 mA. The current never exceeds the 24.6 mA of normal operation at 1.62 V, where the first circuit drew 64 to 104 mA.
 - **RF_IN pumped the predriver's NAND below VSS.** With RF_EN low, each falling RF_IN edge coupled the series node of the NAND through the grounded device, to -0.17 V, so the upper device saw 2.16 V at ff_hot. RF_EN now drives the grounded device and RF_IN the one at the output. In a scratch run of pa_predriver at ff_hot with RF_EN low and RF_IN running, the series node now stays near 1.5 V and the upper device sees at most 0.90 V, against 0.04 V and 2.19 V with the old order.
 - **Package inductance.** With 1 nH bonds in VDD and DRAIN and 0.5 nH in VSS, top code at ss_hot gives 12.63 dBm and 56.2% against 13.24 dBm and 58.0% without them, with 143 mV peak to peak on the core's ground and 214 mV on its VDD (`make package`, schematic, before the output stage was resized). The 40 pF of driver decoupling in pa_core keeps the ground bounce below the 240 mV that 0.5 nH alone gave without it. Part of the loss is the 1 nH drain bond in series with the network, which a board would absorb in its match.
 
@@ -42,7 +42,7 @@ Each design failure met while building the first circuit, with its cause and fix
 
 ## Mismatch
 
-- **The buffer's offset moved code 0 by 7 mV (sigma) at ss_cold.** In 16 operating points at code 0 and trim 15 at ss_cold with mismatch (scratch runs of pa_dac, pa_opamp and pa_bias), VCASC(0) - VTR had a sigma of 7.25 mV. Replica 1 against replica 2 gave 1.02 mV, which the gain of 3 makes 3.1 mV. The rest, 6.7 mV, was the op-amp's input offset times 3. An eight times larger NMOS mirror (80/8 um) brought the buffer's part to 4.4 mV, and a four times larger input pair (240/4 um) to 5.5 mV. With both, and the feed-forward capacitor across the divider scaled with the pair's gate capacitance, the buffer's part is 2.5 mV and the total 4.0 mV. The phase margin at code 63 fell from 69.8 to 64.1 deg at tt, and is 66.2 deg at ss_cold and 61.3 deg at ff_hot (stability bench, schematic). In the range bench's mismatch run at ss_cold (10 samples, codes 1 and 63 at trim 15, schematic, before the output stage was resized), code-1 power had a sigma of 0.19 dB before and 0.12 dB after, and the range went from 35.73 to 36.27 dB before and from 35.94 to 36.28 dB after. Code 1 moves far less than a weak-inversion estimate of the offset gives (about 2 dB for 7 mV of sigma). We have not yet run the case that would show why, for example code-1 power against a swept VCASC offset.
+- **The buffer's offset moved code 0 by 7 mV (sigma) at ss_cold.** In 16 operating points at code 0 and trim 15 at ss_cold with mismatch (scratch runs of pa_dac, pa_opamp and pa_bias), VCASC(0) - VTR had a sigma of 7.25 mV. Replica 1 against replica 2 gave 1.02 mV, which the gain of 3 makes 3.1 mV. The rest, 6.7 mV, was the op-amp's input offset times 3. An eight times larger NMOS mirror (80/8 um) brought the buffer's part to 4.4 mV, and a four times larger input pair (240/4 um) to 5.5 mV. With both, and the feed-forward capacitor across the divider scaled with the pair's gate capacitance, the buffer's part is 2.5 mV and the total 4.0 mV. The phase margin at code 63 fell from 69.8 to 64.1 deg at tt, and is 66.2 deg at ss_cold and 61.3 deg at ff_hot (stability bench, schematic). In the range bench's mismatch run at ss_cold (10 samples, codes 1 and 63 at trim 15, schematic, before the output stage was resized), code-1 power had a sigma of 0.19 dB before and 0.12 dB after, and the range went from 35.73 to 36.27 dB before and from 35.94 to 36.28 dB after. Code 1 moves far less than a weak-inversion estimate of the offset gives (about 2 dB for 7 mV of sigma). The case that would show why has not been run yet, for example code-1 power against a swept VCASC offset.
 
 ## Second pass: output stage, trim and power-down
 
@@ -50,11 +50,11 @@ Runs named "bench" are `signoff sim signoff/pa.toml BENCH --corner CORNER` on th
 
 - **The driver's pull-ups leaked in power-down.** Both are off with VDD across them while PD_H is high. A core scratch operating point at ff_hot gave 5.08 uA from VDD, 4.77 uA of it in pa_core's XP2 and 0.30 uA in the predriver's XP1. Both are now pfet_01v8_hvt at L 0.15 with 1.4 times the width (XP2 200 um, XP1 12 um), which brings the same point to 3 nA (21 nA averaged over a transient with RF_IN running). The idle bench at ff_hot now gives 0.42 uA over both rails (0.41 uA from VDD), against 5.50 uA. The 10 to 90% rise of the switch gate at top code and trim 15 moved from 132, 182, 172 and 114 ps to 126, 185, 164 and 118 ps at tt, ss_cold, ss_hot and ff_hot, and output power by at most 0.07 dB (core scratch). The same width at 144 um slowed the rise to 160 to 241 ps and cost 0.4 to 1.0 dB.
 - **The top codes did not raise power.** The 2 mm cascode sat deep in triode at trim 15 (V_FS 1.45 to 1.55 V), so codes 54 to 63 rose by 0.029 dB at ss_cold. Output power depends on code and trim only through V_FS x code/63 above the replica, so the rise over the top nine codes at trim 15 is set by how far V_FS(15) sits beyond the knee. A core scratch with VCASC from a source reproduced the sweep's rises within 0.004 dB, and served to size the stage. A 1.4 mm cascode alone raised the rise at a given V_FS by only 1.2 times; the lever is V_FS(15), which must still cover the knee of every process and the mismatch. The cascode is now 2 x 700 um, and the network is retuned to 80 ohm (below).
-- **The knee.** We take the knee as the V_FS at which the top nine codes rise by 0.5 dB. At 1.8 V and 27 C it lies at 0.97 V (tt), 1.00 V (ss) and 0.94 V (ff) of each process's own V_FS, or 0.96 to 0.97 V referred to the tt string (core scratch). The trim puts top code there.
+- **The knee.** The knee is taken as the V_FS at which the top nine codes rise by 0.5 dB. At 1.8 V and 27 C it lies at 0.97 V (tt), 1.00 V (ss) and 0.94 V (ff) of each process's own V_FS, or 0.96 to 0.97 V referred to the tt string (core scratch). The trim puts top code there.
 - **More base units would unbalance the replicas.** Replica 1 carries the base and every trim unit (the clear bits go straight into it), and it matches replica 2's current density only while base + 15 = 32 units. A base of 27 units runs replica 1 at 42 units and lifts VCASC at code 0 by 42 mV above VTR at tt and 33 mV at ss_cold (DC scratch of pa_top; -0.3 and 0.0 mV at 17 units), over two LSBs at the trimmed V_FS. The base therefore stays at 17 units, the range keeps its 32/17 ratio, and the string is shortened to place it: 63 segments of res_high_po_2p85 at l = 4.55 um (661 ohm) in place of 6.15 um (844 ohm).
-- **The first string left a -3 sigma part short.** With V_FS sigma 5.3% (82 mV at 1.55 V), we first set V_FS(15) to the highest knee times 1 + 3 sigma (l = 4.4 um, V_FS(15) 1.14 V at tt). A part whose V_FS is 3 sigma low needs the knee over 1 - 3 sigma instead, 1.20 V at ss, which trim 15 gave only at l = 4.5 um with 0.1% to spare. At l = 4.55 um, V_FS runs from 0.62 to 1.17 V at tt, 0.64 to 1.21 V at ss and 0.60 to 1.14 V at ff (1.8 V, 27 C), so trim 15 covers the knee of a -3 sigma part with 1% to spare at ss and 1.5% at ff, and trim 0 covers a +3 sigma part with about 6 codes to spare. The trim code found is 10 at every corner. Each 1% more V_FS(15) costs about 0.005 dB of the ss_cold rise (sweep bench at l = 4.4, 4.5 and 4.55 um: 0.127, 0.118 and 0.114 dB).
+- **The first string left a -3 sigma part short.** With V_FS sigma 5.3% (82 mV at 1.55 V), V_FS(15) was first set to the highest knee times 1 + 3 sigma (l = 4.4 um, V_FS(15) 1.14 V at tt). A part whose V_FS is 3 sigma low needs the knee over 1 - 3 sigma instead, 1.20 V at ss, which trim 15 gave only at l = 4.5 um with 0.1% to spare. At l = 4.55 um, V_FS runs from 0.62 to 1.17 V at tt, 0.64 to 1.21 V at ss and 0.60 to 1.14 V at ff (1.8 V, 27 C), so trim 15 covers the knee of a -3 sigma part with 1% to spare at ss and 1.5% at ff, and trim 0 covers a +3 sigma part with about 6 codes to spare. The trim code found is 10 at every corner. Each 1% more V_FS(15) costs about 0.005 dB of the ss_cold rise (sweep bench at l = 4.4, 4.5 and 4.55 um: 0.127, 0.118 and 0.114 dB).
 - **The trim searched on the plateau.** Top-code power moved 0.008 to 0.04 dB a trim code, so a 0.2 dB reading error moved the code by 5 or more, and the search returned 15 when the target was out of reach. The criterion is now output power at code 45, where the cascode is in saturation: 12.75 dBm at 1.8 V and 27 C, the value at tt when top code sits at the knee. It rises 0.41 to 0.42 dB a trim step at the code found (trim bench, trim_step_db), so a 0.2 dB error moves the code by at most one. At tt, trim 10, codes 54 to 63 rise by 0.46 dB (whole scratch). Code 45 rather than 36 halves the share of a replica offset that the trim carries to top code. `pa/trim.py` reads trim 15 first and fails when it falls short of the target, bisects for the smallest code that reaches it, and fails when trim 0 exceeds the target by more than one step, when readings fall with the trim code or when a reading is missing or garbled.
-- **A lower R_L buys back the power.** The class-E power goes as 1/R_L while the drain peak does not depend on it, and a larger share of the stack's resistance in R_L also steepens the triode end. The network is now the finite-choke set at 80 ohm (K_L = 1.0, resonator loaded Q 2, L-match Q 0.77). At the trim point ss_hot gives 13.04 dBm against 12.5. We kept 80 ohm over 70 ohm: at the same V_FS(15), 70 ohm gave 0.38 dB more at ss_hot and 0.023 dB more rise at ss_cold, but 0.8 points less efficiency and 0.4 dB more power at tt (core scratch).
+- **A lower R_L buys back the power.** The class-E power goes as 1/R_L while the drain peak does not depend on it, and a larger share of the stack's resistance in R_L also steepens the triode end. The network is now the finite-choke set at 80 ohm (K_L = 1.0, resonator loaded Q 2, L-match Q 0.77). At the trim point ss_hot gives 13.04 dBm against 12.5. 80 ohm was kept over 70 ohm: at the same V_FS(15), 70 ohm gave 0.38 dB more at ss_hot and 0.023 dB more rise at ss_cold, but 0.8 points less efficiency and 0.4 dB more power at tt (core scratch).
 - **The MIM shunt share was too small to absorb extraction.** It was 0.3 pF of about 1.3 pF. With the smaller cascode and 80 ohm it is now 18 x 18 um (0.66 pF). Adding 0.4 pF on DRAIN at trim 10 cost 0.23 dB and 2.3 points at ss_hot and 0.26 dB and 2.5 points at tt. Shrinking the MIM to 11.2 x 11.2 um with that load gave 13.07 dBm and 58.2% at ss_hot and 14.75 dBm and 63.1% at tt, the figures without it (whole scratch).
 - **The second harmonic rose.** The L-match's Q fell from 1.0 to 0.77, so H2 at the load is -16.1 to -17.7 dBc (was -19.9 to -20.6). It is printed and unbounded.
 
@@ -64,7 +64,7 @@ The trim bench now prints vd_turnon_v, the drain voltage where the switch gate c
 
 ### Gate duty
 
-The gate duty follows RF_IN's. With 50% at RF_IN the switch gate is high for 52 to 54% of the period, longer at ss than at ff, so it does not shrink at ss. We state the accepted RF_IN duty as 45 to 55% rather than set it in the driver. Figures at top code, trim 10 (whole scratch, trim bench's final deck with RF_IN's pulse width changed):
+The gate duty follows RF_IN's. With 50% at RF_IN the switch gate is high for 52 to 54% of the period, longer at ss than at ff, so it does not shrink at ss. The accepted RF_IN duty is stated as 45 to 55% rather than set it in the driver. Figures at top code, trim 10 (whole scratch, trim bench's final deck with RF_IN's pulse width changed):
 
 | corner | RF_IN duty | output power (dBm) | drain efficiency (%) | drain peak (V) | drain-gate peak (V) | drain at turn-on (V) |
 |---|---|---|---|---|---|---|
