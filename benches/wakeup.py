@@ -80,7 +80,7 @@ def main(target, record, together):
     ripple = np.ptp(reference["v(xpa.vcasc)"][last])
 
     time = wake["time"]
-    sim.check_fine_steps(time, carrier_start())
+    sim.check_fine_steps(time, carrier_start(), EN_RISE_S + record)
     ends, average = measure.period_average(time, wake["v(xpa.vcasc)"], f0, EN_RISE_S, time[-1])
     settle = measure.settling_time(ends, average, final_vcasc, TOLERANCE_V, EN_RISE_S)
     # a short run from the settled state: the 20 periods after the settling point

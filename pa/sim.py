@@ -86,6 +86,17 @@ def run(folder, name, text, vectors):
     return run_together(folder, [(name, text, vectors)])[0]
 
 
+def log_is_clean(deck, log):
+    """Whether an ngspice log shows no error, abort or interruption the deck did not ask for.
+
+    A deck that pauses on purpose (`transient`) prints one interruption for each resume.
+    """
+    if re.search(r"^\s*Error\b|aborted", log, re.I | re.M):
+        return False
+    pauses = len(re.findall(r"^resume\s*$", deck, re.M))
+    return len(re.findall(r"simulation interrupted", log, re.I)) <= pauses
+
+
 def run_together(folder, decks):
     """Write and run several (name, text, vectors) decks at once, one ngspice each.
 
@@ -107,7 +118,7 @@ def run_together(folder, decks):
         process.wait()
         log.close()
         text = (folder / f"{name}.log").read_text()
-        if process.returncode != 0 or re.search(r"^\s*Error\b|simulation interrupted|aborted", text, re.I | re.M):
+        if process.returncode != 0 or not log_is_clean((folder / f"{name}.spice").read_text(), text):
             results.append(SimulationError(f"{folder / name}.spice: ngspice failed, see {name}.log"))
             continue
         try:
@@ -214,12 +225,14 @@ delete all
 resume"""
 
 
-def check_fine_steps(time, since):
-    """Fail unless the recorded time points from `since` on are at most MAX_STEP apart."""
+def check_fine_steps(time, since, until):
+    """Fail unless the record runs from `since` to `until` with time points at most MAX_STEP apart."""
     time = np.asarray(time, dtype=float)
     later = time[time >= since]
     if len(later) < 2 or time[0] > since:
         raise SimulationError(f"no record from {since:.4g} s on")
+    if time[-1] < until * (1 - 1e-9):
+        raise SimulationError(f"the record ends at {time[-1]:.4g} s, before {until:.4g} s")
     widest = float(np.max(np.diff(later)))
     if widest > MAX_STEP_S * (1 + 1e-6):
         raise SimulationError(f"a step of {widest:.3g} s after {since:.4g} s, over the {MAX_STEP} maximum")

@@ -179,12 +179,28 @@ def test_transient_coarse_until_pauses_and_resumes_at_the_fine_step():
 
 def test_check_fine_steps():
     fine = np.concatenate([[0.0, 1e-9, 2e-9], 2e-9 + np.arange(1, 200) * 20e-12])
-    sim.check_fine_steps(fine, 2e-9)
+    end = fine[-1]
+    sim.check_fine_steps(fine, 2e-9, end)
     with pytest.raises(sim.SimulationError):
-        sim.check_fine_steps(fine, 0.5e-9)
+        sim.check_fine_steps(fine, 0.5e-9, end)
     coarse = fine.copy()
     coarse[150:] += 10e-12
     with pytest.raises(sim.SimulationError):
-        sim.check_fine_steps(coarse, 2e-9)
+        sim.check_fine_steps(coarse, 2e-9, coarse[-1])
     with pytest.raises(sim.SimulationError):
-        sim.check_fine_steps(fine, 1e-6)
+        sim.check_fine_steps(fine, 1e-6, 2e-6)
+    # a record cut short
+    with pytest.raises(sim.SimulationError):
+        sim.check_fine_steps(fine, 2e-9, end + 1e-9)
+
+
+def test_log_is_clean_allows_only_the_pauses_asked_for():
+    paused = sim.transient(5e-6, 0, 1.6e-6)
+    plain = sim.transient(5e-6, 0)
+    interrupted = "tran simulation interrupted\nNo. of Data Rows : 10\n"
+    assert sim.log_is_clean(paused, interrupted)
+    assert not sim.log_is_clean(plain, interrupted)
+    assert not sim.log_is_clean(paused, interrupted * 2)
+    assert sim.log_is_clean(plain, "No. of Data Rows : 10\n")
+    assert not sim.log_is_clean(paused, "Error: no such vector\n")
+    assert not sim.log_is_clean(plain, "simulation aborted\n")
