@@ -21,11 +21,11 @@ test:
 signoff: all
 	signoff run signoff/pa.toml
 
-# the main job: the whole circuit waking up to code 8 at tt, about 9 CPU-minutes
+# the main job: the whole circuit waking up to code 24 at tt, about 4.5 minutes on two cores
 wakeup: all
 	signoff sim benches/main.toml wakeup_quick --corner tt
 
-# the sign-off's wake-up to top code at tt, about 16 minutes
+# the sign-off's wake-up to top code at tt, about 12 CPU-minutes
 wakeup_full: all
 	signoff sim signoff/pa.toml wakeup --corner tt
 
