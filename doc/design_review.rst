@@ -120,9 +120,9 @@ Second review
    * - 3
      - The sweep ran only at the lowest trim, which hid flat top codes at trim 15.
      - high
-     - The sweep runs at trim 15, where code 1 is highest and the top codes are flattest. At trim 15 the rise from code 54 to 63 is under 0.1 dB.
-     - sweep: rise_min_db 0.068 dB, range_db 37.4 dB
-     - still open (listed)
+     - The sweep runs at trim 15, where code 1 is highest and the top codes are flattest. The cascode was made smaller (2 x 700 um), so that it still limits power from code 54 to 63, and the trim range was derived for it.
+     - sweep: rise_min_db at least 0.114 dB (ss_cold), range_db at least 39.0 dB, in the last whole run
+     - fixed
    * - 4
      - EN raised again during DOWN either never woke the part or woke it 6.2 us late.
      - high
@@ -157,9 +157,9 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - T1
      - The whole sign-off took about 600 CPU-minutes and 100 minutes on 8 cores.
      - high
-     - One deck writer for every RF bench with ``option klu``, gear and a charge tolerance of 1e-13 where the figures allow it, ``xtrtol=7`` with d_cosim, no kit buffers around d_cosim, RF_IN held until shortly before RF_EN, the DAC in 0.6 us steps.
-     - the bench table in the README, from the last whole run: 227 CPU-minutes and 41.5 minutes on 8 cores
-     - still open (listed)
+     - One deck writer for every RF bench (``pa/sim.py``): KLU, ``xtrtol=7`` with d_cosim, no kit buffers around d_cosim, RF_IN a smooth square wave that sets no breakpoints, the trapezoidal rule and a charge tolerance of 1e-13 from code 18 up (gear and the default below), 100 ns of carrier before a code's record, the wake-up stepped coarsely until just before the carrier, the DAC in 0.6 us steps, the idle charge at 20 ps. The extracted core's parallel fingers are merged ten to a device (``layout/fingers.py``), which halves its runs. Design notes, run time.
+     - the last whole ``.ci/run`` on a clean clone, with every RF row on the extracted core: about 119 CPU-minutes and 18.2 minutes on 8 cores; the longest run, a wake-up, 12.7 CPU-minutes
+     - fixed
    * - T2
      - The idle bench ran 1.5 us at 34 ms a point and was not converged in step.
      - high
@@ -169,15 +169,15 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - T3
      - The README's main job took 80 minutes.
      - medium
-     - ``make wakeup`` wakes the whole circuit to code 8; the full wake-up is ``make wakeup_full``. With the buffer's divider made flat in frequency the short run settles 2.30 us after EN, within its 2.6 us record, but takes 8.5 CPU-minutes on the extracted core, 55% of the wake-up deck's points before the carrier starts.
-     - benches/main.toml: wakeup_quick
-     - still open
+     - ``make wakeup`` wakes the whole circuit to code 24 beside a settled run at code 24; the full wake-up is ``make wakeup_full``. The buffer's divider made flat in frequency ends the slow tail, and the coarse steps before the carrier and the trapezoidal rule from code 18 up cut its points.
+     - benches/main.toml: wakeup_quick, 4.4 minutes on two cores, settled 2.80 us after EN
+     - fixed
    * - C1
      - The drain was at 2.5 to 3.8 V when the switch turned on.
      - high
-     - Retuned on the extracted core: 7 x 7 um MIM, 10 ohm of excess reactance in the series resonator, 70 ohm match. The drain at turn-on is 0.85 to 1.07 V at the trim found (1.50 V at tt before); the cascode's drain-gate peak at ff_hot (5.21 V) and the power rise at ss_cold (0.130 dB) stop it there.
-     - trim: vd_turnon_v; wakeup at ff_hot; sweep at ss_cold
-     - improved; zero-voltage switching is not reached
+     - Retuned on the extracted core: 7 x 7 um MIM, 10 ohm of excess reactance in the series resonator, 70 ohm match. The drain at turn-on is 0.78 to 1.01 V at the trim found (1.50 V at tt before); the cascode's drain-gate peak at ff_hot (5.29 V against 5.5 V) and the power rise at ss_cold (0.114 dB against 0.1) stop it there, as the design notes give.
+     - trim: vd_turnon_v; wakeup: vdg_cascode_max_v; sweep: rise_min_db
+     - fixed as far as the stress and rise rows allow; zero-voltage switching is not reached
    * - C2
      - The gate duty followed RF_IN's duty.
      - medium
@@ -187,8 +187,8 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - C3
      - Extraction would add drain capacitance that a 0.3 pF MIM could not absorb.
      - high
-     - The MIM was grown to 0.66 pF, then shrunk by the extracted drain wiring; the rows of pa.toml now run on the extracted core, where the network was retuned with a 7 x 7 um MIM. The trim bench gives 13.42 dBm at ss_hot.
-     - trim at ss_hot with the extracted core (design notes)
+     - The MIM was grown to 0.66 pF, then shrunk by the extracted drain wiring; the rows of pa.toml now run on the extracted core, where the network was retuned with a 7 x 7 um MIM. The trim bench gives 13.52 dBm at ss_hot.
+     - trim at ss_hot on the extracted core
      - fixed
    * - C4
      - No decoupling of the driver supply in pa_core, and ideal supplies in every bench.

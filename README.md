@@ -20,31 +20,32 @@ The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.62 V
 
 ## Results
 
-All figures are from the schematic of every block, simulated in ngspice with the kit's models by `signoff run signoff/pa.toml` at the four corners of `signoff/pa.limits.toml`: tt (1.8 V, VDDH 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C), ss_hot (1.62 V, 3.0 V, 85 C) and ff_hot (1.98 V, 3.6 V, 85 C). The drawn pa_core is judged on its extracted netlist only in `signoff/pa_core.toml`. Each run leaves the whole table in `build/signoff/pa/spec/table.md`.
+All figures are from `signoff run signoff/pa.toml` in the last whole run of `.ci/run` on a clean clone (commit af79f83), simulated in ngspice with the kit's models at the four corners of `signoff/pa.limits.toml`: tt (1.8 V, VDDH 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C), ss_hot (1.62 V, 3.0 V, 85 C) and ff_hot (1.98 V, 3.6 V, 85 C). Every bench runs the extracted pa_core: Magic's capacitance-only extraction of the drawn core, with the parallel fingers of each device merged into devices of at most 10 fingers (`layout/fingers.py`, `make extract`). The other blocks are not drawn and run as schematics, which is why the table marks the rows that only they decide (DAC step, phase margin, start-up, idle current) as met on the schematic. Each run leaves the whole table in `build/signoff/pa/spec/table.md`.
 
 | figure | row | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| peak output power after trim (dBm) | at least 12 | 15.05 | 14.39 | 13.21 | 14.91 | trim |
-| trim code found at 1.8 V, 27 C | | 11 | 10 | 10 | 10 | trim |
-| output power at the middle trim (dBm) | 12 to 14.5, stretch | 14.78 | 14.27 | 12.79 | 14.04 | trim |
-| drain efficiency at peak (%) | at least 35 | 59.3 | 63.4 | 54.6 | 52.5 | trim |
-| driver and control power (mW) | at most 12, tt | 5.91 | | | | trim |
-| second harmonic (dBc) | printed | -13.5 | -14.1 | -14.5 | -13.6 | trim |
-| control range, code 63 over code 1 at trim 15 (dB) | at least 30 | 40.2 | 39.2 | 40.8 | 39.9 | sweep |
-| smallest rise over 8 codes at trim 15 (dB) | at least 0.1 | 0.291 | 0.120 | 0.480 | 0.655 | sweep |
-| drain efficiency 6 dB backed off (%) | at least 20, stretch | 30.8 | 33.6 | 28.9 | 28.1 | sweep |
-| smallest step of VCASC over 64 codes at trim 15 (mV) | at least 1 | 15.6 | 15.1 | 14.3 | 16.1 | dac |
-| phase margin, worst of codes 0, 1 and 63 (deg) | at least 45 | 65.4 | 67.9 | 65.6 | 62.4 | stability |
-| bias start-up, worst of enable and VDDH ramp (us) | at most 2 | 1.02 | 1.19 | 1.16 | 1.06 | startup |
-| power-down current, both rails (uA) | at most 2 | 0.22 | 0.19 | 0.20 | 0.31 | idle |
-| wake-up, EN to VCASC within 10 mV, trim 15 (us) | at most 5 | 4.61 | 4.95 | 5.13 | 4.28 | wakeup (unmet, listed) |
-| output power at the end of the wake-up (dBm) | at least 12 | 15.37 | 14.51 | 13.74 | 15.52 | wakeup |
-| power after wake-up against the settled run (dB) | at most 1 | 0.010 | 0.004 | 0.019 | 0.031 | wakeup |
-| peak switch drain-source voltage (V) | at most 2.0 | 1.05 | 1.08 | 1.06 | 1.02 | wakeup |
-| peak cascode drain-gate voltage (V) | at most 5.5 | 5.29 | 4.39 | 3.96 | 5.90 | wakeup (unmet, listed) |
-| switch drain-source on the extracted core, highest VCASC (V) | at most 2.0 | 1.05 | 1.06 | 0.96 | 1.03 | core (pa_core.toml) |
+| peak output power after trim (dBm) | at least 12 | 15.34 | 14.61 | 13.52 | 15.19 | trim |
+| trim code found at 1.8 V, 27 C | | 11 | 11 | 11 | 11 | trim |
+| output power at the middle trim (dBm) | 12 to 14.5, stretch | 14.94 | 14.45 | 12.84 | 14.11 | trim |
+| drain efficiency at peak (%) | at least 35 | 62.2 | 65.7 | 56.5 | 54.7 | trim |
+| drain voltage at switch turn-on (V) | printed | 0.78 | 0.81 | 0.90 | 1.01 | trim |
+| driver and control power (mW) | at most 12, tt | 6.91 | | | | trim |
+| second harmonic (dBc) | printed | -14.1 | -14.7 | -15.0 | -14.2 | trim |
+| control range, code 63 over code 1 at trim 15 (dB) | at least 30 | 40.5 | 39.0 | 42.0 | 40.5 | sweep |
+| smallest rise between codes 0, 9 ... 63 at trim 15 (dB) | at least 0.1 | 0.302 | 0.114 | 0.523 | 0.869 | sweep |
+| drain efficiency 6 dB backed off (%) | at least 20, stretch | 32.4 | 33.8 | 28.1 | 28.1 | sweep |
+| smallest step of VCASC over 64 codes at trim 15 (mV) | at least 1 | 17.4 | 17.3 | 16.2 | 17.6 | dac |
+| phase margin, worst of codes 0, 1 and 63 (deg) | at least 45 | 68.8 | 73.8 | 68.8 | 63.6 | stability |
+| bias start-up, worst of enable and VDDH ramp (us) | at most 2 | 1.02 | 1.18 | 1.16 | 1.06 | startup |
+| power-down current, both rails (uA) | at most 2 | 0.22 | 0.19 | 0.19 | 0.31 | idle |
+| wake-up, EN to VCASC within 10 mV, trim 15 (us) | at most 5 | 3.97 | 4.20 | 4.14 | 3.85 | wakeup |
+| output power at the end of the wake-up (dBm) | at least 12 | 15.60 | 14.69 | 13.94 | 15.90 | wakeup |
+| power after wake-up against the settled run (dB) | at most 1 | 0.007 | 0.003 | 0.017 | 0.026 | wakeup |
+| peak switch drain-source voltage (V) | at most 2.0 | 1.12 | 1.14 | 1.00 | 1.11 | wakeup |
+| peak cascode drain-gate voltage (V) | at most 5.5 | 4.70 | 3.91 | 3.57 | 5.29 | wakeup |
+| switch drain-source on Magic's extracted core, highest VCASC (V) | at most 2.0 | 1.14 | 1.15 | 1.01 | 1.12 | core (pa_core.toml) |
 
-The DAC step with 20 mismatch samples at tt is at least 14.7 mV, the start-up time with 10 samples at most 1.02 us, and the control range with 10 samples at ss_cold at least 38.9 dB. The MIM shunt of pa_core was shrunk for the extracted drain wiring while the rows above still run on the schematic, which is why the drain-gate peak and output power rose and efficiency fell against the previous cut (`doc/design-notes.md`). `signoff/pending` lists every row that is not met and every part that is not built.
+The DAC step with 20 mismatch samples at tt is at least 15.8 mV, the start-up time with 10 samples at most 1.02 us, and the control range with 10 samples at ss_cold at least 38.6 dB. Power at code 1, and with it the control range, reads about 0.3 dB in the range's favour at the 22 ps step (`doc/design-notes.md`, run time). The stretch ceiling of 14.5 dBm on trimmed and untrimmed power is missed at tt, ss_cold and ff_hot: the 70 ohm match that holds 13.5 dBm at ss_hot gives more elsewhere. `signoff/pending` lists every row that is not met and every part that is not built.
 
 ## Running
 
@@ -54,11 +55,11 @@ Set-up, once, for the tests and the measurements:
 
     python3 -m pip install -r requirements.txt
 
-The main job, the whole circuit waking up to code 8 at tt with the sequencer in d_cosim (8.5 CPU-minutes at tt on the extracted core, against a target of 5; it settles to 10 mV 2.30 us after EN, within its 2.6 us record):
+The main job, the whole circuit waking up to code 24 at tt with the sequencer in d_cosim, beside a settled run at code 24 (4.4 minutes on two cores, 5.2 CPU-minutes; VCASC settles to 10 mV 2.80 us after EN):
 
     make wakeup
 
-The sign-off's wake-up to top code at tt is `make wakeup_full` (about 28 minutes on a shared machine). The tests of the Python measurements, the trim procedure and the generated DAC netlist:
+The sign-off's wake-up to top code at tt is `make wakeup_full` (about 13 CPU-minutes). The tests of the Python measurements, the trim procedure and the generated DAC netlist:
 
     make test
 
@@ -68,20 +69,20 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 
 ## Benches
 
-| bench | kind | what it runs | wall time at tt in the last whole run | runs a sign-off |
+| bench | kind | what it runs | CPU of one run in the last whole run | runs a sign-off |
 |---|---|---|---|---|
-| trim | command | search of the trim on output power at code 45 at 1.8 V and 27 C, then top code at the corner and at the middle trim | 9.6 min | 4 |
-| sweep | command | codes 0, 1, 9 ... 63 and the 6 dB back-off code at trim 15, each from a settled operating point | 17 min | 4 |
-| wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded 5.2 us past EN | 28 min | 4 |
-| range | command | codes 1 and 63 at trim 15, 10 mismatch samples at ss_cold | 2 min a sample | 10 |
-| dac | deck | one carrier-free transient through all 64 codes at trim 15, 0.6 us a code | 17 s | 24 (20 mismatch samples) |
-| idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 10 ps step | 4.1 min at ff_hot (alone, after the last whole run) | 4 |
-| stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 6 s | 4 |
-| startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 22 s | 14 (10 mismatch samples) |
-| trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it | 12 s | 0 |
-| core | command | the extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 40 s | 4 |
+| trim | command | search of the trim on output power at code 45 at 1.8 V and 27 C, then top code at the corner and at the middle trim | 3.3 to 3.4 min | 4 |
+| sweep | command | codes 0, 1, 9 ... 63 and the 6 dB back-off code at trim 15, each from a settled operating point | 4.7 to 5.2 min | 4 |
+| wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded to 5 us past EN | 12.4 to 12.7 min | 4 |
+| range | command | codes 1 and 63 at trim 15, 10 mismatch samples at ss_cold | 0.9 to 1.1 min | 10 |
+| dac | deck | one carrier-free transient through all 64 codes at trim 15, 0.6 us a code | 13 to 16 s | 24 (20 mismatch samples) |
+| idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 20 ps step | 3.2 to 3.3 min | 4 |
+| stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 4 to 11 s | 4 |
+| startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 21 to 24 s | 14 (10 mismatch samples) |
+| trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
+| core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 24 to 26 s | 4 |
 
-The last whole run of `.ci/run` on a clean clone took 41.5 minutes on 8 cores and 227 CPU-minutes, against an aim of 30 minutes and 200 CPU-minutes, while other simulations shared the machine; the wall times above are from that run and include that sharing. RF benches use a maximum step of 22 ps (T/50), gear integration and KLU, with a charge tolerance of 1e-13 where a run measures only output power and voltage peaks (`pa/sim.py`). The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines.
+The last whole run of `.ci/run` on a clean clone (commit af79f83) took 18.2 minutes on 8 cores and about 119 CPU-minutes, builds and tests included; the CPU of each run above is its wall time in that run, single-threaded with at most 8 runs on 8 cores. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines.
 
 ## Operating notes
 
@@ -91,7 +92,8 @@ The last whole run of `.ci/run` on a clean clone took 41.5 minutes on 8 cores an
 
 ## Known limits of this cut
 
-- The rows of `signoff/pa.toml` are judged on pa_core's schematic, which no longer carries estimated wire loads of its own. Only the stress row of `signoff/pa_core.toml` is judged on the extracted core, whose RF runs cost three to four times the schematic's.
+- The RF rows are judged on the extracted pa_core with its fingers merged ten to a device. The kit's models give each device instance a fixed 50 ohm body network, so the merged devices have up to ten times the body resistance of the fingers drawn apart (0.002 dB and 2 mV against Magic's netlist at tt); the schematic's single nf devices lose 0.9 points of efficiency to it.
+- Zero-voltage switching is not reached: the drain is at 0.78 to 1.01 V when the switch turns on, held there by the cascode's drain-gate peak at ff_hot and the power rise at ss_cold.
 - The kit's standard-cell netlists carry no junction areas, so the idle bench leaves out the flip-flops' junction leakage. The kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, or about 0.7 uA for the sequencer's 38.
 - R_REF in pa_bias is res_high_po_0p69 and the DAC string is res_high_po_2p85, so V_FS tracks resistor corners only as far as the two widths do. The trim at 1.8 V and 27 C removes the process part.
 

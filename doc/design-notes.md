@@ -150,16 +150,34 @@ The CPU of each bench after the change is in the README, from the last whole run
 - **The wake-up bench at ss_cold is close to the limit of 20 CPU-minutes.** It took 19.2 CPU-minutes (301,383 points); tt took 15.4 (306,467 points, against 844,724 before).
 - **`make blocks` read no start-up file, and the pa_core bench ran its transient twice.** `make blocks` now runs each deck with the sign-off's start-up lines (`build/spiceinit/.spiceinit`) and fails when ngspice fails, when the start-up file was not read, or when any measure fails. The pa_core bench ran its `.tran` once by itself and again with `run` in its control block; the second pass printed `failed` for four measures. It now runs once.
 
-- **The control side sets the price of every RF point.** ngspice's own counts for a top-code run on the extracted core (tt): 2,385 equations, 8,842 time points (1,124 rejected), 3.5 Newton iterations a point, 71% of the time in loading the devices. Of the 370 transistors in pa_top, pa_dac holds 300 (the 126 switches of the tree and 11 level shifters of 14 devices each), and the output stage 20. A scratch copy with six devices taken out of each shifter ran 16% faster, so the time follows the transistor count of the DAC, which the architecture fixes. The solver's settings are near their best: a 30 ps maximum step saved 7% but moved the drain-gate peak by 24 mV, reltol 3e-3 saved 22% and moved it by 40 mV, trtol 3 with a 100 ps step cost 30% more, `bypass` saved nothing, and a looser abstol and vntol saved 5%.
+- **The control side sets the price of every RF point.** ngspice's own counts for a top-code run on the extracted core (tt): 2,385 equations, 8,842 time points (1,124 rejected), 3.5 Newton iterations a point, 71% of the time in loading the devices. Of the 370 transistors in pa_top, pa_dac holds 300 (the 126 switches of the tree and 11 level shifters of 14 devices each), and the output stage 20. A scratch copy with six devices taken out of each shifter ran 16% faster, so the time follows the transistor count of the DAC, which the architecture fixes. Of the other solver settings tried (with gear), a 30 ps maximum step saved 7% but moved the drain-gate peak by 24 mV, reltol 3e-3 saved 22% and moved it by 40 mV, trtol 3 with a 100 ps step cost 30% more, `bypass` saved nothing, and a looser abstol and vntol saved 5%.
 - **The carrier's corners cost a fifth of the points.** A trapezoid's four corners a period are breakpoints, and ngspice cuts the step to a tenth after each: a top-code run took 65 points a period where the 22 ps step alone gives 50. RF_IN is now a smooth square wave with the same 48 ps 10-90% edges (`pa/sim.py`, `carrier`), which sets no breakpoints: 6,935 against 8,258 points and about a quarter less CPU (34 against 45 s at code 1, 36 against 50 s at code 63, tt). Being another stimulus, it moved the figures a little: code-63 power +0.014 dB, code-1 power -0.046 dB, the drain-gate peak -7 mV (tt, trim 15), and in the core bench the switch's peak +3 mV and the drain peak +32 mV.
-- **The wake-up deck spends a quarter of its points before the carrier.** At tt it took 24 CPU-minutes on a loaded machine, 294,000 points: 76,000 in the 1.66 us before RF_EN, where only the 22 ps maximum step sets the pace, and 60 a nanosecond with the carrier on. ngspice keeps one maximum step for a whole run. The record now ends at the specification's 5 us after EN, with 22 carrier periods for the power after a settling at the limit (it was 5.2 us).
+- **The wake-up deck spends a quarter of its points before the carrier.** At tt it took 24 CPU-minutes on a loaded machine, 294,000 points: 76,000 in the 1.66 us before RF_EN, where only the 22 ps maximum step sets the pace, and 60 a nanosecond with the carrier on. ngspice keeps one maximum step for a whole run. The record now ends at the specification's 5 us after EN, with 22 carrier periods for the power after a settling at the limit (it was 5.2 us); the coarse steps before the carrier (below) took the rest.
+- **Gear at a 22 ps step read the drain-gate peak 0.1 V low.** Against a 5 ps gear run (tt, trim 15, extracted core), gear at 22 ps read code 63 at 15.097 against 15.145 dBm and its drain-gate peak at 4.051 against 4.146 V, and code 36 at 12.282 against 12.346 dBm and 3.273 against 3.372 V: gear's damping flattens the peaks. The trapezoidal rule at 22 ps read 15.138 dBm and 4.142 V, and 12.330 dBm and 3.354 V, in 14% fewer points and about half the CPU; at 10 ps it read 15.144 dBm and 4.146 V. Below code 18 neither is converged at 22 ps: code 1 read -25.26 dBm (gear) and -25.34 dBm (trapezoidal) against -24.96 dBm at 2 ps, so the runs below code 18 keep gear and the default charge tolerance, and code-1 power, hence the control range, reads about 0.3 dB in the range's favour. `pa/sim.py` (`numerics_at`) picks both by code; the wake-up deck takes its target's. The drain-gate peaks of the earlier gear runs were that much low: 5.21 V at ff_hot in the retune's wake-up run reads 5.29 V now.
+- **ngspice sets the maximum step again on a resume.** The wake-up deck's 1.66 us before the carrier cost 76,000 points at the 22 ps maximum step, 55% of a wake-up to code 8. `pa.sim.transient` starts the run with `nostepsizelimit` set, pauses it two carrier periods before RF_IN starts (`stop when time > ...`), unsets it and resumes, so that ngspice takes the maximum step from the 22 ps tstep from there on. In a wake-up to code 8 this took 50,284 points in place of 124,912 and 205 in place of 448 CPU-seconds, and the settling time, end power, both stress peaks and the final VCASC agreed to every printed digit. The bench fails unless every recorded step from the carrier's start is at most 22 ps and the record reaches its end, and an ngspice log may hold only the interruptions that its deck's resumes ask for. The full wake-up now takes about 12 CPU-minutes a corner (21 to 25 before).
+- **The main job could not settle at code 8 within 5 minutes.** At code 8 the runs keep gear and the default tolerance, and the wake-up there took 5.7 minutes on two cores. The main job now wakes the whole circuit to code 24, where they take the trapezoidal rule: it settles 2.80 us after EN and took 4.4 minutes on two cores (5.2 CPU-minutes), the settled run and the wake-up running side by side.
 - **The runs at one code settle in 100 ns.** On the extracted core at tt, 100 ns of carrier against 300 ns moved code 1 by 0.005 dB and code 63 by 0.011 dB; 50 ns moved code 1 by 0.098 dB (VCASC still 1.8 mV low after the carrier's kick), so `pa/sim.py` holds 100 ns for the trim, sweep and range benches. The wake-up's settled reference keeps 300 ns, since its VCASC moved 2.4 mV from 100 to 300 ns. On the extracted core `chgtol=1e-13` moved code 1 by 0.6 dB (0.11 dB on the first circuit), so every run below code 18 keeps the default, by one rule in `pa/sim.py` (`charge_tolerance_at`) that the sweep and range benches share with their one power-at-code run.
 - **The idle charge is converged at 20 ps.** The meter read 0.2303 uA at 20 ps against 0.2284 uA at 10 and 5 ps (tt, first circuit), within 1%, and 0.3106 against 0.311 uA at ff_hot on the present circuit, so the idle bench now steps at 20 ps (3.3 CPU-minutes at ff_hot, from 4.1).
+
+- **The whole sign-off, before and after.** CPU of one run of each bench, from the two last whole runs of `.ci/run` on a clean clone (before: schematic pa_core, the wall times of a run on a shared machine; after: extracted pa_core with merged fingers, commit af79f83, 8 cores):
+
+| bench | runs | before | after |
+|---|---|---|---|
+| trim | 4 | 9.6 min (tt) | 3.3 to 3.4 min |
+| sweep | 4 | 17 min (tt) | 4.7 to 5.2 min |
+| wakeup | 4 | 28 min (tt), 19.2 CPU-min at ss_cold | 12.4 to 12.7 min |
+| range | 10 | 2 min | 0.9 to 1.1 min |
+| idle | 4 | 4.1 min (ff_hot) | 3.2 to 3.3 min |
+| dac | 24 | 17 s | 13 to 16 s |
+| startup | 14 | 22 s | 21 to 24 s |
+| stability | 4 | 6 s | 4 to 11 s |
+| core (pa_core.toml) | 4 | 40 s | 24 to 26 s |
+| whole `.ci/run` | | 227 CPU-min, 41.5 min on 8 cores | about 119 CPU-min, 18.2 min on 8 cores |
 
 ## The drawn core in the sign-off
 
 - **The extracted core made every RF run three to four times dearer.** Magic extracts each finger as a device. With 10 um cascode fingers pa_core had 410 devices and 6.4 pF of wiring, and with 20 um fingers 232 devices. With the extracted core in `signoff/pa.toml`, the trim bench took 10.3 CPU-minutes at tt (14.53 dBm, 62.4%, trim 10) and gave 13.11 dBm and 59.4% at ss_hot, but the idle and main-job runs had not finished after 12 CPU-minutes. The rows of `signoff/pa.toml` therefore stayed on the schematic until the fingers were merged (below).
-- **Shrinking the MIM for the extraction broke the schematic's stress row.** The extracted drain wiring adds about 0.37 pF, so the shunt MIM went from 18 to 12 um. The rows that still run on the schematic then see 0.37 pF less on the drain: in the last whole run the cascode's drain-gate peak rose to 5.90 V at ff_hot (4.54 V at top code with the 18 um MIM in a scratch run), output power to 15.05 dBm at tt, and efficiency fell to 52.5% at ff_hot. Both the MIM and the wake-up time (5.13 us at ss_hot after the buffer grew) are listed, and the next step is to run the RF rows on the extracted core within the budget.
+- **Shrinking the MIM for the extraction broke the schematic's stress row.** The extracted drain wiring adds about 0.37 pF, so the shunt MIM went from 18 to 12 um. The rows that still run on the schematic then see 0.37 pF less on the drain: in the last whole run the cascode's drain-gate peak rose to 5.90 V at ff_hot (4.54 V at top code with the 18 um MIM in a scratch run), output power to 15.05 dBm at tt, and efficiency fell to 52.5% at ff_hot. Both the MIM and the wake-up time (5.13 us at ss_hot after the buffer grew) are listed, and the next step was to run the RF rows on the extracted core within the budget, which the merged fingers below allowed.
 
 - **Magic's fingers, not its wiring, made the extracted core dear.** A top-code run (tt, code 63, trim 15, 100 ns of carrier and 20 periods) took 72 CPU-seconds with Magic's netlist of 232 devices, 41 with the same netlist with each device's parallel fingers merged into one nf device, and 38 on the schematic. With capacitance-only extraction all fingers of a device join the same four nets, so `layout/fingers.py` merges them (`make extract`), keeping every wiring and MIM capacitor, and `signoff/pa.toml` names the result as pa_core's `extracted` netlist, which signoff matches against the schematic and holds to at least half of Magic's capacitance (it holds all of it). Every row of `signoff/pa.toml` is now judged on the extracted core.
 - **One device of 70 cascode fingers lost 0.9 points of efficiency.** Merged into single devices, the core gave 15.104 dBm, 65.5 % and a 5.935 V drain peak against 15.131 dBm, 66.4 % and 5.958 V with Magic's netlist (default charge tolerance, tt, code 63, trim 15). Merging only the switch, or only the cascode, traced it to the cascode. Every model of the kit has rbodymod 1 with a fixed 50 ohm body network per instance, which nf does not scale, so one device of 70 fingers had 70 times the body resistance of the fingers drawn apart, and the drain junction's displacement current lost power in it. Merged devices of at most 10 fingers (27 devices) give 15.129 dBm, 66.3 % and 5.956 V in 42 CPU-seconds. Code 1 moved by 0.014 dB with the single-device merge. The schematic's nf devices carry the same error, which is one more reason the rows are judged on the extracted core.
