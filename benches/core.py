@@ -75,7 +75,7 @@ RLOAD OUT 0 50
 .control
 set num_threads=1
 option klu method=trap chgtol=1e-13
-tran 2p {stop} {start} 22p
+{sim.transient(stop, start)}
 set wr_singlescale
 set wr_vecnames
 wrdata carrier.txt {saved}

@@ -37,7 +37,7 @@ def carrier_start():
     return rf_enable - CARRIER_LEAD / sim.CARRIER_HZ
 
 
-def wake_deck(corner, target, record):
+def wake_deck(corner, target, record, start):
     clock = 1 / sim.CLOCK_HZ
     vdd = corner.vdd
     cosim = (sim.ROOT / "benches" / "sequencer_cosim.spice").read_text().replace("$ROOT", str(sim.ROOT))
@@ -49,13 +49,13 @@ VEN ENS 0 PWL(0 0 {EN_RISE_S} 0 {EN_RISE_S + 200e-12} {vdd})
 REN ENS EN 1k
 {sim.pin_sources("TARGET", target, 6, vdd)}
 {sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
-{sim.carrier(vdd, carrier_start())}
+{sim.carrier(vdd, start)}
 XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD 0 pa_sequencer_cosim"""
     # the same numerics as the settled reference at the target code
     method, tolerance = sim.numerics_at(target)
     # until shortly before the carrier, bias start-up and the clock alone set the step
-    coarse_until = carrier_start() - FINE_LEAD / sim.CARRIER_HZ
+    coarse_until = start - FINE_LEAD / sim.CARRIER_HZ
     return sim.rf_deck(f"wakeup bench: enable to code {target}, trim {HIGHEST_TRIM}", corner,
                        corner.vdd, corner.vddh, corner.temp, drive, EN_RISE_S + record, 0, WAKE_PROBES,
                        "wakeup", cosim, tolerance, method, coarse_until)
@@ -63,10 +63,11 @@ XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
 
 def main(target, record, together):
     corner = sim.Corner()
+    start = carrier_start()
     decks = [("reference", sim.top_deck(corner, "reference", target, HIGHEST_TRIM, corner.vdd, corner.vddh,
                                         corner.temp, REFERENCE_SETTLE_S, PERIODS, REFERENCE_PROBES),
               ["time"] + REFERENCE_PROBES),
-             ("wakeup", wake_deck(corner, target, record), ["time"] + WAKE_PROBES)]
+             ("wakeup", wake_deck(corner, target, record, start), ["time"] + WAKE_PROBES)]
     if together:
         reference, wake = sim.run_together(corner.folder, decks)
     else:
@@ -80,7 +81,7 @@ def main(target, record, together):
     ripple = np.ptp(reference["v(xpa.vcasc)"][last])
 
     time = wake["time"]
-    sim.check_fine_steps(time, carrier_start(), EN_RISE_S + record)
+    sim.check_fine_steps(time, start, EN_RISE_S + record)
     ends, average = measure.period_average(time, wake["v(xpa.vcasc)"], f0, EN_RISE_S, time[-1])
     settle = measure.settling_time(ends, average, final_vcasc, TOLERANCE_V, EN_RISE_S)
     # a short run from the settled state: the 20 periods after the settling point

@@ -112,13 +112,12 @@ def run_together(folder, decks):
             record.unlink()
         log = open(folder / f"{name}.log", "w")
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        started.append((name, vectors, process, log))
+        started.append((name, text, vectors, process, log))
     results = []
-    for name, vectors, process, log in started:
+    for name, text, vectors, process, log in started:
         process.wait()
         log.close()
-        text = (folder / f"{name}.log").read_text()
-        if process.returncode != 0 or not log_is_clean((folder / f"{name}.spice").read_text(), text):
+        if process.returncode != 0 or not log_is_clean(text, (folder / f"{name}.log").read_text()):
             results.append(SimulationError(f"{folder / name}.spice: ngspice failed, see {name}.log"))
             continue
         try:
