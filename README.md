@@ -82,7 +82,7 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 24 to 26 s | 4 |
 
-A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on 8 cores and about 119 CPU-minutes, builds and tests included; the CPU of each run above is its wall time in that run, single-threaded with at most 8 runs on 8 cores. The last whole run, on commit da5c0e2, which changed only documents and the project's own pending rows, took 16.4 minutes on 8 cores with the same verdicts and figures. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines.
+A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on 8 cores and about 119 CPU-minutes, builds and tests included; the CPU of each run above is its wall time in that run, single-threaded with at most 8 runs on 8 cores. The last whole run, on commit 33a50a6, whose changes since af79f83 are documents, the project's own pending rows and a refactor that leaves every deck as it was, took 15.5 minutes on 8 cores with the same verdicts and figures. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines.
 
 ## Operating notes
 
