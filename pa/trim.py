@@ -1,6 +1,18 @@
-"""Full-scale trim, once per part at 1.8 V and 27 C."""
+"""Full-scale trim, once per part at 1.8 V and 27 C.
+
+As a command, reads a part's readings from a file and prints its trim code:
+
+    python3 -m pa.trim READINGS
+
+Each line of READINGS is a trim code and the output power in dBm read at
+CRITERION_CODE, 1.8 V and 27 C with that trim; '#' starts a comment. Where the
+search needs a trim code that the file lacks, the command names it and fails, so a
+tester can read trim 15 first and add the codes it asks for.
+"""
+import argparse
 import math
 import numbers
+import sys
 
 TRIM_CODES = 16
 # Power at top code is flat against V_FS above the cascode's knee, so the criterion is
@@ -66,3 +78,61 @@ def search(read_dbm, target_dbm=TARGET_DBM):
             raise TrimError(f"readings fall with the trim code: trim {lower} reads {readings[lower]:.3f} dBm, "
                             f"trim {upper} reads {readings[upper]:.3f} dBm")
     return high, readings
+
+
+# READINGS FROM A FILE
+
+def parse_readings(text):
+    """{trim code: dBm} from the lines of a readings file."""
+    readings = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise TrimError(f"line {number}: expected a trim code and a reading in dBm: {line.strip()!r}")
+        try:
+            trim_code, reading = int(fields[0]), float(fields[1])
+        except ValueError:
+            raise TrimError(f"line {number}: not a trim code and a number: {line.strip()!r}") from None
+        if not 0 <= trim_code < TRIM_CODES:
+            raise TrimError(f"line {number}: trim code {trim_code} outside 0 to {TRIM_CODES - 1}")
+        if trim_code in readings:
+            raise TrimError(f"line {number}: trim code {trim_code} read twice")
+        readings[trim_code] = _checked(trim_code, reading)
+    if not readings:
+        raise TrimError("no readings")
+    return readings
+
+
+def trim_from_readings(readings, target_dbm=TARGET_DBM):
+    """The trim code of a part from its readings, by the same search as the trim bench."""
+    def read(trim_code):
+        if trim_code not in readings:
+            raise TrimError(f"trim {trim_code} not read: read output power at code {CRITERION_CODE}, "
+                            f"1.8 V and 27 C with trim {trim_code}, and add it")
+        return readings[trim_code]
+
+    code, _ = search(read, target_dbm)
+    return code
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pa.trim", description="Trim code of a part from its readings.")
+    parser.add_argument("readings", help="file of lines 'TRIM DBM', output power at code "
+                                         f"{CRITERION_CODE}, 1.8 V and 27 C")
+    parser.add_argument("--target", type=float, default=TARGET_DBM, help="target in dBm (default %(default)s)")
+    arguments = parser.parse_args(argv)
+    try:
+        with open(arguments.readings, encoding="utf-8") as handle:
+            text = handle.read()
+        code = trim_from_readings(parse_readings(text), arguments.target)
+    except (OSError, UnicodeDecodeError, TrimError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

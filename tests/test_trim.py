@@ -1,4 +1,7 @@
 import math
+import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -120,3 +123,64 @@ def test_turn_on_voltage_without_crossing_fails():
     time, _, drain = switching()
     with pytest.raises(measure.MeasureError):
         trim_bench.turn_on_voltage(time, np.zeros_like(time), drain, 0.9, 0.0)
+
+
+# READINGS FILE AND COMMAND
+
+CASES = pathlib.Path(__file__).parent / "cases" / "trim"
+
+
+def run_command(path):
+    return subprocess.run([sys.executable, "-m", "pa.trim", str(path)], capture_output=True, text=True,
+                          cwd=pathlib.Path(__file__).parent.parent)
+
+
+def test_command_prints_known_trim():
+    result = run_command(CASES / "part_known.txt")
+    assert result.returncode == 0
+    assert result.stdout == "trim_code = 11\n"
+
+
+def test_noisy_readings_within_stated_error_move_code_by_at_most_one():
+    result = run_command(CASES / "part_noisy.txt")
+    assert result.returncode == 0
+    assert result.stdout == "trim_code = 12\n"
+
+
+def test_command_fails_on_target_out_of_reach():
+    result = run_command(CASES / "part_short.txt")
+    assert result.returncode == 1
+    assert "out of reach" in result.stderr
+    assert "trim_code" not in result.stdout
+
+
+@pytest.mark.parametrize("name,message", [("part_garbled.txt", "not a trim code"),
+                                          ("part_partial.txt", "trim 7 not read"),
+                                          ("no_such_part.txt", "No such file")])
+def test_command_fails_on_garbled_partial_or_missing_file(name, message):
+    result = run_command(CASES / name)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("text,message", [("", "no readings"), ("# nothing\n", "no readings"),
+                                          ("15\n", "expected a trim code"), ("15 14.4 dBm\n", "expected"),
+                                          ("16 14.4\n", "outside"), ("-1 14.4\n", "outside"),
+                                          ("15 14.4\n15 14.5\n", "twice"), ("15 nan\n", "no usable"),
+                                          ("x 14.4\n", "not a trim code")])
+def test_garbled_readings_fail(text, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.parse_readings(text)
+
+
+def test_readings_in_any_order_give_the_same_code():
+    lines = (CASES / "part_noisy.txt").read_text().splitlines()
+    forward = trim.trim_from_readings(trim.parse_readings("\n".join(lines)))
+    backward = trim.trim_from_readings(trim.parse_readings("\n".join(reversed(lines))))
+    assert forward == backward == 12
+
+
+def test_file_search_equals_bench_search():
+    readings = trim.parse_readings((CASES / "part_noisy.txt").read_text())
+    assert trim.trim_from_readings(readings) == trim.search(readings.__getitem__)[0]
