@@ -1,5 +1,5 @@
 # SEQUENCER
-.PHONY: cosim seqnet
+.PHONY: cosim seqnet flow
 
 cosim: build/pa_sequencer.vvp
 
@@ -13,3 +13,7 @@ build/pa_sequencer.vvp: rtl/pa_sequencer.sv rtl/pa_sequencer_cosim.sv
 build/pa_sequencer_cells.spice: rtl/pa_sequencer.sv rtl/pa_sequencer_cells.sv rtl/pa_sequencer_cells.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/pa_sequencer_cells.log -c rtl/pa_sequencer_cells.tcl
+
+# the stock OpenROAD flow to a routed, filled layout and its timing; NUM_CORES=N for more threads
+flow:
+	sh flow/run.sh build/flow

@@ -65,6 +65,8 @@ The sign-off's wake-up to top code at tt is `make wakeup_full` (about 13 CPU-min
 
 `make` builds the Icarus image of the sequencer, its synthesised cell netlist, the model headers of the block benches and the layout of pa_core (`build/layout/pa_core.gds` and `doc/pa_core_layout.png`). `.ci/run` installs what it needs, builds, runs `make test` and then `signoff run` on every configuration in `signoff/`: `pa.toml` for the whole macro and `pa_core.toml` for the drawn output stage, each of which must end in SIGNOFF PASS or SIGNOFF OPEN.
 
+`make flow` runs the sequencer's flow outside sign-off into `build/flow` (about 1.5 minutes; `NUM_CORES=N` for more threads). `flow/config.mk` repairs at two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a hold margin of 0.2 ns; `flow/pa_sequencer.sdc` sets the 32 MHz clock with 0.25 ns of uncertainty, a quarter period of input and output delay on every port and a 5% early and late derate. The bench prints the final router's violation count, and at each corner the worse of setup and hold slack: at the last run, 0 violations, 1.096 ns at slow (hold; setup 7.50 ns) and 0.207 ns at fast (hold; setup 7.70 ns).
+
 Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (bond-wire inductance at ss_hot) and `make crossings` (the short benches at the crossings of the specification's ranges).
 
 ## Benches
@@ -80,6 +82,7 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 | stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 4 to 11 s | 4 |
 | startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 21 to 24 s | 14 (10 mismatch samples) |
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
+| flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 1.4 min (one thread; from `signoff sim` at tt, not yet in a whole run) | 1 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 24 to 26 s | 4 |
 
 A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on 8 cores and about 119 CPU-minutes, builds and tests included; the CPU of each run above is its wall time in that run, single-threaded with at most 8 runs on 8 cores. The last whole run, on commit 33a50a6, whose changes since af79f83 are documents, the project's own pending rows and a refactor that leaves every deck as it was, took 15.5 minutes on 8 cores with the same verdicts and figures. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines.
@@ -104,6 +107,7 @@ A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on
 | spice/ | pa_predriver, pa_core, pa_dac, pa_opamp, pa_bias, pa_top joining them, and the generator of the DAC's string and tree |
 | benches/ | sign-off benches, the network, the sequencer's d_cosim wrapper, block benches, records, the crossings and main-job configurations |
 | layout/ | the klayout.db script that draws pa_core |
+| flow/ | the sequencer's configuration, constraints and run script for OpenROAD-flow-scripts |
 | rtl/ | pa_sequencer.sv, its d_cosim wrapper and the synthesis script for the idle netlist |
 | pa/ | measurements, trim search and deck helpers in Python |
 | tests/ | pytest tests of pa/ and the bench scripts; faults/ holds the planted layout fault |
