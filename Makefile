@@ -2,7 +2,7 @@
 CORNERS := tt ss_cold ss_hot ff_hot
 KIT_HEADERS := $(CORNERS:%=build/kit_%.spice)
 
-.PHONY: all test signoff wakeup wakeup_full blocks clean
+.PHONY: all test signoff wakeup wakeup_full blocks plots clean
 
 all: cosim seqnet layout extract $(KIT_HEADERS)
 
@@ -38,6 +38,15 @@ build/spiceinit/.spiceinit:
 # block benches at tt, outside sign-off
 blocks: $(KIT_HEADERS) build/spiceinit/.spiceinit
 	sh benches/blocks/run.sh $(CURDIR)/build/spiceinit build/blocks benches/blocks/*_block.spice
+
+# the datasheet's curves from a whole sign-off run's records; the PNGs in doc/ are made with
+# PLOTS=doc and a LABEL that names the run
+RUN ?= build/signoff/pa
+PLOTS ?= build/plots
+LABEL ?= sign-off run in $(RUN)
+plots:
+	mkdir -p $(PLOTS)
+	python3 doc/plots.py $(RUN) --label "$(LABEL)" --out $(PLOTS)
 
 clean:
 	rm -rf build
