@@ -47,8 +47,8 @@ First review
      - Unsafe mode changes: code wrap, EN ignored in BIAS or RAMP, raw TARGET, reset in ON, level shifters random with VDD down.
      - high
      - Ramp both ways with saturation, synchronised EN and TARGET (two agreeing samples), EN low in any state handled, a slow clamp (80 pF through about 20 kohm), and a VDD-present detector forcing PD_H high and the code to 0.
-     - idle: iq_vddh_novdd_ua; the sequencer's own bench is not built yet
-     - partly built (listed)
+     - idle: iq_vddh_novdd_ua; sequencer: failures 0, unknown_outputs 0
+     - fixed in the logic; no wake-up run with EN falling mid-ramp yet
    * - O1
      - A replica follower in the loop had no headroom at codes 0 to 5.
      - high
@@ -127,8 +127,8 @@ Second review
      - EN raised again during DOWN either never woke the part or woke it 6.2 us late.
      - high
      - DOWN with EN high returns to RAMP from the present code. OFF leaves on EN high as a level.
-     - sequencer's own bench, not built yet
-     - fixed in the RTL; bench not built yet (listed)
+     - sequencer: failures 0 (case en_again_in_down)
+     - fixed
    * - 5
      - The q = 1.412 set peaks near 3.65 VDD and breaks the drain-gate limit at ff_hot mid-ramp.
      - high

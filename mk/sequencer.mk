@@ -1,5 +1,5 @@
 # SEQUENCER
-.PHONY: cosim seqnet
+.PHONY: cosim seqnet tb
 
 cosim: build/pa_sequencer.vvp
 
@@ -13,3 +13,9 @@ build/pa_sequencer.vvp: rtl/pa_sequencer.sv rtl/pa_sequencer_cosim.sv
 build/pa_sequencer_cells.spice: rtl/pa_sequencer.sv rtl/pa_sequencer_cells.sv rtl/pa_sequencer_cells.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/pa_sequencer_cells.log -c rtl/pa_sequencer_cells.tcl
+
+# the self-checking bench and the reset test, outside sign-off
+tb:
+	rm -rf build/tb
+	mkdir -p build/tb
+	SIGNOFF_DIR=build/tb python3 benches/sequencer.py

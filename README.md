@@ -79,10 +79,11 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 | idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 20 ps step | 3.2 to 3.3 min | 4 |
 | stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 4 to 11 s | 4 |
 | startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 21 to 24 s | 14 (10 mismatch samples) |
+| sequencer | command, no corners | Icarus: the self-checking bench of `rtl/pa_sequencer.sv` (`tb/pa_sequencer_tb.sv`, every state change, with checks at each clock) and the reset test from unknown registers and inputs (`tb/pa_sequencer_reset.sv`) | 0.3 s (`make tb`) | 1 |
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 24 to 26 s | 4 |
 
-A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on 8 cores and about 119 CPU-minutes, builds and tests included; the CPU of each run above is its wall time in that run, single-threaded with at most 8 runs on 8 cores. The last whole run, on commit 33a50a6, whose changes since af79f83 are documents, the project's own pending rows and a refactor that leaves every deck as it was, took 15.5 minutes on 8 cores with the same verdicts and figures. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines.
+A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on 8 cores and about 119 CPU-minutes, builds and tests included; the CPU of each run above is its wall time in that run, single-threaded with at most 8 runs on 8 cores. The last whole run, on commit 33a50a6, whose changes since af79f83 are documents, the project's own pending rows and a refactor that leaves every deck as it was, took 15.5 minutes on 8 cores with the same verdicts and figures. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines. `make tb` runs the sequencer's bench and reset test outside sign-off and prints `failures` and `unknown_outputs`.
 
 ## Operating notes
 
@@ -106,6 +107,7 @@ A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on
 | layout/ | the klayout.db script that draws pa_core |
 | rtl/ | pa_sequencer.sv, its d_cosim wrapper and the synthesis script for the idle netlist |
 | pa/ | measurements, trim search and deck helpers in Python |
-| tests/ | pytest tests of pa/ and the bench scripts; faults/ holds the planted layout fault |
+| tb/ | the sequencer's self-checking Icarus bench and reset test |
+| tests/ | pytest tests of pa/ and the bench scripts; faults/ holds the planted layout and logic faults |
 | signoff/ | pa.toml, pa_core.toml, the locked limits files, pending |
 | doc/ | design review table, design notes, records of the long runs, the layout plot |

@@ -297,3 +297,12 @@ Runs named "bench" are `signoff sim signoff/pa.toml BENCH --corner CORNER --samp
   At tt the drain at turn-on fell from 1.50 to 0.85 V, power rose from 14.78 to 15.29 dBm and efficiency fell from 64.2 to 61.7 %. At code 63, trim 15 the drain at turn-on is 0.89 V at ss_cold (sweep scratch) and 0.95 V at ff_hot (scratch). The sweep bench ran at ss_cold only; in sweep scratch at trim 15, codes 54 to 63 rise by 0.31 dB at tt, 0.52 dB at ss_hot and 0.86 dB at ff_hot.
 - **Where it stops.** Two rows hold the drain above zero at turn-on. The cascode's drain-gate peak at ff_hot, trim 15, is 5.21 V in the wake-up bench against 5.5 V; the wake-up bench read within 25 mV of the scratch top-code peak in each of the three sets run (5.09 against 5.12, 5.24 against 5.25, 5.21 against 5.23 V), so the ramp adds nothing over top code. One more nH on L0 added 0.09 V to that peak at ff_hot (33 to 34 nH with a 75 ohm match), each um less on the MIM's side about 0.12 V at tt (12 to 8 um), and 6 x 6 um with L0 27.8 nH already gave 5.29 V (scratch). The power rise at ss_cold stops the excess reactance at about 1.7 nH: 2.7 nH with the 8 x 8 um MIM gave 0.0998 dB. The 70 ohm match keeps ss_hot at 13.42 dBm, 0.92 dB above this cut's 12.5 dBm, and costs the stretch ceiling of 14.5 dBm at tt, ss_cold and ff_hot (14.78 dBm at tt before).
 - **The wake-up bench now takes more than 20 CPU-minutes at ff_hot.** On the extracted core it took 23.6, 22.6 and 21.5 CPU-minutes for the three sets above, against 15 to 19 at tt and ss_cold on the schematic.
+
+## Sequencer bench
+
+The self-checking bench (`tb/pa_sequencer_tb.sv`) found no fault in `rtl/pa_sequencer.sv`: failures = 0, unknown_outputs = 0 (`signoff sim signoff/pa.toml sequencer --corner tt`). Fifteen slips planted in copies of the RTL were run against its first version, and all but two failed it. With the checks below, all nineteen slips now tried fail it with 2 to 1,712 failures, among them EN low in RAMP going to OFF, a 47-clock BIAS, no TARGET filter, a code jump, an always-open or EN-only clock gate, DOWN stopping at code 1 and an unreset CODE.
+
+- **A one-flop EN synchroniser and a TARGET filter that compared the first flop with the second passed the first bench.** Both act a clock early, and the bench bounded only how late the sequencer may react. Fix: the bench takes EN after 3 rising edges (two flops, then the state) and TARGET after 4 (two flops and a second agreeing sample, then the state), and fails any CODE step, READY fall or BIAS_EN change that comes before its input is taken. Both slips now fail, as does a three-flop EN synchroniser.
+- **The reset test first missed an unreset READY flop.** With RST_N unknown while the clock ran, `if (!rst_n)` took the else branch and `case` on an unknown state took its default, so every register became defined before reset. Fix: RST_N goes from unknown to low before the first clock edge, and only then do the inputs become defined; the test also fails if the outputs were not unknown at the start. An unreset READY now counts 2 unknown bits, an unreset CODE 12.
+- **Icarus 13's `$isunknown` returned 1 for a defined 9-bit concatenation of the outputs.** The bench tests the reduction XOR against X instead.
+- The bench's CODE checks allow one held clock where the state changes (RAMP to DOWN, DOWN to RAMP, ON to RAMP) and while TARGET's two samples disagree. The RTL does this by design, and VCASC does not step.
