@@ -1,5 +1,5 @@
 # SEQUENCER
-.PHONY: cosim seqnet flow
+.PHONY: cosim seqnet flow tb
 
 cosim: build/pa_sequencer.vvp
 
@@ -17,3 +17,9 @@ build/pa_sequencer_cells.spice: rtl/pa_sequencer.sv rtl/pa_sequencer_cells.sv rt
 # the stock OpenROAD flow to a routed, filled layout and its timing; NUM_CORES=N for more threads
 flow:
 	sh flow/run.sh build/flow
+
+# the self-checking bench and the reset test, outside sign-off
+tb:
+	rm -rf build/tb
+	mkdir -p build/tb
+	SIGNOFF_DIR=build/tb python3 benches/sequencer.py
