@@ -2,9 +2,9 @@
 CORNERS := tt ss_cold ss_hot ff_hot
 KIT_HEADERS := $(CORNERS:%=build/kit_%.spice)
 
-.PHONY: all test signoff wakeup wakeup_full blocks clean
+.PHONY: all test signoff wakeup wakeup_full blocks model clean
 
-all: cosim seqnet layout extract $(KIT_HEADERS)
+all: cosim seqnet layout extract model $(KIT_HEADERS)
 
 include mk/sequencer.mk
 include mk/records.mk
@@ -14,6 +14,14 @@ include mk/layout.mk
 build/kit_%.spice: benches/blocks/kit_header.sh
 	mkdir -p build
 	sh $< $* > $@
+
+# the Verilog-A model of output power against the cascode gate voltage; the model bench
+# compiles its own copy in its run folder
+model: build/pa_cascode.osdi
+
+build/pa_cascode.osdi: model/pa_cascode.va
+	mkdir -p build
+	openvaf --target_cpu generic $< -o $@
 
 test:
 	python3 -m pytest -q tests

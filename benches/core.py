@@ -49,39 +49,8 @@ wrdata control.txt v(vcasc)
 
 
 def carrier_deck(corner, parts, vcasc):
-    vdd = corner.vdd
-    period = 1 / sim.CARRIER_HZ
-    stop = SETTLE_S + PERIODS * period
-    start = stop - (PERIODS + 2) * period
-    saved = " ".join(PROBES)
-    return f"""core bench: carrier on at VCASC {vcasc:.4f} V
-{corner.header}
-{parts}
-VDD VDD 0 {vdd}
-VCH SUPPLY 0 {vdd}
-VRE RES 0 {vdd}
-RRE RES RF_EN 1k
-{sim.carrier(vdd)}
-XPRE RF_IN RF_EN DRV VDD 0 pa_predriver
-* the buffer's output behind its isolation resistor
-VCG GATES 0 {vcasc:.6f}
-XISO GATES VCASC 0 sky130_fd_pr__res_high_po w=5 l=1.5
-VPD PDS 0 0
-RPD PDS PD_H 1k
-XCORE DRV VCASC PD_H DRAIN VDD 0 pa_core
-XNET DRAIN OUT SUPPLY 0 network
-RLOAD OUT 0 50
-.save {saved}
-.control
-set num_threads=1
-option klu method=trap chgtol=1e-13
-{sim.transient(stop, start)}
-set wr_singlescale
-set wr_vecnames
-wrdata carrier.txt {saved}
-.endc
-.end
-"""
+    return sim.core_deck(corner, parts, vcasc, "carrier", PROBES, SETTLE_S, PERIODS,
+                         f"core bench: carrier on at VCASC {vcasc:.4f} V")
 
 
 def main():

@@ -206,6 +206,47 @@ wrdata {name}.txt {saved}
 """
 
 
+def core_deck(corner, parts, vcasc, name, probes, settle, periods, title):
+    """pa_predriver and pa_core into the network and the 50 ohm load, VCASC held from a source.
+
+    The source stands for the buffer's output behind its isolation resistor. Records
+    `probes` over the last periods (and two more) into `{name}.txt`.
+    """
+    vdd = corner.vdd
+    period = 1 / CARRIER_HZ
+    stop = settle + periods * period
+    start = stop - (periods + 2) * period
+    saved = " ".join(probes)
+    return f"""{title}
+{corner.header}
+{parts}
+VDD VDD 0 {vdd}
+VCH SUPPLY 0 {vdd}
+VRE RES 0 {vdd}
+RRE RES RF_EN 1k
+{carrier(vdd)}
+XPRE RF_IN RF_EN DRV VDD 0 pa_predriver
+* the buffer's output behind its isolation resistor
+VCG GATES 0 {vcasc:.6f}
+XISO GATES VCASC 0 sky130_fd_pr__res_high_po w=5 l=1.5
+VPD PDS 0 0
+RPD PDS PD_H 1k
+XCORE DRV VCASC PD_H DRAIN VDD 0 pa_core
+XNET DRAIN OUT SUPPLY 0 network
+RLOAD OUT 0 50
+.save {saved}
+.control
+set num_threads=1
+option klu method=trap chgtol=1e-13
+{transient(stop, start)}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {saved}
+.endc
+.end
+"""
+
+
 def transient(stop, start, coarse_until=0.0):
     """The control lines of the transient: a MAX_STEP maximum step, from `coarse_until` on.
 
@@ -273,15 +314,27 @@ def output_at_code(corner, code, trim_code, name=None, charge_tolerance=None):
 
     At the corner's supplies and temperature, after SETTLE_S of carrier, over PERIODS.
     """
+    power, drain, _ = _code_run(corner, code, trim_code, name, charge_tolerance, [])
+    return power, drain
+
+
+def output_and_gate_at_code(corner, code, trim_code, name=None, charge_tolerance=None):
+    """As output_at_code, and the cascode gate voltage averaged over the same periods: (W, W, V)."""
+    power, drain, averages = _code_run(corner, code, trim_code, name, charge_tolerance, ["v(xpa.vcasc)"])
+    return power, drain, averages["v(xpa.vcasc)"]
+
+
+def _code_run(corner, code, trim_code, name, charge_tolerance, averaged):
     name = name or f"code{code}_trim{trim_code}"
-    vectors = ["time", "v(out)", "i(vch)"]
+    vectors = ["time", "v(out)", "i(vch)"] + averaged
     text = top_deck(corner, name, code, trim_code, corner.vdd, corner.vddh, corner.temp, SETTLE_S, PERIODS,
                     vectors[1:], charge_tolerance)
     record = run(corner.folder, name, text, vectors)
     time = record["time"]
     power = measure.harmonic_power(time, record["v(out)"], 50.0, CARRIER_HZ, time[-1], PERIODS)
     drain = corner.vdd * -measure.mean_over(time, record["i(vch)"], CARRIER_HZ, time[-1], PERIODS)
-    return power, drain
+    averages = {vector: measure.mean_over(time, record[vector], CARRIER_HZ, time[-1], PERIODS) for vector in averaged}
+    return power, drain, averages
 
 
 # SEQUENCER TIMING
