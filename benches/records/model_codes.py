@@ -96,7 +96,10 @@ def main():
         "# parameters: the model bench's printed figures (signoff sim signoff/pa.toml model), from",
     ]
     lines += [f"#   {corner}: {sources[corner]}, err_max_db {figures[corner]['err_max_db']}" for corner in CORNERS]
+    checked = sorted({int(code) for corner in CORNERS for code in re.findall(r"pout_code(\d+)_dbm", " ".join(figures[corner]))})
     lines += [
+        f"# held against transistor runs at codes {', '.join(str(code) for code in checked)}; below code {checked[0]}",
+        "# it is extrapolated",
         f"# written {datetime.date.today().isoformat()} at commit {commit or 'unknown'}",
         "# VCASC = vt_rep_v + code v_fs_v / 63, the DAC line that the bench fitted at trim "
         f"{figures['tt'].get('trim', '?')}",

@@ -44,8 +44,9 @@ All figures are from `signoff run signoff/pa.toml` in the last whole run of `.ci
 | peak switch drain-source voltage (V) | at most 2.0 | 1.12 | 1.14 | 1.00 | 1.11 | wakeup |
 | peak cascode drain-gate voltage (V) | at most 5.5 | 4.70 | 3.91 | 3.57 | 5.29 | wakeup |
 | switch drain-source on Magic's extracted core, highest VCASC (V) | at most 2.0 | 1.14 | 1.15 | 1.01 | 1.12 | core (pa_core.toml) |
+| Verilog-A model against the transistors, codes 12 to 63 at trim 11 (dB) | at most 1 | 0.262 | 0.201 | 0.341 | 0.254 | model |
 
-The DAC step with 20 mismatch samples at tt is at least 15.8 mV, the start-up time with 10 samples at most 1.02 us, and the control range with 10 samples at ss_cold at least 38.6 dB. Power at code 1, and with it the control range, reads about 0.3 dB in the range's favour at the 22 ps step (`doc/design-notes.md`, run time). The stretch ceiling of 14.5 dBm on trimmed and untrimmed power is missed at tt, ss_cold and ff_hot: the 70 ohm match that holds 13.5 dBm at ss_hot gives more elsewhere. `signoff/pending` lists every row that is not met and every part that is not built.
+The model row is from `signoff sim signoff/pa.toml model --corner X` at each corner on commit 9dc80ba, not from the whole run; its fitted parameters are in `doc/design-notes.md` (model of output power against VCASC). The DAC step with 20 mismatch samples at tt is at least 15.8 mV, the start-up time with 10 samples at most 1.02 us, and the control range with 10 samples at ss_cold at least 38.6 dB. Power at code 1, and with it the control range, reads about 0.3 dB in the range's favour at the 22 ps step (`doc/design-notes.md`, run time). The stretch ceiling of 14.5 dBm on trimmed and untrimmed power is missed at tt, ss_cold and ff_hot: the 70 ohm match that holds 13.5 dBm at ss_hot gives more elsewhere. `signoff/pending` lists every row that is not met and every part that is not built.
 
 ## Running
 
@@ -65,7 +66,9 @@ The sign-off's wake-up to top code at tt is `make wakeup_full` (about 13 CPU-min
 
 `make` builds the Icarus image of the sequencer, its synthesised cell netlist, the model headers of the block benches and the layout of pa_core (`build/layout/pa_core.gds` and `doc/pa_core_layout.png`). `.ci/run` installs what it needs, builds, runs `make test` and then `signoff run` on every configuration in `signoff/`: `pa.toml` for the whole macro and `pa_core.toml` for the drawn output stage, each of which must end in SIGNOFF PASS or SIGNOFF OPEN.
 
-Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (bond-wire inductance at ss_hot) and `make crossings` (the short benches at the crossings of the specification's ranges).
+`make model` compiles the Verilog-A model of output power against the cascode gate voltage (`model/pa_cascode.va`) with OpenVAF into `build/pa_cascode.osdi`; `make all` includes it.
+
+Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (bond-wire inductance at ss_hot), `make crossings` (the short benches at the crossings of the specification's ranges) and `make model-record` (the compiled model at all 64 codes of every corner, from the parameters that the model bench printed in a sign-off run's folders; `MODEL_LOGS` names the four command.log files when each corner ran on its own).
 
 ## Benches
 
@@ -79,6 +82,7 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 | idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 20 ps step | 3.2 to 3.3 min | 4 |
 | stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 4 to 11 s | 4 |
 | startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 21 to 24 s | 14 (10 mismatch samples) |
+| model | command | DC sweeps of the extracted stack and eleven RF runs of the core with its network fit the Verilog-A model, which OpenVAF compiles into the run folder; the model against the whole circuit at codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11 | 3.1 to 3.5 min (signoff sim, one corner at a time) | 4 |
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 24 to 26 s | 4 |
 
@@ -105,7 +109,8 @@ A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on
 | benches/ | sign-off benches, the network, the sequencer's d_cosim wrapper, block benches, records, the crossings and main-job configurations |
 | layout/ | the klayout.db script that draws pa_core |
 | rtl/ | pa_sequencer.sv, its d_cosim wrapper and the synthesis script for the idle netlist |
-| pa/ | measurements, trim search and deck helpers in Python |
+| model/ | the Verilog-A model of output power against the cascode gate voltage |
+| pa/ | measurements, trim search, deck helpers and the model's equations and fit in Python |
 | tests/ | pytest tests of pa/ and the bench scripts; faults/ holds the planted layout fault |
 | signoff/ | pa.toml, pa_core.toml, the locked limits files, pending |
 | doc/ | design review table, design notes, records of the long runs, the layout plot |

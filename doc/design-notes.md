@@ -297,3 +297,24 @@ Runs named "bench" are `signoff sim signoff/pa.toml BENCH --corner CORNER --samp
   At tt the drain at turn-on fell from 1.50 to 0.85 V, power rose from 14.78 to 15.29 dBm and efficiency fell from 64.2 to 61.7 %. At code 63, trim 15 the drain at turn-on is 0.89 V at ss_cold (sweep scratch) and 0.95 V at ff_hot (scratch). The sweep bench ran at ss_cold only; in sweep scratch at trim 15, codes 54 to 63 rise by 0.31 dB at tt, 0.52 dB at ss_hot and 0.86 dB at ff_hot.
 - **Where it stops.** Two rows hold the drain above zero at turn-on. The cascode's drain-gate peak at ff_hot, trim 15, is 5.21 V in the wake-up bench against 5.5 V; the wake-up bench read within 25 mV of the scratch top-code peak in each of the three sets run (5.09 against 5.12, 5.24 against 5.25, 5.21 against 5.23 V), so the ramp adds nothing over top code. One more nH on L0 added 0.09 V to that peak at ff_hot (33 to 34 nH with a 75 ohm match), each um less on the MIM's side about 0.12 V at tt (12 to 8 um), and 6 x 6 um with L0 27.8 nH already gave 5.29 V (scratch). The power rise at ss_cold stops the excess reactance at about 1.7 nH: 2.7 nH with the 8 x 8 um MIM gave 0.0998 dB. The 70 ohm match keeps ss_hot at 13.42 dBm, 0.92 dB above this cut's 12.5 dBm, and costs the stretch ceiling of 14.5 dBm at tt, ss_cold and ff_hot (14.78 dBm at tt before).
 - **The wake-up bench now takes more than 20 CPU-minutes at ff_hot.** On the extracted core it took 23.6, 22.6 and 21.5 CPU-minutes for the three sets above, against 15 to 19 at tt and ss_cold on the schematic.
+
+## Model of output power against VCASC
+
+`model/pa_cascode.va` is the chapter's model of the cascode stage (Sira, "CMOS Power Amplifiers for Wireless Communication Systems", Sections 6.1 to 6.4): in the on half-cycle the switch is R_sw under the cascode, the cascode carries the saturation solution (Eq. 6.14) below the knee and the linear-region solution (Eq. 6.18) above it, with the empirical model's V_EQ and R_S (Section 6.3) as V_DD and R_Load, and the two are joined by a smooth minimum. The peak current over a fitted ratio gives the output current into the 70 ohm drain load (Eq. 6.1, 6.2), and Section 4.2.1's on-resistance cost with the stack's resistance at the peak, times a network efficiency (Eq. 4.72), gives the drain current. `pa/model.py` holds the same equations in numpy and the fit; the model bench (`benches/model.py`) fits each corner from runs of the extracted stack alone and of the core with its network, compiles the model with OpenVAF and holds it against eight whole-circuit runs at trim 11.
+
+The fit: a DC sweep of VCASC with the switch on and the drain at VDD gives V_T, beta, n and theta (least squares on the logarithm of the current, 0.25 mA to 1.5 times 2.862 times the largest RF supply current) and R_sw (MID over the current); a sweep with the drain at 50 mV gives the stack's resistance at the top RF point, and R_S is ten times it (Eq. 6.7); eleven RF runs of pa_predriver, pa_core, the network and 50 ohm, from the VCASC where the DC current is 1 mA to 1.2 V above it, give V_EQ, the ratio and the kick's current (below) by least squares on power in dB, and the network efficiency by least squares on drain efficiency. None of these runs is one of the eight it is judged against.
+
+- **The model did not converge in ngspice.** Every operating point failed with "trouble with node pout". OpenVAF's derivative of `pow(x, 2)` is NaN for a negative x (ln of x times zero), and Eq. 6.18's square has a negative base; and ngspice's first iteration starts from zero volts, where 1/V(VDD) is infinite. The square is a product and the supply is held above 1 mV.
+- **The square law did not fit the stack's DC current.** From 0.3 mA to 150 mA at tt it was 19% off (log residual, V_T free). Eq. 6.12 and 6.13 with nu 1.6 ran E_0 towards zero, so that the mobility term became a bare power law, and stayed 7.5% off. With the field counted from threshold (theta = 1/(6 T_OX E_0), nu = 1) and a weak-inversion join of the overdrive (EKV, slope factor n), both extensions of the chapter's model, the DC fit is within 3.6 to 4.3% at every corner.
+- **V_EQ and R_S could not both be fitted.** With V_EQ, R_S, the ratio and the join's exponent free, the first RF fit at tt ended at V_EQ = 107 kV and R_S = 1.5 Mohm, a current source of 72 mA: the RF powers fix V_EQ/R_S and the product of the join's softness and R_S, not each. On a grid at tt, any R_S from 40 to 1000 ohm fitted within 0.25 dB at an exponent of 4, and with the exponent held at 6 to 50 the free fit stopped at R_S of 8 to 29 ohm. The exponent is now held at 4 and R_S comes from Eq. 6.7 on the DC triode run.
+- **The turn-on read 0.7 to 2.2 dB low.** With the device taken from the DC runs, the lowest RF point (1 mA of DC current) came out 1.1 to 2.2 dB low and pulled the rest; starting the RF points at 2 mA left code 12 1.1 dB low at ss_hot and ff_hot. Near threshold the core gives more output than its DC current does: the RF amplitude over the DC current was flat from 0.87 V up at tt and rose to 1.3 at 0.79 V, 2.0 at 0.75 V and 3.3 at 0.71 V, like a fixed extra of 0.3 to 0.45 mA. A scratch run of the core at tt shows why: the switch's falling gate kicks MID to -86 mV (VCASC 0.75 V) and -48 mV (0.85 V) through its gate-drain capacitance, and the cascode recharges MID to +37 and +117 mV during the off half-cycle. It is not feedthrough past an off cascode: at VCASC = 0 the output is -37.7 dBm, at 0.3 V -55.8 dBm. The model adds a current of fixed size, `ifeed`, in quadrature to the peak current (in phase it fitted worse, 0.51 against 0.34 dB worst at the codes over four corners), fitted with V_EQ and the ratio; its fit is 0.57 to 0.97 mA.
+- **Agreement.** `signoff sim signoff/pa.toml model --corner X` (commit 9dc80ba), largest model less transistor power over codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11:
+
+| corner | err_max_db | worst code | V_T (V) | beta (A/V^2) | n | theta (1/V) | R_sw (ohm) | V_EQ (V) | R_S (ohm) | ratio | ifeed (mA) | etam | vt_rep (V) | V_FS (V) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.262 | 48 (-0.26), 12 (+0.26) | 0.824 | 1.159 | 1.70 | 2.73 | 1.031 | 2.886 | 34.18 | 2.163 | 0.82 | 0.681 | 0.642 | 1.026 | 3.3 |
+| ss_cold | 0.201 | 14 (-0.20) | 0.949 | 1.618 | 1.70 | 3.49 | 1.041 | 2.108 | 28.56 | 2.141 | 0.97 | 0.675 | 0.804 | 1.064 | 3.4 |
+| ss_hot | 0.341 | 14 (+0.34) | 0.817 | 0.839 | 1.70 | 2.35 | 1.493 | 3.283 | 45.41 | 2.202 | 0.57 | 0.686 | 0.585 | 1.050 | 3.1 |
+| ff_hot | 0.254 | 27 (-0.25) | 0.708 | 0.939 | 1.70 | 2.38 | 1.150 | 3.714 | 40.67 | 2.170 | 0.84 | 0.683 | 0.501 | 0.992 | 3.5 |
+
+  The fitted ratio, 2.14 to 2.20, stands for 1.537 and the network's loss together, since the load is the 70 ohm drain load and the power the one in 50 ohm. Drain efficiency is the weak part: at code 63 the model gives 58.4, 61.3, 53.8 and 51.7 % against 62.2, 65.7, 56.5 and 54.7 %, at code 36 36.3, 50.3, 25.4 and 24.1 % against 31.4, 49.3, 23.7 and 21.2 %, and at code 12 1.7 to 2.1 times the transistors' 0.7 to 3.2 %, where the kick's recharge current draws supply current that Section 4.2.1's cost does not hold. `make model-record` runs the compiled model at all 64 codes from these fits (`doc/records/model_codes.txt`); below code 12 it is extrapolated, and its power levels off near -23 dBm (tt) at the lowest codes, where the kick's term dominates.
