@@ -58,8 +58,8 @@ First review
    * - O2
      - The output stage mixed infinite-choke and finite-choke sets. At 50 ohm no shunt capacitance could be tuned.
      - high
-     - One finite-choke set at 100 ohm through an L-match with Q 1.0. Shunt capacitance is the drain plus a MIM trim.
-     - trim: pout_dbm, de_pct
+     - One finite-choke set at 100 ohm through an L-match with Q 1.0. Shunt capacitance is the drain plus a MIM trim. The model's ratio of peak drain current to output current is fitted at each corner (2.14 to 2.20 in place of 1.537).
+     - trim: pout_dbm, de_pct; model: ratio, err_max_db
      - fixed
    * - O3
      - The replica was placed in two blocks.

@@ -92,12 +92,16 @@ def model_codes(path):
 def power_code(run, model_record, label, path):
     model = model_codes(model_record)
     figure, (power_axis, efficiency_axis) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
+    trims = set()
     for corner in CORNERS:
         colour = COLOURS[corner]
         rows = model[corner]
         power_axis.plot(rows[:, 0], rows[:, 2], color=colour, linewidth=1, label=f"{corner} model")
         efficiency_axis.plot(rows[:, 0], rows[:, 3], color=colour, linewidth=1)
         figures = printed_figures(bench_folder(run, "model", corner) / "command.log")
+        if "trim" not in figures:
+            raise RecordError(f"model bench at {corner} printed no trim")
+        trims.add(int(figures["trim"]))
         codes = sorted(int(found.group(1)) for name in figures
                        if (found := re.fullmatch(r"pout_code(\d+)_dbm", name)))
         if not codes:
@@ -113,7 +117,7 @@ def power_code(run, model_record, label, path):
     power_axis.legend(fontsize=6, ncol=2)
     for axis in (power_axis, efficiency_axis):
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"Output power and drain efficiency against code: model bench, extracted pa_core\n{label}",
+    figure.suptitle(f"Output power and drain efficiency against code at trim {', '.join(map(str, sorted(trims)))}: model bench, extracted pa_core\n{label}",
                     fontsize=8)
     save(figure, path)
 

@@ -20,7 +20,7 @@ The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.62 V
 
 ## Results
 
-All figures are from `signoff run signoff/pa.toml` in the last whole run of `.ci/run` on a clean clone (commit af79f83), simulated in ngspice with the kit's models at the four corners of `signoff/pa.limits.toml`: tt (1.8 V, VDDH 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C), ss_hot (1.62 V, 3.0 V, 85 C) and ff_hot (1.98 V, 3.6 V, 85 C). Every bench runs the extracted pa_core: Magic's capacitance-only extraction of the drawn core, with the parallel fingers of each device merged into devices of at most 10 fingers (`layout/fingers.py`, `make extract`). The other blocks are not drawn and run as schematics, which is why the table marks the rows that only they decide (DAC step, phase margin, start-up, idle current) as met on the schematic. Each run leaves the whole table in `build/signoff/pa/spec/table.md`.
+All figures are from `signoff run signoff/pa.toml` in the last whole run of `.ci/run` on a clean clone (commit e487c3a), simulated in ngspice with the kit's models at the four corners of `signoff/pa.limits.toml`: tt (1.8 V, VDDH 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C), ss_hot (1.62 V, 3.0 V, 85 C) and ff_hot (1.98 V, 3.6 V, 85 C). Every bench runs the extracted pa_core: Magic's capacitance-only extraction of the drawn core, with the parallel fingers of each device merged into devices of at most 10 fingers (`layout/fingers.py`, `make extract`). The other blocks are not drawn and run as schematics, which is why the table marks the rows that only they decide (DAC step, phase margin, start-up, idle current) as met on the schematic. Each run leaves the whole table in `build/signoff/pa/spec/table.md`.
 
 | figure | row | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ All figures are from `signoff run signoff/pa.toml` in the last whole run of `.ci
 | switch drain-source on Magic's extracted core, highest VCASC (V) | at most 2.0 | 1.14 | 1.15 | 1.01 | 1.12 | core (pa_core.toml) |
 | Verilog-A model against the transistors, codes 12 to 63 at trim 11 (dB) | at most 1 | 0.262 | 0.201 | 0.341 | 0.254 | model |
 
-The model row is from `signoff sim signoff/pa.toml model --corner X` at each corner on commit 9dc80ba, not from the whole run; its fitted parameters are in `doc/design-notes.md` (model of output power against VCASC). The DAC step with 20 mismatch samples at tt is at least 15.8 mV, the start-up time with 10 samples at most 1.02 us, and the control range with 10 samples at ss_cold at least 38.6 dB. Power at code 1, and with it the control range, reads about 0.3 dB in the range's favour at the 22 ps step (`doc/design-notes.md`, run time). The stretch ceiling of 14.5 dBm on trimmed and untrimmed power is missed at tt, ss_cold and ff_hot: the 70 ohm match that holds 13.5 dBm at ss_hot gives more elsewhere. `signoff/pending` lists every row that is not met and every part that is not built.
+The model's fitted parameters are in `doc/datasheet.md` (Model). The sequencer's bench and reset test give 0 failures and 0 unknown outputs, and its flow 0 routing violations, 1.096 ns of slack at the slow corner and 0.207 ns at the fast corner (sequencer and flow benches). The DAC step with 20 mismatch samples at tt is at least 15.8 mV, the start-up time with 10 samples at most 1.02 us, and the control range with 10 samples at ss_cold at least 38.6 dB. Power at code 1, and with it the control range, reads about 0.3 dB in the range's favour at the 22 ps step (`doc/design-notes.md`, run time). The stretch ceiling of 14.5 dBm on trimmed and untrimmed power is missed at tt, ss_cold and ff_hot: the 70 ohm match that holds 13.5 dBm at ss_hot gives more elsewhere. Both configurations end in SIGNOFF PASS; `signoff/pending`, which lists every row that is not met and every part that is not built, is empty. The datasheet is `doc/datasheet.md`.
 
 ## Running
 
@@ -60,13 +60,19 @@ The main job, the whole circuit waking up to code 24 at tt with the sequencer in
 
     make wakeup
 
-The sign-off's wake-up to top code at tt is `make wakeup_full` (about 13 CPU-minutes). The tests of the Python measurements, the trim procedure and the generated DAC netlist:
+The sign-off's wake-up to top code at tt is `make wakeup_full` (about 13 CPU-minutes). The tests of the Python measurements, the trim procedure and its command, the model's fit, the plots' readers and the generated DAC netlist:
 
     make test
 
 `make` builds the Icarus image of the sequencer, its synthesised cell netlist, the model headers of the block benches and the layout of pa_core (`build/layout/pa_core.gds` and `doc/pa_core_layout.png`). `.ci/run` installs what it needs, builds, runs `make test` and then `signoff run` on every configuration in `signoff/`: `pa.toml` for the whole macro and `pa_core.toml` for the drawn output stage, each of which must end in SIGNOFF PASS or SIGNOFF OPEN.
 
 `make flow` runs the sequencer's flow outside sign-off into `build/flow` (about 1.5 minutes; `NUM_CORES=N` for more threads). `flow/config.mk` repairs at two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a hold margin of 0.2 ns; `flow/pa_sequencer.sdc` sets the 32 MHz clock with 0.25 ns of uncertainty, a quarter period of input and output delay on every port and a 5% early and late derate. The bench prints the final router's violation count, and at each corner the worse of setup and hold slack: at the last run, 0 violations, 1.096 ns at slow (hold; setup 7.50 ns) and 0.207 ns at fast (hold; setup 7.70 ns).
+
+The trim of a part from a tester's readings (output power at code 45, 1.8 V and 27 C, one `TRIM DBM` line for each trim code read) is the same procedure as the trim bench's:
+
+    python3 -m pa.trim READINGS
+
+The datasheet is `doc/datasheet.md`. Its curves are drawn by `doc/plots.py` from a whole sign-off run's records (`make plots RUN=build/signoff/pa PLOTS=doc LABEL="..."`; `.ci/run` draws them into `build/plots`). matplotlib, the plotting package, comes with `requirements.txt`.
 
 `make model` compiles the Verilog-A model of output power against the cascode gate voltage (`model/pa_cascode.va`) with OpenVAF into `build/pa_cascode.osdi`; `make all` includes it.
 
@@ -76,21 +82,21 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 
 | bench | kind | what it runs | CPU of one run in the last whole run | runs a sign-off |
 |---|---|---|---|---|
-| trim | command | search of the trim on output power at code 45 at 1.8 V and 27 C, then top code at the corner and at the middle trim | 3.3 to 3.4 min | 4 |
-| sweep | command | codes 0, 1, 9 ... 63 and the 6 dB back-off code at trim 15, each from a settled operating point | 4.7 to 5.2 min | 4 |
-| wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded to 5 us past EN | 12.4 to 12.7 min | 4 |
-| range | command | codes 1 and 63 at trim 15, 10 mismatch samples at ss_cold | 0.9 to 1.1 min | 10 |
-| dac | deck | one carrier-free transient through all 64 codes at trim 15, 0.6 us a code | 13 to 16 s | 24 (20 mismatch samples) |
-| idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 20 ps step | 3.2 to 3.3 min | 4 |
-| stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 4 to 11 s | 4 |
-| startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 21 to 24 s | 14 (10 mismatch samples) |
-| sequencer | command, no corners | Icarus: the self-checking bench of `rtl/pa_sequencer.sv` (`tb/pa_sequencer_tb.sv`, every state change, with checks at each clock) and the reset test from unknown registers and inputs (`tb/pa_sequencer_reset.sv`) | 0.3 s (`make tb`) | 1 |
-| model | command | DC sweeps of the extracted stack and eleven RF runs of the core with its network fit the Verilog-A model, which OpenVAF compiles into the run folder; the model against the whole circuit at codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11 | 3.1 to 3.5 min (signoff sim, one corner at a time) | 4 |
+| trim | command | search of the trim on output power at code 45 at 1.8 V and 27 C, then top code at the corner and at the middle trim | 2.8 to 2.9 min | 4 |
+| sweep | command | codes 0, 1, 9 ... 63 and the 6 dB back-off code at trim 15, each from a settled operating point | 4.1 to 4.4 min | 4 |
+| wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded to 5 us past EN | 10.5 to 11.2 min | 4 |
+| range | command | codes 1 and 63 at trim 15, 10 mismatch samples at ss_cold | 0.8 to 1.0 min | 10 |
+| dac | deck | one carrier-free transient through all 64 codes at trim 15, 0.6 us a code | 11 to 14 s | 24 (20 mismatch samples) |
+| idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 20 ps step | 2.7 to 2.8 min | 4 |
+| stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 4 to 9 s | 4 |
+| startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 18 to 23 s | 14 (10 mismatch samples) |
+| sequencer | command, no corners | Icarus: the self-checking bench of `rtl/pa_sequencer.sv` (`tb/pa_sequencer_tb.sv`, every state change, with checks at each clock) and the reset test from unknown registers and inputs (`tb/pa_sequencer_reset.sv`) | 0.4 s | 1 |
+| model | command | DC sweeps of the extracted stack and eleven RF runs of the core with its network fit the Verilog-A model, which OpenVAF compiles into the run folder; the model against the whole circuit at codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11 | 3.9 to 4.2 min | 4 |
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
-| flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 1.4 min (one thread; from `signoff sim` at tt, not yet in a whole run) | 1 |
-| core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 24 to 26 s | 4 |
+| flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 1.6 min (one thread) | 1 |
+| core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 25 to 28 s | 4 |
 
-A whole run of `.ci/run` on a clean clone of commit af79f83 took 18.2 minutes on 8 cores and about 119 CPU-minutes, builds and tests included; the CPU of each run above is its wall time in that run, single-threaded with at most 8 runs on 8 cores. The last whole run, on commit 33a50a6, whose changes since af79f83 are documents, the project's own pending rows and a refactor that leaves every deck as it was, took 15.5 minutes on 8 cores with the same verdicts and figures. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines. `make tb` runs the sequencer's bench and reset test outside sign-off and prints `failures` and `unknown_outputs`.
+A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on 8 cores and about 123 CPU-minutes (the machine's busy time over the run), builds, tests and the plots included. The CPU of each run above is the span of its run folder's files in that run, single-threaded with at most 8 runs on 8 cores; the faults check took 36 s (pa.toml, three faults at every corner) and 4 s (pa_core.toml). RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines. `make tb` runs the sequencer's bench and reset test outside sign-off and prints `failures` and `unknown_outputs`.
 
 ## Operating notes
 

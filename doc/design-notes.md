@@ -327,3 +327,16 @@ The fit: a DC sweep of VCASC with the switch on and the drain at VDD gives V_T, 
 | ff_hot | 0.254 | 27 (-0.25) | 0.708 | 0.939 | 1.70 | 2.38 | 1.150 | 3.714 | 40.67 | 2.170 | 0.84 | 0.683 | 0.501 | 0.992 | 3.5 |
 
   The fitted ratio, 2.14 to 2.20, stands for 1.537 and the network's loss together, since the load is the 70 ohm drain load and the power the one in 50 ohm. Drain efficiency is the weak part: at code 63 the model gives 58.4, 61.3, 53.8 and 51.7 % against 62.2, 65.7, 56.5 and 54.7 %, at code 36 36.3, 50.3, 25.4 and 24.1 % against 31.4, 49.3, 23.7 and 21.2 %, and at code 12 1.7 to 2.1 times the transistors' 0.7 to 3.2 %, where the kick's recharge current draws supply current that Section 4.2.1's cost does not hold. `make model-record` runs the compiled model at all 64 codes from these fits (`doc/records/model_codes.txt`); below code 12 it is extrapolated, and its power levels off near -23 dBm (tt) at the lowest codes, where the kick's term dominates.
+
+## Planted faults
+
+Each `[[fault]]` in `signoff/` is a patch in `tests/faults/` that sign-off applies to a copy. Figures from `signoff run signoff/pa.toml --only faults` (the patched copies' runs, stopped before the unpatched comparison finished, which reruns every row) and one `signoff sim` run:
+
+| fault | slip | row | figure with the patch | without |
+|---|---|---|---|---|
+| dac_bits_crossed | CODE3 and CODE4 crossed at the DAC's level shifters | dac_monotonic | step_min_mv -239 to -270 mV at the four corners | 16.2 to 17.6 mV |
+| miller_decimal | Miller capacitor 5.9 x 5.9 um for 59 x 59 um | phase_margin | -25.7 to -27.5 deg | 63.6 to 73.8 deg |
+| ramp_skips_down | EN low in RAMP goes to OFF, skipping the ramp down | sequencer_bench | 115 failures | 0 |
+| floating_decoupling (pa_core.toml) | the driver decoupling's metal 4 bridge misses the lower unit | lvs | mismatch | match |
+
+The crossed DAC bits are the circuit fault that moves the model bench's figures. With the patch, the model bench at tt (`signoff sim signoff/pa.toml model --corner tt` on a patched copy) printed v_fs_v 0.918 V against 1.026 V, line_err_max_mv 136 against 0.066, VCASC at code 12 0.968 V against 0.838 V and the transistors' power there -1.78 dBm against -14.35 dBm. Its err_max_db stayed within the row (0.417 dB against 0.262 dB), since the model is refitted and judged at each run's own VCASC, so the fault is aimed at the dac bench instead.
