@@ -70,7 +70,7 @@ def dc_sweep(corner, parts, name, vdrain):
 
 
 def rf_point(corner, parts, name, vcasc):
-    """Output power and drain efficiency of the core, network and load at one VCASC."""
+    """Output power and drain supply current (W, A) of the core, network and load at one VCASC."""
     text = sim.core_deck(corner, parts, vcasc, name, RF_PROBES, RF_SETTLE_S, RF_PERIODS,
                          f"model bench: core, network and load at VCASC {vcasc:.4f} V")
     record = sim.run(corner.folder, name, text, ["time"] + RF_PROBES)
@@ -174,13 +174,13 @@ def main():
     print(f"trim = {TRIM}")
     print(f"vdd_v = {vdd:.6g}")
     print(f"temp_c = {temp:.6g}")
-    for code, gate, transistors, modelled, drain, modelled_drain in zip(
-            CODES, code_vcasc, code_dbm, model_dbm, code_drain, model_drain):
+    for code, gate, power, transistors, modelled, drain, modelled_drain in zip(
+            CODES, code_vcasc, code_power, code_dbm, model_dbm, code_drain, model_drain):
         print(f"vcasc_code{code}_v = {gate:.6g}")
         print(f"pout_code{code}_dbm = {transistors:.6g}")
         print(f"model_code{code}_dbm = {modelled:.6g}")
-        print(f"de_code{code}_pct = {100 * 10 ** (transistors / 10) * 1e-3 / drain:.4g}")
-        print(f"model_de_code{code}_pct = {100 * 10 ** (modelled / 10) * 1e-3 / (vdd * modelled_drain):.4g}")
+        print(f"de_code{code}_pct = {measure.drain_efficiency(power, drain):.4g}")
+        print(f"model_de_code{code}_pct = {model.efficiency_pct(modelled, vdd, modelled_drain):.4g}")
     for index, (point, power) in enumerate(zip(rf_vcasc, powers)):
         print(f"rf{index}_vcasc_v = {point:.6g}")
         print(f"rf{index}_pout_dbm = {measure.dbm(power):.6g}")

@@ -116,6 +116,12 @@ def dbm(power):
     return 10 * np.log10(np.asarray(power, dtype=float) * 1e3)
 
 
+def efficiency_pct(power_dbm, vdd, supply_current):
+    """Drain efficiency in % of the compiled model's outputs: power in dBm, drain supply current in A."""
+    power = 10 ** (np.asarray(power_dbm, dtype=float) / 10) * 1e-3
+    return 100 * power / (vdd * np.asarray(supply_current, dtype=float))
+
+
 # LEAST SQUARES
 
 def levenberg_marquardt(residual, start, iterations=ITERATIONS):

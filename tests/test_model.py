@@ -155,3 +155,11 @@ def test_recorded_figures_read_back_and_refuse_gaps():
     figures["veq_v"] = "garbled"
     with pytest.raises(model.FitError):
         model.from_figures(figures)
+
+
+def test_efficiency_of_compiled_outputs():
+    # 10 dBm is 10 mW, against 1.8 V x 11.11 mA = 20 mW of drain supply
+    assert model.efficiency_pct(10.0, 1.8, 0.02 / 1.8) == pytest.approx(50.0, rel=1e-9)
+    # a 3 dB lower output halves it, and arrays go through element by element
+    assert model.efficiency_pct([10.0, 10.0 - 10 * math.log10(2)], 1.8, [0.02 / 1.8, 0.02 / 1.8]) \
+        == pytest.approx([50.0, 25.0], rel=1e-9)

@@ -75,11 +75,9 @@ def corner_rows(folder, osdi, corner, figures):
     vcasc, power, drain = record["v-sweep"], record["v(pout)"], record["v(idd)"]
     if len(vcasc) != CODES:
         raise model.FitError(f"{corner}: {len(vcasc)} points in place of {CODES}")
-    rows = []
-    for code in range(CODES):
-        efficiency = 100 * 10 ** (power[code] / 10) * 1e-3 / (vdd * drain[code])
-        rows.append(f"{corner:8s} {code:4d} {vcasc[code]:8.4f} {power[code]:9.3f} {efficiency:7.2f}")
-    return rows
+    efficiency = model.efficiency_pct(power, vdd, drain)
+    return [f"{corner:8s} {code:4d} {vcasc[code]:8.4f} {power[code]:9.3f} {efficiency[code]:7.2f}"
+            for code in range(CODES)]
 
 
 def main():
