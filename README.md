@@ -96,7 +96,7 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 | flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 1.6 min (one thread) | 1 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 25 to 28 s | 4 |
 
-A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on 8 cores and about 123 CPU-minutes (the machine's busy time over the run), builds, tests and the plots included. The CPU of each run above is the span of its run folder's files in that run, single-threaded with at most 8 runs on 8 cores; the faults check took 36 s (pa.toml, three faults at every corner) and 4 s (pa_core.toml). A second whole run, on a clean clone of a3fcbd8 (the datasheet, its curves and the model's record, with the plot script reading the trim from the model bench), took 14.7 minutes on 8 cores and about 108 CPU-minutes, with the same verdicts and every value in values.csv unchanged. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines. `make tb` runs the sequencer's bench and reset test outside sign-off and prints `failures` and `unknown_outputs`.
+A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on 8 cores and about 123 CPU-minutes (the machine's busy time over the run), builds, tests and the plots included. The CPU of each run above is the span of its run folder's files in that run, single-threaded with at most 8 runs on 8 cores; the faults check took 36 s (pa.toml, three faults at every corner) and 4 s (pa_core.toml). A second whole run, on a clean clone of a3fcbd8 (the datasheet, its curves and the model's record, with the plot script reading the trim from the model bench), took 14.7 minutes on 8 cores and about 108 CPU-minutes, with the same verdicts and every value in values.csv unchanged. The last whole run, on a clean clone of 4eedbca (one expression of drain efficiency in the model bench and its record, whose printed figures at tt were unchanged), took 16.6 minutes on 8 cores and about 122 CPU-minutes, with the same verdicts and values; its runs took within the table's ranges but for the wakeup bench, up to 11.3 minutes, and the model bench, 3.6 to 3.9 minutes. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines. `make tb` runs the sequencer's bench and reset test outside sign-off and prints `failures` and `unknown_outputs`.
 
 ## Operating notes
 
