@@ -11,7 +11,7 @@ SETTLED_V = 0.002
 # CARRIER RUN
 SETTLE_S = 80e-9
 PERIODS = 20
-PROBES = ["v(xcore.mid)", "v(drain)", "v(vcasc)", "v(out)"]
+PROBES = ["v(xcore.mid)", "v(drain)", "v(vcasc)", "v(out)", "v(vss)"]
 
 
 def control_deck(corner, parts):
@@ -69,7 +69,8 @@ def main():
     end = time[-1]
     f0 = sim.CARRIER_HZ
     window = end - PERIODS / f0
-    print(f"vds_switch_max_v = {measure.peak(time, record['v(xcore.mid)'], window, end):.6g}")
+    switch = record["v(xcore.mid)"] - record["v(vss)"]
+    print(f"vds_switch_max_v = {measure.peak(time, switch, window, end):.6g}")
     print(f"vcasc_v = {final:.6g}")
     print(f"vd_peak_v = {measure.peak(time, record['v(drain)'], window, end):.6g}")
     power = measure.harmonic_power(time, record["v(out)"], 50.0, f0, end, PERIODS)

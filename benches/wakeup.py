@@ -27,7 +27,7 @@ CARRIER_LEAD = 16
 # carrier periods from the end of the coarse steps to the carrier's start
 FINE_LEAD = 2
 REFERENCE_PROBES = ["v(out)", "v(xpa.vcasc)"]
-WAKE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)"]
+WAKE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)", "v(vss)"]
 
 
 def carrier_start():
@@ -51,7 +51,7 @@ REN ENS EN 1k
 {sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
 {sim.carrier(vdd, start)}
 XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD 0 pa_sequencer_cosim"""
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD VSS pa_sequencer_cosim"""
     # the same numerics as the settled reference at the target code
     method, tolerance = sim.numerics_at(target)
     # until shortly before the carrier, bias start-up and the clock alone set the step
@@ -88,7 +88,7 @@ def main(target, record, together):
     window_end = min(EN_RISE_S + settle + PERIODS / f0, time[-1])
     woken_power = measure.harmonic_power(time, wake["v(out)"], 50.0, f0, window_end, PERIODS)
     end_power = measure.harmonic_power(time, wake["v(out)"], 50.0, f0, time[-1], PERIODS)
-    stress_vds = measure.peak(time, wake["v(xpa.xcore.mid)"], 0.0, time[-1])
+    stress_vds = measure.peak(time, wake["v(xpa.xcore.mid)"] - wake["v(vss)"], 0.0, time[-1])
     stress_vdg = measure.peak(time, wake["v(drain)"] - wake["v(xpa.vcasc)"], 0.0, time[-1])
 
     print(f"settle_us = {settle * 1e6:.6g}")

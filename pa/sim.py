@@ -67,13 +67,14 @@ def conditions(header, vdd, vddh, temp):
 
 
 def cells(netlist):
-    """The sign-off netlist plus the project's leaf cells it does not hold, pa_top and the network."""
+    """The sign-off netlist plus the project's leaf cells it does not hold, pa_top, the package and the network."""
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M)}
     parts = [netlist]
     for leaf in LEAVES:
         if leaf not in defined:
             parts.append((ROOT / "spice" / f"{leaf}.spice").read_text())
     parts.append((ROOT / "spice" / "pa_top.spice").read_text())
+    parts.append((ROOT / "benches" / "package.spice").read_text())
     parts.append((ROOT / "benches" / "network.spice").read_text())
     return "\n".join(parts)
 
@@ -165,24 +166,31 @@ def carrier(vdd, start=0.0):
 RRF RFS RF_IN 50"""
 
 
+# the package between the die's DRAIN, VDD and VSS and the board, then the board's network
+# from the choke's supply into the 50 ohm load
+BOARD = """XPKG DRAIN VDD VSS DRAIN_BOARD VDD_BOARD package
+XNET DRAIN_BOARD OUT SUPPLY 0 network
+RLOAD OUT 0 50"""
+
+
 def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
             charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0):
-    """pa_top into the network and the 50 ohm load, fed from the supplies, driven by `drive`.
+    """pa_top through the package into the network and the 50 ohm load, driven by `drive`.
 
-    `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and TRIM (or what drives
+    The die's supply and ground are VDD and VSS, behind the package's bonds; the
+    supplies, the sources and the load sit on the board's ground, node 0. `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and TRIM (or what drives
     them); `parts` holds any further subcircuits. Records `probes` from `start` to
     `stop` into `{name}.txt`. Before `coarse_until`, which must precede the carrier,
     only the truncation error and the sources' breakpoints set the step.
     """
     body = f"""{parts}
-VDD VDD 0 {vdd}
+VDD VDD_BOARD 0 {vdd}
 VDDH VDDH 0 {vddh}
 VCH SUPPLY 0 {vdd}
 {drive}
 XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
-+ DRAIN VDD VDDH 0 pa_top
-XNET DRAIN OUT SUPPLY 0 network
-RLOAD OUT 0 50
++ DRAIN VDD VDDH VSS pa_top
+{BOARD}
 """
     xspice = re.search(r"^a\S*\s", body, re.I | re.M)
     saved = " ".join(probes)
@@ -207,9 +215,10 @@ wrdata {name}.txt {saved}
 
 
 def core_deck(corner, parts, vcasc, name, probes, settle, periods, title):
-    """pa_predriver and pa_core into the network and the 50 ohm load, VCASC held from a source.
+    """pa_predriver and pa_core through the package into the network and the 50 ohm load.
 
-    The source stands for the buffer's output behind its isolation resistor. Records
+    VCASC is held from a source on the die's ground, which stands for the buffer's
+    output behind its isolation resistor. Records
     `probes` over the last periods (and two more) into `{name}.txt`.
     """
     vdd = corner.vdd
@@ -220,20 +229,19 @@ def core_deck(corner, parts, vcasc, name, probes, settle, periods, title):
     return f"""{title}
 {corner.header}
 {parts}
-VDD VDD 0 {vdd}
+VDD VDD_BOARD 0 {vdd}
 VCH SUPPLY 0 {vdd}
 VRE RES 0 {vdd}
 RRE RES RF_EN 1k
 {carrier(vdd)}
-XPRE RF_IN RF_EN DRV VDD 0 pa_predriver
+XPRE RF_IN RF_EN DRV VDD VSS pa_predriver
 * the buffer's output behind its isolation resistor
-VCG GATES 0 {vcasc:.6f}
-XISO GATES VCASC 0 sky130_fd_pr__res_high_po w=5 l=1.5
-VPD PDS 0 0
+VCG GATES VSS {vcasc:.6f}
+XISO GATES VCASC VSS sky130_fd_pr__res_high_po w=5 l=1.5
+VPD PDS VSS 0
 RPD PDS PD_H 1k
-XCORE DRV VCASC PD_H DRAIN VDD 0 pa_core
-XNET DRAIN OUT SUPPLY 0 network
-RLOAD OUT 0 50
+XCORE DRV VCASC PD_H DRAIN VDD VSS pa_core
+{BOARD}
 .save {saved}
 .control
 set num_threads=1

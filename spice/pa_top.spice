@@ -16,5 +16,7 @@ CWD VDAC VSS 20f
 CWT VTR VSS 20f
 CWP PD_H VSS 30f
 CWR DRV VSS 10f
-CWO DRAIN VSS 100f ; DRAIN pad, outside the drawn core, whose wiring comes with its extraction
+* route from pa_core's DRAIN to the pad, about 150 um of 20 um wide metal 5; the pad itself
+* sits in the package model of the benches
+CWO DRAIN VSS 40f
 .ends pa_top
