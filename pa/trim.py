@@ -17,8 +17,10 @@ import sys
 TRIM_CODES = 16
 # Power at top code is flat against V_FS above the cascode's knee, so the criterion is
 # read at a middle code, where the cascode is in saturation and power rises about
-# 0.4 dB a trim step. The target puts top code at the knee at tt (the top nine codes
-# rising by 0.5 dB).
+# 0.45 dB a trim step. The target lands on trim 11 at tt (V_FS about 1.02 V), where the
+# top nine codes rise by about 0.8 dB. With the 53 ohm drain load the knee (a 0.5 dB
+# rise) lies at about 1.11 V, beyond what trim 15 gives a part with V_FS 3 sigma low,
+# so top code sits below it.
 CRITERION_CODE = 45
 TARGET_DBM = 12.75
 MEASUREMENT_ERROR_DB = 0.2
