@@ -340,3 +340,9 @@ Each `[[fault]]` in `signoff/` is a patch in `tests/faults/` that sign-off appli
 | floating_decoupling (pa_core.toml) | the driver decoupling's metal 4 bridge misses the lower unit | lvs | mismatch | match |
 
 The crossed DAC bits are the circuit fault that moves the model bench's figures. With the patch, the model bench at tt (`signoff sim signoff/pa.toml model --corner tt` on a patched copy) printed v_fs_v 0.918 V against 1.026 V, line_err_max_mv 136 against 0.066, VCASC at code 12 0.968 V against 0.838 V and the transistors' power there -1.78 dBm against -14.35 dBm. Its err_max_db stayed within the row (0.417 dB against 0.262 dB), since the model is refitted and judged at each run's own VCASC, so the fault is aimed at the dac bench instead.
+
+## DRAIN pad
+
+The DRAIN pin leaves through the kit's analog pad without supply diodes, `sky130_ef_io__analog_noesd_pad`, which the kit netlists as one metal 5 resistor from P_PAD to P_CORE with no capacitance.
+
+- **The pad carries 0.47 pF, not the 100 fF held so far.** `python3 layout/pad_capacitance.py` reads the pad's .mag files and their subcells, traces the P_CORE and P_PAD net through the metals and vias, and applies Magic's nominal figures from the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (defaultareacap, defaultperimeter, defaultoverlap, defaultsideoverlap, defaultsidewall). Every other net of the frame (supply and ground buses, guard rings, wells) is AC ground. It gives 467 fF: 104 fF to substrate and 363 fF to the frame's metal. Most of it is the 19 um wide metal 3 feed from P_CORE up to the pad, which runs under the frame's metal 4 buses: 2495 um2 of overlap (210 fF) and 713 um of bus edges over it (50 fF), with 52 fF of area and 22 fF of fringe to substrate and 54 fF to the guard rings beneath it. The pad's own metal 5 (3350 um2) adds only 21 fF. Magic's own extraction of the flattened pad (ext2spice with cthresh 0, a scratch run) gives 457 fF from P_CORE and P_PAD to the other nets, 150 fF of it to VDDIO, 110 fF to VSSA and 66 fF to VSSIO, within 2% of the script. The route from the core's DRAIN to P_CORE is not included.
