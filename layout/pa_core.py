@@ -47,6 +47,11 @@ MID_COVER = 1.0
 MID_WIDE = 3.0
 MID_NARROW = 0.6
 MID_BARE = 4.0
+# the switch's MID stripes cross the middle tap bar's metal 1 on metal 2 alone, widened
+MID_CROSS = 1.0
+TAP_CLEAR = 0.3
+# via 1 along the top of each stripe's metal 1 stub, two cuts
+CROSS_VIAS = 0.6
 DRAIN_RISER = 0.8
 DRAIN_STACK = (0.4, 0.8)
 # drain stacks at these fractions of the cascode finger, from its bottom end; metal 1
@@ -256,6 +261,13 @@ def riser(canvas, row, index, fractions, top):
     canvas.rect("met4", centre - DRAIN_RISER / 2, min(bottoms), centre + DRAIN_RISER / 2, top)
 
 
+def crossing(canvas, row, index, y_stub, y_top):
+    """Via 1 cuts along the top of a stripe's metal 1 stub, and metal 2 widened from there to y_top."""
+    centre = row.centres[index]
+    canvas.cuts("via", centre - 0.13, y_stub - CROSS_VIAS, centre + 0.13, y_stub, 0.15, 0.17, 0.055)
+    canvas.rect("met2", centre - MID_CROSS / 2, y_stub - CROSS_VIAS, centre + MID_CROSS / 2, y_top)
+
+
 def via_column(canvas, row, index, y1, y2):
     """Via 1 cuts on one stripe between y1 and y2, for a metal 2 bus above."""
     centre = row.centres[index]
@@ -392,8 +404,9 @@ def draw(canvas):
         extend(canvas, switch, index, y_vss1)
         cover(canvas, switch, index, y_vss1 - 1.0, switch.stripe_top, SWITCH_COVER)
     for index in odd:
-        extend(canvas, switch, index, y_mid0)
+        extend(canvas, switch, index, y_tap0 - TAP_CLEAR)
         cover(canvas, switch, index, switch.stripe_bottom, y_mid0 + 1.0, SWITCH_COVER)
+        crossing(canvas, switch, index, y_tap0 - TAP_CLEAR, y_mid0 + 1.0)
     gate_low = bus(canvas, switch, "bottom", odd, left - JOIN, right + JOIN, GATE_BUS, "met3")
     gate_high = bus(canvas, switch, "top", even, left - JOIN, right + JOIN, GATE_BUS, "met3")
     # joins on metal 2 and 3: the driver's output arrives on metal 2
@@ -429,8 +442,8 @@ def draw(canvas):
     canvas.label("met4", "VCASC", snap(cascode.x0 + VCASC_FEED / 2), (y_vss0 + y_vss1) / 2)
 
     # GUARD RING
-    # one tap ring around switch and cascode, with a bar between them; the bars under
-    # crossing stripes carry only local interconnect and reach metal at the sides
+    # one tap ring around switch and cascode, with a bar between them; metal 1 over every
+    # bar, with an mcon over each licon
     bottom_tap = (0.5, y_vss1 - 0.9, cell_right - 0.5, y_vss1 - 0.4)
     tap(canvas, *bottom_tap)
     for x in (ring_left, ring_right - RING):
@@ -439,7 +452,8 @@ def draw(canvas):
         canvas.rect("met1", x, y_vss1, x + RING, y_top0 + 0.5)
     for y in (y_tap0, y_top0):
         bar = (ring_left + 0.25, y, ring_right - 0.25, y + 0.5)
-        tap(canvas, *bar, metal=False, contacts=(ring_left + RING, y, ring_right - RING, y + 0.5))
+        tap(canvas, *bar, contacts=(ring_left + RING, y, ring_right - RING, y + 0.5))
+        canvas.rect("met1", ring_left, y, ring_right, y + 0.5)
 
     # STRAPS
     canvas.stack(0.0, y_vss0, cell_right, y_vss1, "met1", "met3", STRAP_VIA_PITCH)
@@ -538,6 +552,9 @@ def draw(canvas):
         "bbox": (0.0, 0.0, cell_right, y_drain1),
         "switch_fingers": switch_fingers, "switch_finger": switch_finger,
         "cascode_fingers": cascode_fingers,
+        "switch": switch, "cascode": cascode,
+        "levels": {"vss": y_vss1, "tap": y_tap0, "mid": (y_mid0, y_mid1), "top": y_top0,
+                   "drain": (y_drain0, y_drain1), "ring": (ring_left, ring_right), "drain_end": drain_end},
     }
 
 

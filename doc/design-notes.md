@@ -346,3 +346,8 @@ The crossed DAC bits are the circuit fault that moves the model bench's figures.
 The DRAIN pin leaves through the kit's analog pad without supply diodes, `sky130_ef_io__analog_noesd_pad`, which the kit netlists as one metal 5 resistor from P_PAD to P_CORE with no capacitance.
 
 - **The pad carries 0.47 pF, not the 100 fF held so far.** `python3 layout/pad_capacitance.py` reads the pad's .mag files and their subcells, traces the P_CORE and P_PAD net through the metals and vias, and applies Magic's nominal figures from the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (defaultareacap, defaultperimeter, defaultoverlap, defaultsideoverlap, defaultsidewall). Every other net of the frame (supply and ground buses, guard rings, wells) is AC ground. It gives 467 fF: 104 fF to substrate and 363 fF to the frame's metal. Most of it is the 19 um wide metal 3 feed from P_CORE up to the pad, which runs under the frame's metal 4 buses: 2495 um2 of overlap (210 fF) and 713 um of bus edges over it (50 fF), with 52 fF of area and 22 fF of fringe to substrate and 54 fF to the guard rings beneath it. The pad's own metal 5 (3350 um2) adds only 21 fF. Magic's own extraction of the flattened pad (ext2spice with cthresh 0, a scratch run) gives 457 fF from P_CORE and P_PAD to the other nets, 150 fF of it to VDDIO, 110 fF to VSSA and 66 fF to VSSIO, within 2% of the script. The route from the core's DRAIN to P_CORE is not included.
+
+## Metal over the tap bars
+
+- **The two tap bars inside the ring were local interconnect only.** The bar between switch and cascode and the bar above the cascode are 121.5 um long and 0.5 um wide, with licons along them but no metal, because the switch's MID stripes crossed the middle bar on metal 1 and 2. That is 3.1 kohm end to end in li1 (12.8 ohm a square), and about 260 ohm from substrate current collected evenly along a bar to its two ends, so the cascode's body reached VSS through about 130 ohm. Fix (`layout/pa_core.py`): both bars now carry metal 1 from side to side, joined to the ring's metal 1 sides, with an mcon over each of the 333 licons of a bar. The switch's MID stripes stop their metal 1 0.3 um short of the middle bar, pass their current to the metal 2 cover through two via 1 cuts at the top of the stub, and cross the bar on metal 2 widened to 1.0 um (0.65 mA at the estimated 0.65 mA/um, for 0.58 mA a stripe), which starts above the gate bar's contacts. The body path is now 1.3 ohm for the switch and 2.7 ohm for the cascode (`python3 layout/resistance.py`, below).
+- **Coupling.** Magic's extraction (`make extract`) before and after: DRAIN to VSS 78.3 to 83.9 fF (the top bar's metal 1 faces the drain band's metal 1 across 0.5 um), to MID 170.9 to 170.8 fF and to VCASC 75.3 to 74.1 fF, 324.6 to 328.9 fF in all; MID to VSS 246.2 to 258.1 fF (the middle bar under the widened metal 2 and beside the MID strap), to GATE 63.9 to 67.3 fF, to VCASC 104.5 to 104.7 fF, 585.6 to 601.0 fF in all. `signoff run signoff/pa_core.toml` ends SIGNOFF PASS: DRC, LVS, the planted floating decoupling fault, and the core bench's switch drain-source peak at 1.137, 1.150, 1.010 and 1.119 V at tt, ss_cold, ss_hot and ff_hot (1.14, 1.15, 1.01 and 1.12 V before).
