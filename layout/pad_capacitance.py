@@ -20,14 +20,15 @@ is counted once each way, so the figure is an estimate in the manner of Magic's 
 import argparse
 import os
 import pathlib
-import re
 import sys
 
 import klayout.db as db
 
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-MAG = PDK / "libs.ref" / "sky130_fd_io" / "mag"
-TECH = PDK / "libs.tech" / "magic" / "sky130A.tech"
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import techfile  # noqa: E402
+
+MAG = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_io" / "mag"
+TECH = techfile.TECH
 CELL = "sky130_ef_io__analog_noesd_pad"
 PIN = "P_CORE"
 # magscale 1 2 on a 0.01 um lambda
@@ -56,7 +57,7 @@ BAND = 2
 SIDEWALL_HALO_UM = 5.0
 
 
-class PadError(ValueError):
+class PadError(techfile.TechError):
     """A .mag or tech file that the estimate cannot read."""
 
 
@@ -68,19 +69,14 @@ def read_figures(text):
     Returns {"area": {plane: aF/um^2}, "perimeter": {plane: aF/um}, "sidewall": {plane: (aF, um)},
     "overlap": {(top, bottom): aF/um^2}, "sideoverlap": {(edge plane, other plane): aF/um}}.
     """
-    match = re.search(r"^extract\b(.*?)^end\b", text, re.M | re.S)
-    if not match:
-        raise PadError("no extract section in the tech file")
     figures = {"area": {}, "perimeter": {}, "sidewall": {}, "overlap": {}, "sideoverlap": {}}
-    # lines apply to the nominal style "()" under a variants line that names it, or "*"
-    applies = True
-    for line in match.group(1).splitlines():
-        fields = line.split("#")[0].split()
-        if fields[:1] == ["variants"]:
-            names = "".join(fields[1:]).split(",")
-            applies = "()" in names or names == ["*"]
-            continue
-        if not applies or not fields or not fields[0].startswith("default"):
+    try:
+        lines = techfile.nominal_lines(text)
+    except techfile.TechError as error:
+        raise PadError(str(error)) from error
+    for fields in lines:
+        line = " ".join(fields)
+        if not fields[0].startswith("default"):
             continue
         kind, rest = fields[0], fields[1:]
         try:

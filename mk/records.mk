@@ -64,3 +64,17 @@ model-record: build/pa_cascode.osdi
 	PYTHONPATH=. python3 benches/records/model_codes.py build/pa_cascode.osdi build/records/model \
 	  $(MODEL_LOGS) > build/records/model_codes.txt
 	mv build/records/model_codes.txt doc/records/model_codes.txt
+
+# top code at ss_hot on the extracted core (the trim bench's deck), without and with the contact
+# and strap resistance that layout/resistance.py estimates, as lumped resistors in the extracted
+# netlist; the two runs side by side. RESISTANCE_TRIM: the trim bench's code.
+.PHONY: resistance
+RESISTANCE_TRIM ?= 11
+
+resistance: extract build/kit_ss_hot.spice build/spiceinit/.spiceinit
+	mkdir -p build/records/resistance doc/records
+	$(PYTHON_EXE) layout/resistance.py --split build/extracted/pa_core.merged.spice > build/records/resistance/pa_core.split.spice
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PYTHONPATH=. python3 benches/records/resistance.py \
+	  build/kit_ss_hot.spice build/extracted/pa_core.merged.spice build/records/resistance/pa_core.split.spice \
+	  build/records/resistance $(RESISTANCE_TRIM) > build/records/resistance.txt
+	mv build/records/resistance.txt doc/records/resistance.txt

@@ -351,3 +351,18 @@ The DRAIN pin leaves through the kit's analog pad without supply diodes, `sky130
 
 - **The two tap bars inside the ring were local interconnect only.** The bar between switch and cascode and the bar above the cascode are 121.5 um long and 0.5 um wide, with licons along them but no metal, because the switch's MID stripes crossed the middle bar on metal 1 and 2. That is 3.1 kohm end to end in li1 (12.8 ohm a square), and about 260 ohm from substrate current collected evenly along a bar to its two ends, so the cascode's body reached VSS through about 130 ohm. Fix (`layout/pa_core.py`): both bars now carry metal 1 from side to side, joined to the ring's metal 1 sides, with an mcon over each of the 333 licons of a bar. The switch's MID stripes stop their metal 1 0.3 um short of the middle bar, pass their current to the metal 2 cover through two via 1 cuts at the top of the stub, and cross the bar on metal 2 widened to 1.0 um (0.65 mA at the estimated 0.65 mA/um, for 0.58 mA a stripe), which starts above the gate bar's contacts. The body path is now 1.3 ohm for the switch and 2.7 ohm for the cascode (`python3 layout/resistance.py`, below).
 - **Coupling.** Magic's extraction (`make extract`) before and after: DRAIN to VSS 78.3 to 83.9 fF (the top bar's metal 1 faces the drain band's metal 1 across 0.5 um), to MID 170.9 to 170.8 fF and to VCASC 75.3 to 74.1 fF, 324.6 to 328.9 fF in all; MID to VSS 246.2 to 258.1 fF (the middle bar under the widened metal 2 and beside the MID strap), to GATE 63.9 to 67.3 fF, to VCASC 104.5 to 104.7 fF, 585.6 to 601.0 fF in all. `signoff run signoff/pa_core.toml` ends SIGNOFF PASS: DRC, LVS, the planted floating decoupling fault, and the core bench's switch drain-source peak at 1.137, 1.150, 1.010 and 1.119 V at tt, ss_cold, ss_hot and ff_hot (1.14, 1.15, 1.01 and 1.12 V before).
+
+## Contact and strap resistance
+
+Magic extracts capacitance only, so the benches see no resistance in the stack's contacts and straps. `python3 layout/resistance.py` draws pa_core as `layout/pa_core.py` does, counts the cuts in each source-drain region, via stack and tap bar, and takes the nominal figures of the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`: the `contact` entries ndc,nsc (185 ohm a licon on the switch's n diffusion), mvndc (185 ohm on the cascode's), pdc,psc (585 ohm on a p tap), mcon (9.3 ohm), m2c (via 1, 4.5 ohm), m3c and via3 (3.41 ohm), and the `resist` entries allli (12.8 ohm a square), allm1 and allm2 (0.125) and allm3 and allm4 (0.047). A region's stripe collects its current evenly and carries it to its strap; a terminal's regions share the fingers' current, the inner ones two fingers each.
+
+| terminal | contacts | stripes and straps | lumped (ohm) |
+|---|---|---|---|
+| switch source, to VSS (87 regions of 12 licons and 12 mcons) | 0.187 | 0.006 | 0.193 |
+| switch drain, to MID (86 regions) | 0.188 | 0.007 | 0.196 |
+| cascode source, to MID (57 regions of 34 licons and 34 mcons) | 0.101 | 0.011 | 0.112 |
+| cascode drain, to DRAIN (56 regions, two via stacks each, metal 4 risers, drain band to its centre) | 0.102 | 0.074 | 0.176 |
+| switch body: middle bar and the bottom strip under the VSS strap | | | 1.30 |
+| cascode body: middle and top bars | | | 2.74 |
+
+The licons dominate: 185 ohm each, 12 to a switch region. `make resistance` runs top code at ss_hot, trim 11, with the trim bench's deck (`pa.sim.top_deck`) on the extracted, merged core, without and with these six values as lumped resistors at the switch's and cascode's terminals (`layout/resistance.py --split`): 13.51 dBm and 56.5% without, 13.22 dBm and 54.6% with, so the contacts and straps cost 0.29 dB and 1.9 points (`doc/records/resistance.txt`). Each licon more a switch region (13 in place of 12) would take about 0.015 ohm from each switch terminal; the region's height holds no more at the 0.36 um pitch.
