@@ -53,10 +53,8 @@ def carrier_deck(corner, parts, vcasc):
                          f"core bench: carrier on at VCASC {vcasc:.4f} V")
 
 
-def main():
-    corner = sim.Corner()
-    parts = sim.cells(corner.netlist)
-
+def figures(corner, parts):
+    """Top-code figures of the core at the VCASC that the DAC and buffer settle to."""
     control = sim.run(corner.folder, "control", control_deck(corner, parts), ["time", "v(vcasc)"])
     time, vcasc = control["time"], control["v(vcasc)"]
     final = measure.mean_over(time, vcasc, 5e6, time[-1], 1)
@@ -69,11 +67,20 @@ def main():
     end = time[-1]
     f0 = sim.CARRIER_HZ
     window = end - PERIODS / f0
-    print(f"vds_switch_max_v = {measure.peak(time, record['v(xcore.mid)'], window, end):.6g}")
-    print(f"vcasc_v = {final:.6g}")
-    print(f"vd_peak_v = {measure.peak(time, record['v(drain)'], window, end):.6g}")
     power = measure.harmonic_power(time, record["v(out)"], 50.0, f0, end, PERIODS)
-    print(f"pout_dbm = {measure.dbm(power):.6g}")
+    return {
+        "vds_switch_max_v": measure.peak(time, record["v(xcore.mid)"], window, end),
+        "vcasc_v": final,
+        "vd_peak_v": measure.peak(time, record["v(drain)"], window, end),
+        "vdg_peak_v": measure.peak(time, record["v(drain)"] - record["v(vcasc)"], window, end),
+        "pout_dbm": measure.dbm(power),
+    }
+
+
+def main():
+    corner = sim.Corner()
+    for name, value in figures(corner, sim.cells(corner.netlist)).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

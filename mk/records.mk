@@ -78,3 +78,15 @@ resistance: extract build/kit_ss_hot.spice build/spiceinit/.spiceinit
 	  build/kit_ss_hot.spice build/extracted/pa_core.merged.spice build/records/resistance/pa_core.split.spice \
 	  build/records/resistance $(RESISTANCE_TRIM) > build/records/resistance.txt
 	mv build/records/resistance.txt doc/records/resistance.txt
+
+# the core bench's decks at top code at tt and ff_hot on the extracted core and on the schematic
+# with the extraction's wire loads, two runs side by side; about a minute
+.PHONY: schematic-core
+SCHEMATIC_CORNERS := tt ff_hot
+
+schematic-core: extract $(SCHEMATIC_CORNERS:%=build/kit_%.spice) build/spiceinit/.spiceinit
+	mkdir -p build/records/schematic_core doc/records
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PYTHONPATH=. python3 benches/records/schematic_core.py \
+	  build/records/schematic_core build/extracted/pa_core.merged.spice $(SCHEMATIC_CORNERS:%=build/kit_%.spice) \
+	  > build/records/schematic_core.txt
+	mv build/records/schematic_core.txt doc/records/schematic_core.txt

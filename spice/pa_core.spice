@@ -12,15 +12,17 @@ XP2 GATE DRVB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=200 L=0.15 nf=32 ad=29 as=29
 
 * SWITCH
 * 800 um: Ron about 1 ohm at tt against gate charge (Sira, "CMOS Power Amplifiers for Wireless
-* Communication Systems", Section 5.3.3)
-XSW MID GATE VSS VSS sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=160 ad=116 as=116 pd=846 ps=846
+* Communication Systems", Section 5.3.3). Fingers and junctions as drawn: 172 x 4.65 um,
+* 0.5 um regions (layout/pa_core.py)
+XSW MID GATE VSS VSS sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=172 ad=200 as=202.3 pd=885.8 ps=896.1
 
 * CASCODE
 * 2 x 700 um thick oxide (kit bins stop at 1.01 mm per device); body on VSS.
 * Sized to stay near its knee at top code: 2 mm sat deep in triode there and the
-* top codes stopped raising power.
-XCAS1 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.5 as=101.5 pd=720.3 ps=720.3
-XCAS2 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=70 ad=101.5 as=101.5 pd=720.3 ps=720.3
+* top codes stopped raising power. Fingers and junctions as drawn: 56 x 12.5 um each,
+* 0.5 um regions; the drawn drain junction is 1.7 times the kit's default
+XCAS1 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=175 as=178.2 pd=728 ps=741
+XCAS2 DRAIN VCASC MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=700 L=0.5 nf=56 ad=175 as=178.2 pd=728 ps=741
 
 * SHUNT TRIM
 * completes the class-E shunt capacitance with the cascode drain and its extracted

@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("resistance", ROOT / "layout" / "resistance.py")
 resistance = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(resistance)
-RECORD = importlib.util.spec_from_file_location("resistance_record", ROOT / "benches" / "records" / "resistance.py")
+RECORD = importlib.util.spec_from_file_location("kit_corner", ROOT / "benches" / "records" / "kit_corner.py")
 record = importlib.util.module_from_spec(RECORD)
 RECORD.loader.exec_module(record)
 

@@ -2,6 +2,7 @@ pa_core and pa_predriver block bench: top code with the gate held by a resistor
 .include build/kit_tt.spice
 .include spice/pa_predriver.spice
 .include spice/pa_core.spice
+.include spice/pa_core_wires.spice
 .include benches/network.spice
 .param vcasc=1.9 tper={1/915e6}
 
@@ -19,6 +20,8 @@ VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {tper/2-60p} {tper})
 RRF RFS RF_IN 50
 XPRE RF_IN VDD DRV VDD 0 pa_predriver
 XCORE DRV VCASC PD DRAIN VDD 0 pa_core
+* the extraction's wiring, joined to the core's inner nets by name
+XWIRES DRV VCASC PD DRAIN VDD 0 XCORE.DRVB XCORE.GATE XCORE.MID pa_core_wires
 XNET DRAIN OUT SUPPLY 0 network
 RLOAD OUT 0 50
 

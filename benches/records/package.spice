@@ -2,6 +2,7 @@ package record: top code, highest trim, with bond-wire inductance in VSS, VDD an
 .include build/kit_CORNER.spice
 .include spice/pa_predriver.spice
 .include spice/pa_core.spice
+.include spice/pa_core_wires.spice
 .include spice/pa_dac.spice
 .include spice/pa_opamp.spice
 .include spice/pa_bias.spice
@@ -30,6 +31,8 @@ RRF RFS RF_IN 50
 RHI VDDB PIN 1k
 
 XPA RF_IN PIN PIN PIN PIN PIN PIN PIN PIN PIN PIN PIN PIN DRAIN VDD VDDH VSSC pa_top
+* the extraction's wiring on the schematic core, joined to its nets by name
+XWIRES XPA.DRV XPA.VCASC XPA.PD_H DRAIN VDD VSSC XPA.XCORE.DRVB XPA.XCORE.GATE XPA.XCORE.MID pa_core_wires
 XNET DRAINB OUT SUPPLY 0 network
 RLOAD OUT 0 50
 

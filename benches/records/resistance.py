@@ -13,35 +13,16 @@ import pathlib
 import re
 import sys
 
+from benches.records.kit_corner import check_start_up, corner
 from pa import measure, sim
 
 TOP_CODE = 63
 RESISTORS = re.compile(r"^R(SWS|SWD|CSS|CSD|SWB|CSB)\s+\S+\s+\S+\s+(\S+)", re.M)
 
 
-def corner_values(header):
-    """(vdd, vddh, temp) from a kit header's .param and .temp lines."""
-    supplies = re.search(r"^\.param\s+vdd=(\S+)\s+vddh=(\S+)\s*$", header, re.M)
-    temp = re.search(r"^\.temp\s+(\S+)\s*$", header, re.M)
-    if not supplies or not temp:
-        raise sim.SimulationError("the kit header names no supplies or temperature")
-    return float(supplies.group(1)), float(supplies.group(2)), float(temp.group(1))
-
-
-def corner(header_path, netlist_path, folder):
-    vdd, vddh, temp = corner_values(pathlib.Path(header_path).read_text())
-    name = pathlib.Path(header_path).stem.removeprefix("kit_")
-    folder.mkdir(parents=True, exist_ok=True)
-    return sim.Corner({"SIGNOFF_CORNER": name, "SIGNOFF_VDD": str(vdd), "SIGNOFF_VDDH": str(vddh),
-                       "SIGNOFF_TEMP": str(temp), "SIGNOFF_HEADER": str(header_path),
-                       "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_DIR": str(folder)})
-
-
 def top_code(case, trim_code):
     power, drain = sim.output_at_code(case, TOP_CODE, trim_code, name="top")
-    log = (case.folder / "top.log").read_text()
-    if "Compatibility modes selected: hs a" not in log:
-        raise sim.SimulationError(f"{case.folder}/top.log: ngspice did not read the sign-off's start-up file")
+    check_start_up(case.folder / "top.log")
     return measure.dbm(power), measure.drain_efficiency(power, drain)
 
 

@@ -2,6 +2,7 @@ vdd fall record: VDD falls from 1.62 V to 0 V in 2 us with the carrier on at top
 .include build/kit_CORNER.spice
 .include spice/pa_predriver.spice
 .include spice/pa_core.spice
+.include spice/pa_core_wires.spice
 .include spice/pa_dac.spice
 .include spice/pa_opamp.spice
 .include spice/pa_bias.spice
@@ -24,6 +25,8 @@ RBE VDD BIAS_EN 1k
 RHI VDD PIN 1k
 
 XPA RF_IN RF_EN BIAS_EN PIN PIN PIN PIN PIN PIN PIN PIN PIN PIN DRAIN VDD VDDH 0 pa_top
+* the extraction's wiring on the schematic core, joined to its nets by name
+XWIRES XPA.DRV XPA.VCASC XPA.PD_H DRAIN VDD 0 XPA.XCORE.DRVB XPA.XCORE.GATE XPA.XCORE.MID pa_core_wires
 XNET DRAIN OUT VDD 0 network
 RLOAD OUT 0 50
 

@@ -366,3 +366,20 @@ Magic extracts capacitance only, so the benches see no resistance in the stack's
 | cascode body: middle and top bars | | | 2.74 |
 
 The licons dominate: 185 ohm each, 12 to a switch region. `make resistance` runs top code at ss_hot, trim 11, with the trim bench's deck (`pa.sim.top_deck`) on the extracted, merged core, without and with these six values as lumped resistors at the switch's and cascode's terminals (`layout/resistance.py --split`): 13.51 dBm and 56.5% without, 13.22 dBm and 54.6% with, so the contacts and straps cost 0.29 dB and 1.9 points (`doc/records/resistance.txt`). Each licon more a switch region (13 in place of 12) would take about 0.015 ohm from each switch terminal; the region's height holds no more at the 0.36 um pitch.
+
+## Schematic against the extracted core
+
+- **The schematic pa_core peaked 1.7 V above the extracted one.** With the shipped network, the core bench's decks at top code gave 15.47 dBm, a 6.75 V drain-gate peak and an 8.61 V drain peak at tt on `spice/pa_core.spice`, against 15.69 dBm, 5.03 V and 6.89 V on the extracted core (scratch runs of `benches/core.py`'s carrier deck at the bench's VCASC of 1.815 V), and `make blocks` printed a 6.27 V drain-gate peak and passed. The network is tuned on the extracted core, and the schematic lacked two things the drawing has: the wiring (329 fF on DRAIN, 601 fF on MID, 272 fF on GATE in Magic's extraction) and the drawn junctions, whose 0.5 um source-drain regions give the cascode 1.7 times the drain area of the kit's default for its nf (350 against 203 um2). The extraction's wiring alone brought the schematic to 15.74 dBm and 5.34 V at tt and 15.88 dBm and 5.88 V at ff_hot, still 0.31 and 0.21 V above the extracted core.
+- **LVS refuses the wire loads in the schematic.** A capacitor line in `spice/pa_core.spice` fails the LVS of `signoff/pa_core.toml` ("the schematic holds ideal elements, which can't be drawn"), and so does a subcircuit of capacitors instanced in it. Wire loads at the pa_core instance in `pa_top` would not serve either: `signoff/pa.toml` simulates pa_top with the extracted pa_core, which carries this wiring already, so every row would count it twice, and the loads on MID and GATE, inside pa_core, cannot be reached from pa_top.
+- **Fix.** `spice/pa_core.spice` now carries the drawn fingers and junctions (switch 172 fingers, ad 200 and as 202 um2; each cascode half 56 fingers, ad 175 and as 178 um2), and stays LVS-matched. The extraction's wiring is its own subcircuit, `pa_core_wires` in `spice/pa_core_wires.spice`, written from Magic's netlist by `layout/wire_loads.py` at every `make extract`: one capacitor for each pair of nets, with ports for pa_core's six pins and its inner nets DRVB, GATE and MID. A deck that simulates the schematic pa_core on its own places it beside the core and joins the inner nets by their hierarchical names (`XWIRES ... XCORE.DRVB XCORE.GATE XCORE.MID pa_core_wires`): the core block bench and the package and VDD-fall records do. The sign-off swaps pa_core itself for its extraction, so its runs see the wiring once. `signoff sim ... --schematic` runs the LVS schematic without them (core bench at tt: 15.55 dBm, 6.31 V drain-gate peak).
+- **Agreement.** `make schematic-core` runs the core bench's decks (VCASC settled at top code from the DAC and buffer, then the carrier into the shipped network) on both netlists at tt and ff_hot (`doc/records/schematic_core.txt`):
+
+| corner | view | pout (dBm) | drain-gate peak (V) | drain peak (V) | switch drain-source peak (V) |
+|---|---|---|---|---|---|
+| tt | extracted | 15.685 | 5.031 | 6.886 | 1.137 |
+| tt | schematic with wire loads | 15.677 | 5.013 | 6.869 | 1.131 |
+| ff_hot | extracted | 15.947 | 5.672 | 7.354 | 1.118 |
+| ff_hot | schematic with wire loads | 15.908 | 5.638 | 7.320 | 1.112 |
+
+  The schematic reads 0.008 and 0.040 dB low and 18 and 34 mV low on the drain-gate peak. The core bench's deck has no pad on DRAIN, which is why its ff_hot peak is above the wake-up bench's 5.29 V.
+- **Block benches fail on a missed row.** Each printed figure that the specification or the architecture bounds has a row in `benches/blocks/rows.txt` (pout, efficiency, both stress peaks, driver power and VCASC ripple of the core; the DAC's smallest step, V_T,rep, V_FS at trim 15, replica offset, currents and power-down; the op-amp's phase margin at codes 0, 1 and 63, VCASC at code 63, current, divider current, settling and power-down; the reference's start-up, flatness, current and power-down). `benches/blocks/run.sh` holds the last printed value of each to its row with `benches/blocks/rows.py`, which also fails on a figure not printed or not a number. The code levels of the DAC, V_FS at trim 0, the string and bias currents, V_REF itself, the op-amp's unity-gain frequency and gains are printed without a row, since neither document bounds them (the architecture's 0.8 V low end of V_FS was given up when the string was shortened). On the old schematic the core bench's 6.27 V drain-gate peak now fails `make blocks`.
