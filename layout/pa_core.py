@@ -1,8 +1,6 @@
-import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
 
 # DEVICES
 # sizes of spice/pa_core.spice; LVS merges parallel fingers, so finger counts are the layout's own
@@ -555,28 +553,125 @@ def draw(canvas):
         "switch": switch, "cascode": cascode,
         "levels": {"vss": y_vss1, "tap": y_tap0, "mid": (y_mid0, y_mid1), "top": y_top0,
                    "drain": (y_drain0, y_drain1), "ring": (ring_left, ring_right), "drain_end": drain_end},
+        "plates": {"driver": vdd_plates, "gate": vcasc_plates, "shunt": shunt},
+        "driver": (x_vcasc_clamp, y_vss1, driver_right, y_trunk + 0.6),
     }
 
 
-def picture(gds, path):
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    colours = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-    if os.path.exists(colours):
-        view.load_layer_props(colours)
-    view.add_missing_layers()
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 900, 720)
+# PLOT
+# layers drawn, bottom up, with their colours; cuts and implants are left out
+PLOT_LAYERS = [("diff", "#3c9a3c"), ("tap", "#1f5f1f"), ("poly", "#d23c3c"), ("li1", "#8fb8de"),
+               ("met1", "#3060d0"), ("met2", "#a040c0"), ("met3", "#e08a20"), ("met4", "#20a0a0"),
+               ("capm", "#e8d020")]
+
+
+def _draw_layers(axes, canvas, window):
+    import matplotlib.collections as collections
+
+    clip = db.Region(db.Box(*(nm(snap(value)) for value in window)))
+    for name, colour in PLOT_LAYERS:
+        region = (db.Region(canvas.cell.shapes(canvas.layers[name])).merged() & clip)
+        outlines = [[(point.x / 1000, point.y / 1000) for point in polygon.to_simple_polygon().each_point()]
+                    for polygon in region.each()]
+        axes.add_collection(collections.PolyCollection(outlines, facecolors=colour, edgecolors="none",
+                                                       alpha=0.45, label=name))
+    axes.set_xlim(window[0], window[2])
+    axes.set_ylim(window[1], window[3])
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+
+
+def _scale_bar(axes, length, x, y, height):
+    axes.plot([x, x + length], [y, y], color="black", linewidth=4, solid_capstyle="butt")
+    axes.text(x + length / 2, y + height, f"{length:g} um", ha="center", va="bottom", fontsize=11,
+              fontweight="bold")
+
+
+def _tag(axes, text, box, at, side="centre"):
+    """The box outlined, and a label at `at` with an arrow to its centre or its right edge."""
+    import matplotlib.patches as patches
+
+    x1, y1, x2, y2 = box
+    axes.add_patch(patches.Rectangle((x1, y1), x2 - x1, y2 - y1, fill=False, edgecolor="black", linewidth=1.2,
+                                     linestyle="--"))
+    target = ((x1 + x2) / 2 if side == "centre" else x2, (y1 + y2) / 2)
+    axes.annotate(text, xy=target, xytext=at, fontsize=11, ha="center", va="center",
+                  bbox={"boxstyle": "round", "facecolor": "white", "alpha": 0.9},
+                  arrowprops={"arrowstyle": "->", "color": "black"})
+
+
+def picture(canvas, facts, path):
+    """The whole cell and the output stack, with the devices and MIM units labelled and scale bars."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    x1, y1, x2, y2 = facts["bbox"]
+    switch, cascode, levels = facts["switch"], facts["cascode"], facts["levels"]
+    plates = facts["plates"]
+    ring_left, ring_right = levels["ring"]
+    y_drain0, y_drain1 = levels["drain"]
+
+    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(11, 15), dpi=100,
+                                         gridspec_kw={"height_ratios": [2.0, 1.15]})
+    figure.suptitle(f"pa_core, drawn by layout/pa_core.py: {x2 - x1:.1f} x {y2 - y1:.1f} um", fontsize=14)
+
+    # WHOLE CELL
+    window = (x1 - 2, y1 - 2, x2 + 2, y2 + 35)
+    _draw_layers(whole, canvas, window)
+    _scale_bar(whole, 50, 10, 14, 4)
+    whole.set_title("whole cell")
+    gate_box = (plates["gate"][0][0], plates["gate"][0][1], plates["gate"][3][2], plates["gate"][3][3])
+    driver_box = (plates["driver"][0][0], plates["driver"][0][1], plates["driver"][1][2], plates["driver"][1][3])
+    _tag(whole, "gate decoupling MIM\n4 x 100 x 100 um on VCASC", gate_box,
+         ((gate_box[0] + gate_box[2]) / 2, (gate_box[1] + gate_box[3]) / 2))
+    _tag(whole, "driver decoupling MIM\n2 x 100 x 100 um on VDD", driver_box,
+         ((driver_box[0] + driver_box[2]) / 2, (driver_box[1] + driver_box[3]) / 2))
+    stack = (ring_left, switch.y0 - 3.0, ring_right, y_drain1)
+    _tag(whole, "switch and cascode (below)", stack, (stack[0] + 30, y2 + 22))
+    _tag(whole, "last inverters and clamps", facts["driver"], (facts["driver"][0] + 15, y2 + 10))
+    shunt = plates["shunt"]
+    _tag(whole, "shunt trim MIM", shunt, (x2 - 15, y2 + 22))
+
+    # OUTPUT STACK
+    window = (ring_left - 2.0, switch.y0 - 6.0, x2 + 2, y_drain1 + 12.0)
+    _draw_layers(zoom, canvas, window)
+    _scale_bar(zoom, 10, x2 - 14, y_drain1 + 3.0, 1.2)
+    zoom.set_title("output stack")
+    labels_x = x2 - 14
+    _tag(zoom, "drain band (DRAIN)", (ring_left + 1.0, y_drain0, ring_right - 1.0, y_drain1),
+         ((ring_left + ring_right) / 2 - 25, y_drain1 + 7.0))
+    _tag(zoom, f"shunt trim MIM\n{SHUNT_MIM[0]:g} x {SHUNT_MIM[1]:g} um", shunt,
+         ((ring_left + ring_right) / 2 + 45, y_drain1 + 7.0))
+    _tag(zoom, f"cascode\n{facts['cascode_fingers']} x {CASCODE_FINGER} um", (cascode.x0, cascode.y0, cascode.x1, cascode.y1),
+         (labels_x, (cascode.y0 + cascode.y1) / 2 + 2.0), side="right")
+    _tag(zoom, "tap bar", (ring_left, levels["top"], ring_right, levels["top"] + 0.5),
+         (labels_x, levels["top"] + 2.5), side="right")
+    _tag(zoom, "MID strap", (ring_left + 1.0, levels["mid"][0], ring_right - 1.0, levels["mid"][1]),
+         (labels_x, levels["mid"][1] + 1.5), side="right")
+    _tag(zoom, "tap bar", (ring_left, levels["tap"], ring_right, levels["tap"] + 0.5),
+         (labels_x, levels["tap"] - 1.5), side="right")
+    _tag(zoom, f"switch\n{facts['switch_fingers']} x {facts['switch_finger']} um", (switch.x0, switch.y0, switch.x1, switch.y1),
+         (labels_x, switch.y0 - 1.0), side="right")
+    handles, names = zoom.get_legend_handles_labels()
+    figure.legend(handles, names, loc="lower center", ncol=len(names), fontsize=10, frameon=False)
+
+    figure.tight_layout(rect=(0, 0.03, 1, 0.98))
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: pa_core.py GDS PNG")
+    picturing = len(sys.argv) == 3 and sys.argv[1] == "--picture"
+    if len(sys.argv) != 2 and not picturing:
+        sys.exit("usage: pa_core.py GDS, or pa_core.py --picture PNG")
     canvas = Canvas()
     facts = draw(canvas)
+    if picturing:
+        picture(canvas, facts, sys.argv[2])
+        return
     canvas.layout.write(sys.argv[1])
-    picture(sys.argv[1], sys.argv[2])
     x1, y1, x2, y2 = facts["bbox"]
     print(f"pa_core: {x2 - x1:.1f} x {y2 - y1:.1f} um, switch {facts['switch_fingers']} x "
           f"{facts['switch_finger']} um, cascode {facts['cascode_fingers']} x {CASCODE_FINGER} um")

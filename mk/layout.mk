@@ -1,12 +1,14 @@
 # LAYOUT
-# klayout.db must be importable by this interpreter
+# klayout.db must be importable by this interpreter; the picture's also needs matplotlib
 PYTHON_EXE ?= python3
+PLOT_PYTHON ?= python3
 
 .PHONY: layout
 
 layout:
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/pa_core.py build/layout/pa_core.gds doc/pa_core_layout.png
+	$(PYTHON_EXE) layout/pa_core.py build/layout/pa_core.gds
+	$(PLOT_PYTHON) layout/pa_core.py --picture doc/pa_core_layout.png
 
 # The extracted core that signoff/pa.toml simulates: Magic's capacitance-only netlist
 # of the drawn pa_core (signoff extract), with the parallel fingers of each device
