@@ -213,6 +213,22 @@ def _band_length_um(band):
     return band.area() / BAND * UNIT_UM
 
 
+def _overlaps(parts, plane, own, planes, net, others, figures):
+    """Add the overlaps of the net's area on plane with other nets on planes, each shielding the
+    next; return the area that none of them covers."""
+    rest = own.dup()
+    for other_plane in planes:
+        other = rest & others[other_plane]
+        if not other.is_empty():
+            top, bottom = sorted((plane, other_plane), key=PLANES.index, reverse=True)
+            value = figures["overlap"].get((top, bottom))
+            if value is None:
+                raise PadError(f"no overlap figure of {top} over {bottom}")
+            parts.append((plane, "overlap", other_plane, _area_um2(other), "um2", _area_um2(other) * value / 1000))
+        rest = rest - others[other_plane] - net[other_plane]
+    return rest
+
+
 def estimate(net, others, figures):
     """Parts of the net's capacitance to ground, in fF: [(plane, part, other plane, size, unit, fF)]."""
     parts = []
@@ -223,27 +239,11 @@ def estimate(net, others, figures):
         below = list(reversed(PLANES[:index]))
         above = PLANES[index + 1:]
 
-        # area: nearest conductor below shields the rest
-        rest = own.dup()
-        for lower in below:
-            other = rest & others[lower]
-            if not other.is_empty():
-                value = figures["overlap"].get((plane, lower))
-                if value is None:
-                    raise PadError(f"no overlap figure of {plane} over {lower}")
-                parts.append((plane, "overlap", lower, _area_um2(other), "um2", _area_um2(other) * value / 1000))
-            rest = rest - others[lower] - net[lower]
+        # area: another net's metal below and above, nearest first; what nothing shields below
+        # faces the substrate
+        rest = _overlaps(parts, plane, own, below, net, others, figures)
         parts.append((plane, "area", "substrate", _area_um2(rest), "um2", _area_um2(rest) * figures["area"][plane] / 1000))
-        # another net's metal above, up to the first conductor that shields it
-        rest = own.dup()
-        for upper in above:
-            other = rest & others[upper]
-            if not other.is_empty():
-                value = figures["overlap"].get((upper, plane))
-                if value is None:
-                    raise PadError(f"no overlap figure of {upper} over {plane}")
-                parts.append((plane, "overlap", upper, _area_um2(other), "um2", _area_um2(other) * value / 1000))
-            rest = rest - others[upper] - net[upper]
+        _overlaps(parts, plane, own, above, net, others, figures)
 
         # fringe: the band just outside the net's edges, over what lies nearest below
         band = own.sized(BAND) - own
