@@ -76,7 +76,7 @@ The datasheet is `doc/datasheet.md`. Its curves are drawn by `doc/plots.py` from
 
 `make model` compiles the Verilog-A model of output power against the cascode gate voltage (`model/pa_cascode.va`) with OpenVAF into `build/pa_cascode.osdi`; `make all` includes it.
 
-Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (bond-wire inductance at ss_hot), `make crossings` (the short benches at the crossings of the specification's ranges) and `make model-record` (the compiled model at all 64 codes of every corner, from the parameters that the model bench printed in a sign-off run's folders; `MODEL_LOGS` names the four command.log files when each corner ran on its own).
+Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (bond-wire inductance at ss_hot), `make crossings` (the short benches at the crossings of the specification's ranges), `make resistance` (top code at ss_hot on the extracted core without and with the contact and strap resistance that `layout/resistance.py` estimates from the drawn cuts), `make schematic-core` (the core bench's decks on the schematic pa_core with the extraction's wire loads against the extracted core, tt and ff_hot) and `make model-record` (the compiled model at all 64 codes of every corner, from the parameters that the model bench printed in a sign-off run's folders; `MODEL_LOGS` names the four command.log files when each corner ran on its own).
 
 ## Benches
 
@@ -96,7 +96,7 @@ Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD
 | flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 1.6 min (one thread) | 1 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 25 to 28 s | 4 |
 
-A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on 8 cores and about 123 CPU-minutes (the machine's busy time over the run), builds, tests and the plots included. The CPU of each run above is the span of its run folder's files in that run, single-threaded with at most 8 runs on 8 cores; the faults check took 36 s (pa.toml, three faults at every corner) and 4 s (pa_core.toml). A second whole run, on a clean clone of a3fcbd8 (the datasheet, its curves and the model's record, with the plot script reading the trim from the model bench), took 14.7 minutes on 8 cores and about 108 CPU-minutes, with the same verdicts and every value in values.csv unchanged. The last whole run, on a clean clone of 4eedbca (one expression of drain efficiency in the model bench and its record, whose printed figures at tt were unchanged), took 16.6 minutes on 8 cores and about 122 CPU-minutes, with the same verdicts and values; its runs took within the table's ranges but for the wakeup bench, up to 11.3 minutes, and the model bench, 3.6 to 3.9 minutes. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines. `make tb` runs the sequencer's bench and reset test outside sign-off and prints `failures` and `unknown_outputs`.
+A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on 8 cores and about 123 CPU-minutes (the machine's busy time over the run), builds, tests and the plots included. The CPU of each run above is the span of its run folder's files in that run, single-threaded with at most 8 runs on 8 cores; the faults check took 36 s (pa.toml, three faults at every corner) and 4 s (pa_core.toml). A second whole run, on a clean clone of a3fcbd8 (the datasheet, its curves and the model's record, with the plot script reading the trim from the model bench), took 14.7 minutes on 8 cores and about 108 CPU-minutes, with the same verdicts and every value in values.csv unchanged. The last whole run, on a clean clone of 4eedbca (one expression of drain efficiency in the model bench and its record, whose printed figures at tt were unchanged), took 16.6 minutes on 8 cores and about 122 CPU-minutes, with the same verdicts and values; its runs took within the table's ranges but for the wakeup bench, up to 11.3 minutes, and the model bench, 3.6 to 3.9 minutes. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines, and fail when a printed figure misses its row in `benches/blocks/rows.txt` (the specification's rows and the architecture's block budgets). Decks that simulate the schematic pa_core alone place the extraction's wiring beside it (`spice/pa_core_wires.spice`, written by `make extract`). `make tb` runs the sequencer's bench and reset test outside sign-off and prints `failures` and `unknown_outputs`.
 
 ## Operating notes
 
@@ -117,7 +117,7 @@ A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on
 |---|---|
 | spice/ | pa_predriver, pa_core, pa_dac, pa_opamp, pa_bias, pa_top joining them, and the generator of the DAC's string and tree |
 | benches/ | sign-off benches, the network, the sequencer's d_cosim wrapper, block benches, records, the crossings and main-job configurations |
-| layout/ | the klayout.db script that draws pa_core |
+| layout/ | the klayout.db script that draws pa_core, the finger merge and wire loads of its extraction, and the estimates of its contact and strap resistance and of the DRAIN pad's capacitance |
 | flow/ | the sequencer's configuration, constraints and run script for OpenROAD-flow-scripts |
 | rtl/ | pa_sequencer.sv, its d_cosim wrapper and the synthesis script for the idle netlist |
 | model/ | the Verilog-A model of output power against the cascode gate voltage |
