@@ -26,8 +26,8 @@ VBE BES 0 PWL(0 0 {BIAS_ON_S} 0 {BIAS_ON_S + 200e-12} {vdd})
 RBE BES BIAS_EN 1k
 VDR DRS 0 0
 RDR DRS DRV 50
-{sim.pin_sources("CODE", TOP_CODE, 6, vdd)}
-{sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
+{sim.pin_sources("CODE", TOP_CODE, 6, vdd, ground="0")}
+{sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd, ground="0")}
 XDAC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BIAS_EN ISTR PD_H VDAC VTR
 + VDD VDDH 0 pa_dac
 XAMP VDAC VTR VCASC VCASC IBIAS PD_H VDDH 0 pa_opamp

@@ -41,11 +41,11 @@ def wake_deck(corner, target, record, start):
     clock = 1 / sim.CLOCK_HZ
     vdd = corner.vdd
     cosim = (sim.ROOT / "benches" / "sequencer_cosim.spice").read_text().replace("$ROOT", str(sim.ROOT))
-    drive = f"""VCK CKS 0 PULSE(0 {vdd} {CLOCK_DELAY_S} 200p 200p {clock / 2 - 200e-12} {clock})
+    drive = f"""VCK CKS VSS PULSE(0 {vdd} {CLOCK_DELAY_S} 200p 200p {clock / 2 - 200e-12} {clock})
 RCK CKS CLK 50
-VRS RSS 0 PWL(0 0 50n 0 50.2n {vdd})
+VRS RSS VSS PWL(0 0 50n 0 50.2n {vdd})
 RRS RSS RST_N 1k
-VEN ENS 0 PWL(0 0 {EN_RISE_S} 0 {EN_RISE_S + 200e-12} {vdd})
+VEN ENS VSS PWL(0 0 {EN_RISE_S} 0 {EN_RISE_S + 200e-12} {vdd})
 REN ENS EN 1k
 {sim.pin_sources("TARGET", target, 6, vdd)}
 {sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}

@@ -24,7 +24,7 @@ module pa_cascode(VCASC, VDD, POUT, IDD, IPK, VSS);
     // OUTPUT
     parameter real ratio = 2.0 from (0:inf);        // peak drain current over output current
     parameter real ifeed = 0.0 from [0:inf);        // current of the switch's turn-off kick, A
-    parameter real rl = 70.0 from (0:inf);          // class-E load at the drain, ohm
+    parameter real rl = 53.0 from (0:inf);          // class-E load at the drain, ohm
     parameter real etam = 0.8 from (0:1];           // efficiency of the network and match
 
     real vc, vsupply, x, veff, beff, g, isat, vdd_eq, alpha, shift, disc, headroom, ilimit;

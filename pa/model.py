@@ -11,8 +11,8 @@ CHARGE = 1.602176634e-19
 ON_RESISTANCE_FACTOR = 1.365
 # Eq. 6.7: R_S is about ten times the stack's resistance where the drain current saturates
 SERIES_OVER_STACK = 10.0
-# the class-E load at the drain set by benches/network.spice
-LOAD_OHM = 70.0
+# the class-E load at the drain set by benches/network.spice, about 53 + j7 ohm at 915 MHz
+LOAD_OHM = 53.0
 # Exponent of the smooth join of the two regions. The RF runs fix only the product of the
 # join's softness and R_S (any R_S from 40 to 1000 ohm fits the tt corner within 0.25 dB at
 # this value), so the join is held and R_S is set by Eq. 6.7.

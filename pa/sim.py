@@ -131,12 +131,19 @@ def run_together(folder, decks):
     return results
 
 
-def pin_sources(prefix, value, width, vdd):
+# The MCU drives the macro's pins from the same die, so in decks with the package its
+# sources sit on the die's ground, VSS: on the board's ground, RF_IN's 50 ohm source and
+# the gate capacitance it drives made a node so stiff that the VSS bonds' ringing at bias
+# start-up stopped a wake-up run with "timestep too small".
+DIE_GROUND = "VSS"
+
+
+def pin_sources(prefix, value, width, vdd, ground=DIE_GROUND):
     """DC drive of a bus of VDD-level pins, each behind 1 kohm."""
     lines = []
     for bit in range(width):
         level = vdd if (value >> bit) & 1 else 0
-        lines.append(f"V{prefix}{bit} {prefix}S{bit} 0 {level}")
+        lines.append(f"V{prefix}{bit} {prefix}S{bit} {ground} {level}")
         lines.append(f"R{prefix}{bit} {prefix}S{bit} {prefix}{bit} 1k")
     return "\n".join(lines)
 
@@ -156,13 +163,13 @@ def carrier_level(time, vdd, start=0.0):
     return np.where(np.asarray(time) < start, 0.0, level)
 
 
-def carrier(vdd, start=0.0):
+def carrier(vdd, start=0.0, ground=DIE_GROUND):
     """RF_IN from a 50 ohm source, the carrier of `carrier_level`, held low until `start`."""
     omega = 2 * math.pi * CARRIER_HZ
     wave = f"{vdd / 2:g}*(1+tanh({CARRIER_SHARPNESS}*sin({omega:.10g}*(time-{start:.10g})-{math.pi / 2:.10f})))"
     if start > 0:
         wave = f"time < {start:.10g} ? 0 : {wave}"
-    return f"""BRF RFS 0 V = {wave}
+    return f"""BRF RFS {ground} V = {wave}
 RRF RFS RF_IN 50"""
 
 
@@ -231,7 +238,7 @@ def core_deck(corner, parts, vcasc, name, probes, settle, periods, title):
 {parts}
 VDD VDD_BOARD 0 {vdd}
 VCH SUPPLY 0 {vdd}
-VRE RES 0 {vdd}
+VRE RES VSS {vdd}
 RRE RES RF_EN 1k
 {carrier(vdd)}
 XPRE RF_IN RF_EN DRV VDD VSS pa_predriver
@@ -306,9 +313,9 @@ def top_deck(corner, name, code, trim_code, vdd, vddh, temp, settle, periods, pr
     period = 1 / CARRIER_HZ
     stop = settle + periods * period
     start = stop - (periods + 2) * period
-    drive = f"""VBE BES 0 {vdd}
+    drive = f"""VBE BES VSS {vdd}
 RBE BES BIAS_EN 1k
-VRE RES 0 {vdd}
+VRE RES VSS {vdd}
 RRE RES RF_EN 1k
 {pin_sources("CODE", code, 6, vdd)}
 {pin_sources("TRIM", trim_code, 4, vdd)}
