@@ -98,7 +98,8 @@ def test_switch_resistance_recovers_the_slope():
 def test_network_fit_recovers_known_parameters():
     vcasc = 0.8 + np.array([0.0, 0.04, 0.08, 0.13, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2])
     power = model.output_power(KNOWN, vcasc, VDD, TEMP)
-    device = model.Parameters(vt=KNOWN.vt, beta=KNOWN.beta, n=KNOWN.n, theta=KNOWN.theta, rsw=KNOWN.rsw)
+    device = model.Parameters(vt=KNOWN.vt, beta=KNOWN.beta, n=KNOWN.n, theta=KNOWN.theta, rsw=KNOWN.rsw,
+                              rl=KNOWN.rl)
     fitted, errors = model.fit_network(device, vcasc, power, VDD, TEMP, KNOWN.rs, 5.0, 1.5)
     assert fitted.veq == pytest.approx(KNOWN.veq, rel=1e-4)
     assert fitted.ratio == pytest.approx(KNOWN.ratio, rel=1e-4)
@@ -132,7 +133,8 @@ def test_fits_refuse_missing_or_garbled_data():
         model.fit_saturation(vcasc, np.zeros_like(current), KNOWN.rsw, TEMP, 0.25e-3, 0.1)
     with pytest.raises(model.FitError):
         model.switch_resistance(current, -current, 1e-3, 0.1)
-    device = model.Parameters(vt=KNOWN.vt, beta=KNOWN.beta, n=KNOWN.n, theta=KNOWN.theta, rsw=KNOWN.rsw)
+    device = model.Parameters(vt=KNOWN.vt, beta=KNOWN.beta, n=KNOWN.n, theta=KNOWN.theta, rsw=KNOWN.rsw,
+                              rl=KNOWN.rl)
     with pytest.raises(model.FitError):
         model.fit_network(device, [1.0, 1.2, 1.4], [1e-3, 0.0, 2e-3], VDD, TEMP, 35.0, 3.0, 2.0)
     with pytest.raises(model.FitError):

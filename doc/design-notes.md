@@ -383,3 +383,15 @@ The licons dominate: 185 ohm each, 12 to a switch region. `make resistance` runs
 
   The schematic reads 0.008 and 0.040 dB low and 18 and 34 mV low on the drain-gate peak. The core bench's deck has no pad on DRAIN, which is why its ff_hot peak is above the wake-up bench's 5.29 V.
 - **Block benches fail on a missed row.** Each printed figure that the specification or the architecture bounds has a row in `benches/blocks/rows.txt` (pout, efficiency, both stress peaks, driver power and VCASC ripple of the core; the DAC's smallest step, V_T,rep, V_FS at trim 15, replica offset, currents and power-down; the op-amp's phase margin at codes 0, 1 and 63, VCASC at code 63, current, divider current, settling and power-down; the reference's start-up, flatness, current and power-down). `benches/blocks/run.sh` holds the last printed value of each to its row with `benches/blocks/rows.py`, which also fails on a figure not printed or not a number. The code levels of the DAC, V_FS at trim 0, the string and bias currents, V_REF itself, the op-amp's unity-gain frequency and gains are printed without a row, since neither document bounds them (the architecture's 0.8 V low end of V_FS was given up when the string was shortened). On the old schematic the core bench's 6.27 V drain-gate peak now fails `make blocks`.
+
+## Output port on the board
+
+Every RF bench now carries what lies between pa_core and a real 50 ohm load (`benches/package.spice`, `benches/network.spice`, placed by `pa/sim.py`): the DRAIN pad's 0.47 pF, a 1 nH DRAIN bond, a 1 nH VDD bond behind the 40 pF of driver decoupling in pa_core, 0.3 nH of VSS down-bonds (each bond with 0.12 ohm a nanohenry, skin depth 2.6 um at 915 MHz), and the board network from orderable parts. The die's supply and ground are nodes behind the bonds; the supplies, the load and the network's ground are the board's. Runs named "board scratch" are pa_predriver and the extracted, merged pa_core with this package, VCASC held from a source behind the buffer's isolation resistor (as `sim.core_deck`), with the network's values changed in the deck: 100 ns of carrier, 20 periods measured, 22 ps step, trapezoidal rule. VCASC was 1.64 V at ss_hot (code 63 at trim 11), 1.635 V at ff_hot, 1.814 V at tt and 2.018 V at ss_cold (code 63 at trim 15, the wake-up's stress).
+
+- **The old network failed at the load, not at the drain.** With the package, the pad and the 80 ohm set of the last retune (L0 29.5 nH, C0 1.087 pF, L-match 1.571 pF and 5.50 nH), board scratch gave 13.06 dBm and 60.1% at ss_hot and a 4.76 V drain-gate peak at ff_hot (pad taken as 0.25 pF), against 13.51 dBm and 5.24 V without them: the bonds and pad cost 0.45 dB and take 0.5 V off the peak. But H2 was -15.7 dBc and H3 -41.5 dBc at the load, because the drain itself carries H2 only 6 dB and H3 19 dB below the fundamental (board scratch at tt, at the board side of the DRAIN bond), and the network rejected them by a further 9.6 and 22.3 dB. A linear model of the network (Q 25 and Q 100 at every harmonic) says how much more the filter must give: about 34 dB at 2f0 and 37 dB at 3f0 relative to the fundamental, for -40 and -56 dBc.
+- **Drain load against choke and excess reactance.** Board scratch with the resonator (15 or 12 nH) and an ideal resistor in place of the match and filter, pad 0.25 pF: at ss_hot, power moved only from 13.3 to 14.1 dBm for R_L from 75 down to 40 ohm, because the cascode bounds the current at the trimmed VCASC, while efficiency fell from 63 to 53%. A larger choke lowered the drain-gate peak at ff_hot at almost no cost in power: at 50 ohm and 7 ohm of excess reactance, 4.65, 4.36 and 4.09 V with 15, 18 and 22 nH. More excess reactance raised it by about 0.04 V an ohm. The drain-gate peak at VCASC 1.4 V was 0.4 to 0.9 V below that at 1.635 V in every set, so top code is the worst point of the ramp.
+- **Filter.** A search over E12 inductors and 0.1 pF capacitors of the linear model, for about 53 + j7 ohm at the board's DRAIN node with the harmonic rejection above, compared a 3- and a 5-pole Chebyshev ladder (71 to 77% network efficiency), a series trap at 2f0 (81 to 83%) and elliptic forms with parallel tanks in the series arms (up to 88%). The choice is a shunt capacitor and two parallel tanks notched at 2f0 and 3f0 (4.7 nH with 1.6 pF, 2.2 nH with 1.5 pF), which at 915 MHz are small inductors that with the shunt capacitor raise the 50 ohm load to the drain's level. With the 15 nH and 5.8 pF resonator the network presents 53.4 + j7.0 ohm at 915 MHz and passes 86.5% of the power (the old network 86.6%), and rejects 2f0 by 40.4 dB and 3f0 by 45.2 dB relative to the fundamental. Over 1000 samples of the part tolerances (±2% on inductors, ±0.05 pF on capacitors) the worst were 37.1 and 40.0 dB, and the impedance at 915 MHz spread by 2.9 ohm in its real part and 6.1 ohm in its reactance (linear model). In board scratch at the four corners (pad 0.47 pF, 18 nH choke) H2 at the load was -49.2 to -50.9 dBc and H3 -66.8 to -75.5 dBc: the drain's own H2 is lower into this network than into the old one.
+- **The low-Q resonator.** 15 nH with 5.8 pF (86 ohm of inductor) in place of 29.5 nH with 1.087 pF (170 ohm): ±2% and ±0.05 pF move its reactance by ±1.7 and ±0.3 ohm, against ±3.4 and ±7.4 ohm before. The filter's tanks spread the drain's reactance further, as above.
+- **The knee moved out of the trim's reach.** With about 53 ohm at the drain the stack needs more current for the same swing, and the top nine codes rise by 0.5 dB only at V_FS = 1.11 V at tt (board scratch, V_T,rep 0.642 V), against 0.97 V with the 70 ohm set. Trim 15 gives 1.17 V at tt, so a part whose V_FS is 3 sigma (16%) low could not reach that knee. The trim target is kept at 12.75 dBm at code 45, which still lands on trim 11 at every corner (V_FS about 1.02 V at tt): top code sits about 0.8 dB of rise below the knee, and the trim sets top-code power more directly. The power rise at ss_cold, which the top codes decide, rose from 0.114 to 0.133 dB (sweep bench).
+- **The MIM shunt trim stays.** The pad adds 0.47 pF to the 7 x 7 um MIM's 0.1 pF, so the drain is no nearer zero volts at turn-on (about 2.3 V at tt and ff_hot, trim bench). Without the MIM, board scratch gave 0.09 dB more at ss_hot, 0.3 to 0.8 points more efficiency and 0.17 V more drain-gate peak at ff_hot; the drawn core is kept.
+- **The wake-up stopped with "timestep too small" at 355 ns.** It ran at bias start-up, long before the carrier, in the trapezoidal and the gear rule alike, and only with the VSS bonds in (a run without the DRAIN or VDD bond stopped as well). Gear named RF_IN: held at 0 V through its 50 ohm source on the board's ground, it is a node of a few femtofarads of gate against 50 ohm, so the die's ground ringing on its 0.3 nH made it stiffer than any step could follow. The MCU drives the macro's pins on the same die, so the benches now drive RF_IN, CLK, RST_N, EN, TARGET, TRIM, RF_EN and BIAS_EN from sources on the die's VSS (`pa/sim.py`, DIE_GROUND), and the run passes.
