@@ -29,9 +29,12 @@ test:
 signoff: all
 	signoff run signoff/pa.toml
 
-# the main job: the whole circuit waking up to code 24 at tt, about 4.5 minutes on two cores
+# the main job: the whole circuit waking up to code 24 at tt, about 4.5 minutes on two cores;
+# its last line is the verdict on the wake-up rows' figures, and a miss fails it
+MAIN_RUN ?= build/main
 wakeup: all
-	signoff sim benches/main.toml wakeup_quick --corner tt
+	-signoff sim benches/main.toml wakeup_quick --corner tt --out $(MAIN_RUN)
+	env PYTHONPATH=. python3 benches/main_verdict.py $(MAIN_RUN)/spec/wakeup_quick/tt/command.log
 
 # the sign-off's wake-up to top code at tt, about 12 CPU-minutes
 wakeup_full: all

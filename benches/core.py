@@ -1,3 +1,4 @@
+"""Core bench: Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC."""
 import sys
 
 from pa import measure, sim
@@ -58,23 +59,35 @@ def main():
     parts = sim.cells(corner.netlist)
 
     control = sim.run(corner.folder, "control", control_deck(corner, parts), ["time", "v(vcasc)"])
+    final = settled_gate(control)
+    record = sim.run(corner.folder, "carrier", carrier_deck(corner, parts, final), ["time"] + PROBES)
+    for name, value in figures(record, final).items():
+        print(f"{name} = {value:.6g}")
+
+
+def settled_gate(control):
+    """VCASC over the control run's last 200 ns, which must lie within SETTLED_V of the 200 ns a
+    microsecond earlier."""
     time, vcasc = control["time"], control["v(vcasc)"]
     final = measure.mean_over(time, vcasc, 5e6, time[-1], 1)
     earlier = measure.mean_over(time, vcasc, 5e6, time[-1] - 1e-6, 1)
     if abs(final - earlier) > SETTLED_V:
         raise measure.MeasureError(f"VCASC not settled: {earlier:.4f} V then {final:.4f} V")
+    return final
 
-    record = sim.run(corner.folder, "carrier", carrier_deck(corner, parts, final), ["time"] + PROBES)
+
+def figures(record, vcasc):
+    """Switch and drain peaks and output power over the carrier run's last periods, at `vcasc`."""
     time = record["time"]
     end = time[-1]
-    f0 = sim.CARRIER_HZ
-    window = end - PERIODS / f0
-    print(f"vds_switch_max_v = {measure.peak(time, record['v(xcore.mid)'], window, end):.6g}")
-    print(f"vcasc_v = {final:.6g}")
-    print(f"vd_peak_v = {measure.peak(time, record['v(drain)'], window, end):.6g}")
-    power = measure.harmonic_power(time, record["v(out)"], 50.0, f0, end, PERIODS)
-    print(f"pout_dbm = {measure.dbm(power):.6g}")
-
+    window = end - PERIODS / sim.CARRIER_HZ
+    power = measure.harmonic_power(time, record["v(out)"], 50.0, sim.CARRIER_HZ, end, PERIODS)
+    return {
+        "vds_switch_max_v": measure.peak(time, record["v(xcore.mid)"], window, end),
+        "vcasc_v": vcasc,
+        "vd_peak_v": measure.peak(time, record["v(drain)"], window, end),
+        "pout_dbm": measure.dbm(power),
+    }
 
 if __name__ == "__main__":
     try:

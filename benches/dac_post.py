@@ -21,15 +21,22 @@ def main():
         raise measure.MeasureError(f"can't read the deck's log: {error}") from error
     sim.check_operating_points(log)
     record = measure.read_wrdata(folder / "dac.txt", VECTORS)
+    for name, value in figures(record).items():
+        print(f"{name} = {value:.6g}")
+
+
+def figures(record):
+    """Steps of VCASC over the 64 codes (mV), its ends (V) and code 0 above the replica (mV)."""
     vcasc = measure.step_levels(record["time"], record["v(xpa.vcasc)"], CODE_S, CODES)
     vtr = measure.step_levels(record["time"], record["v(xpa.vtr)"], CODE_S, CODES)
     steps = np.diff(vcasc)
-    print(f"step_min_mv = {steps.min() * 1e3:.6g}")
-    print(f"step_max_mv = {steps.max() * 1e3:.6g}")
-    print(f"vcasc_code0_v = {vcasc[0]:.6g}")
-    print(f"vcasc_code63_v = {vcasc[-1]:.6g}")
-    print(f"code0_above_replica_mv = {(vcasc[0] - vtr[0]) * 1e3:.6g}")
-
+    return {
+        "step_min_mv": steps.min() * 1e3,
+        "step_max_mv": steps.max() * 1e3,
+        "vcasc_code0_v": vcasc[0],
+        "vcasc_code63_v": vcasc[-1],
+        "code0_above_replica_mv": (vcasc[0] - vtr[0]) * 1e3,
+    }
 
 if __name__ == "__main__":
     try:

@@ -74,10 +74,8 @@ def rf_point(corner, parts, name, vcasc):
     text = sim.core_deck(corner, parts, vcasc, name, RF_PROBES, RF_SETTLE_S, RF_PERIODS,
                          f"model bench: core, network and load at VCASC {vcasc:.4f} V")
     record = sim.run(corner.folder, name, text, ["time"] + RF_PROBES)
-    time = record["time"]
-    power = measure.harmonic_power(time, record["v(out)"], 50.0, sim.CARRIER_HZ, time[-1], RF_PERIODS)
-    supply = -measure.mean_over(time, record["i(vch)"], sim.CARRIER_HZ, time[-1], RF_PERIODS)
-    return power, supply
+    power, drain, _ = sim.code_figures(record, corner.vdd, periods=RF_PERIODS)
+    return power, drain / corner.vdd
 
 
 def model_deck(corner, card, osdi, points):
@@ -166,21 +164,15 @@ def main():
     # THE COMPILED MODEL
     points = list(code_vcasc) + list(rf_vcasc)
     model_dbm, model_drain = compiled_model(corner, params.card("fit"), points)
-    departure = np.max(np.abs(model_dbm[len(CODES):] - model.dbm(model.output_power(params, rf_vcasc, vdd, temp))))
+    departure = largest_error(model_dbm[len(CODES):], model.dbm(model.output_power(params, rf_vcasc, vdd, temp)))
     if not departure <= AGREEMENT_DB:
         raise sim.SimulationError(f"the compiled model departs {departure:.3g} dB from the fit's equations")
-    errors = model_dbm[:len(CODES)] - code_dbm
 
     print(f"trim = {TRIM}")
     print(f"vdd_v = {vdd:.6g}")
     print(f"temp_c = {temp:.6g}")
-    for code, gate, power, transistors, modelled, drain, modelled_drain in zip(
-            CODES, code_vcasc, code_power, code_dbm, model_dbm, code_drain, model_drain):
-        print(f"vcasc_code{code}_v = {gate:.6g}")
-        print(f"pout_code{code}_dbm = {transistors:.6g}")
-        print(f"model_code{code}_dbm = {modelled:.6g}")
-        print(f"de_code{code}_pct = {measure.drain_efficiency(power, drain):.4g}")
-        print(f"model_de_code{code}_pct = {model.efficiency_pct(modelled, vdd, modelled_drain):.4g}")
+    for line in code_lines(vdd, CODES, code_vcasc, code_power, code_drain, model_dbm, model_drain):
+        print(line)
     for index, (point, power) in enumerate(zip(rf_vcasc, powers)):
         print(f"rf{index}_vcasc_v = {point:.6g}")
         print(f"rf{index}_pout_dbm = {measure.dbm(power):.6g}")
@@ -190,7 +182,29 @@ def main():
     print(f"line_err_max_mv = {1e3 * line_error:.4g}")
     for line in model.printed_figures(params, vt_rep, v_fs):
         print(line)
-    print(f"err_max_db = {np.max(np.abs(errors)):.4g}")
+    print(f"err_max_db = {largest_error(model_dbm[:len(CODES)], code_dbm):.4g}")
+
+
+def largest_error(modelled_dbm, transistor_dbm):
+    """The largest model less transistor power (dB) of either sign, over the codes that both give."""
+    modelled_dbm, transistor_dbm = np.asarray(modelled_dbm, dtype=float), np.asarray(transistor_dbm, dtype=float)
+    if modelled_dbm.shape != transistor_dbm.shape or not modelled_dbm.size:
+        raise measure.MeasureError("the model and the transistors give different codes")
+    return float(np.max(np.abs(modelled_dbm - transistor_dbm)))
+
+
+def code_lines(vdd, codes, gates, powers, drains, model_dbm, model_drain):
+    """The printed lines at each code: the whole circuit's VCASC (V), output and drain power (W)
+    beside the compiled model's output power (dBm) and drain current (A)."""
+    lines = []
+    for code, gate, power, drain, modelled, modelled_drain in zip(codes, gates, powers, drains, model_dbm,
+                                                                  model_drain):
+        lines += [f"vcasc_code{code}_v = {gate:.6g}",
+                  f"pout_code{code}_dbm = {measure.dbm(power):.6g}",
+                  f"model_code{code}_dbm = {modelled:.6g}",
+                  f"de_code{code}_pct = {measure.drain_efficiency(power, drain):.4g}",
+                  f"model_de_code{code}_pct = {model.efficiency_pct(modelled, vdd, modelled_drain):.4g}"]
+    return lines
 
 
 if __name__ == "__main__":

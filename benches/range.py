@@ -8,11 +8,19 @@ HIGHEST_TRIM = 15
 
 def main():
     corner = sim.Corner()
-    bottom = measure.dbm(sim.output_at_code(corner, 1, HIGHEST_TRIM)[0])
-    top = measure.dbm(sim.output_at_code(corner, 63, HIGHEST_TRIM)[0])
-    print(f"pout_code1_dbm = {bottom:.6g}")
-    print(f"pout_code63_dbm = {top:.6g}")
-    print(f"range_db = {top - bottom:.6g}")
+    bottom = sim.output_at_code(corner, 1, HIGHEST_TRIM)[0]
+    top = sim.output_at_code(corner, 63, HIGHEST_TRIM)[0]
+    for name, value in figures(bottom, top).items():
+        print(f"{name} = {value:.6g}")
+
+
+def figures(bottom, top):
+    """Output power (dBm) at codes 1 and 63 and the range between them, from powers in W."""
+    return {
+        "pout_code1_dbm": measure.dbm(bottom),
+        "pout_code63_dbm": measure.dbm(top),
+        "range_db": measure.dbm(top) - measure.dbm(bottom),
+    }
 
 
 if __name__ == "__main__":

@@ -17,9 +17,16 @@ WIRES = {"i(vie)": "enable", "i(vir)": "ramp", "i(vibe)": "enable", "i(vibr)": "
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     record = measure.read_wrdata(folder / "startup.txt", list(WIRES) + ["i(vddhz)"])
+    for name, value in figures(record).items():
+        print(f"{name} = {value:.6g}")
+
+
+def figures(record):
+    """Settling time (us) and final current (uA) of each bias wire, the worst settling, and the
+    VDDH current of the copy with VDD at 0 V (uA)."""
     time = record["time"]
     end = time[-1]
-    settles = []
+    found, settles = {}, []
     for wire, case in WIRES.items():
         current = record[wire]
         final = float(np.mean(current[time >= end - FINAL_S]))
@@ -28,13 +35,12 @@ def main():
         settle = measure.settling_time(time, current, final, TOLERANCE * abs(final), EVENT_S)
         settles.append(settle)
         name = wire[2:-1]
-        print(f"settle_{name}_us = {settle * 1e6:.6g}")
-        print(f"final_{name}_ua = {abs(final) * 1e6:.6g}")
-    print(f"settle_us = {measure.worst(settles, 'max') * 1e6:.6g}")
+        found[f"settle_{name}_us"] = settle * 1e6
+        found[f"final_{name}_ua"] = abs(final) * 1e6
+    found["settle_us"] = measure.worst(settles, "max") * 1e6
     # the copy with VDD at 0 V, over the last 2 us
-    absent = -float(np.mean(record["i(vddhz)"][time >= end - 2e-6]))
-    print(f"iq_vddh_novdd_ua = {absent * 1e6:.6g}")
-
+    found["iq_vddh_novdd_ua"] = -float(np.mean(record["i(vddhz)"][time >= end - 2e-6])) * 1e6
+    return found
 
 if __name__ == "__main__":
     try:

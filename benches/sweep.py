@@ -14,25 +14,42 @@ BACKOFF_DB = 6.0
 
 def main():
     corner = sim.Corner()
-    ranges, rises, backoff = [], [], []
+    found = {}
     for trim_code in TRIMS:
         powers = {code: measure.dbm(sim.output_at_code(corner, code, trim_code)[0]) for code in CODES}
-        for code in CODES:
-            print(f"pout_trim{trim_code}_code{code}_dbm = {powers[code]:.6g}")
-        ranges.append(powers[63] - powers[1])
-        rises.append(measure.smallest_rise(RISE_CODES, [powers[code] for code in RISE_CODES]))
-        code = measure.backoff_code(CODES, [powers[code] for code in CODES], BACKOFF_DB)
+        figures = trim_figures(powers)
         # the drain current for efficiency, at the default charge tolerance
-        power, drain = sim.output_at_code(corner, code, trim_code, f"backoff_trim{trim_code}",
+        power, drain = sim.output_at_code(corner, figures["backoff_code"], trim_code, f"backoff_trim{trim_code}",
                                           sim.DEFAULT_CHARGE_TOLERANCE)
-        backoff.append(measure.drain_efficiency(power, drain))
-        print(f"range_trim{trim_code}_db = {ranges[-1]:.6g}")
-        print(f"rise_min_trim{trim_code}_db = {rises[-1]:.6g}")
-        print(f"rise_top_trim{trim_code}_db = {powers[63] - powers[54]:.6g}")
-        print(f"backoff_code_trim{trim_code} = {code}")
-    print(f"range_db = {measure.worst(ranges, 'min'):.6g}")
-    print(f"rise_min_db = {measure.worst(rises, 'min'):.6g}")
-    print(f"de_backoff_pct = {measure.worst(backoff, 'min'):.6g}")
+        figures["de_backoff_pct"] = measure.drain_efficiency(power, drain)
+        found[trim_code] = (powers, figures)
+    for line in report(found):
+        print(line)
+
+
+def trim_figures(powers):
+    """Range, smallest rise, rise of the top codes and the back-off code at one trim, from {code: dBm}."""
+    return {
+        "range_db": powers[63] - powers[1],
+        "rise_min_db": measure.smallest_rise(RISE_CODES, [powers[code] for code in RISE_CODES]),
+        "rise_top_db": powers[63] - powers[54],
+        "backoff_code": measure.backoff_code(CODES, [powers[code] for code in CODES], BACKOFF_DB),
+    }
+
+
+def report(found):
+    """The printed lines from {trim: ({code: dBm}, trim_figures with de_backoff_pct)}: each trim's
+    figures, then the worst over the trims."""
+    lines = []
+    for trim_code, (powers, figures) in found.items():
+        lines += [f"pout_trim{trim_code}_code{code}_dbm = {powers[code]:.6g}" for code in CODES]
+        lines += [f"range_trim{trim_code}_db = {figures['range_db']:.6g}",
+                  f"rise_min_trim{trim_code}_db = {figures['rise_min_db']:.6g}",
+                  f"rise_top_trim{trim_code}_db = {figures['rise_top_db']:.6g}",
+                  f"backoff_code_trim{trim_code} = {figures['backoff_code']}"]
+    for name in ["range_db", "rise_min_db", "de_backoff_pct"]:
+        lines.append(f"{name} = {measure.worst([figures[name] for _, figures in found.values()], 'min'):.6g}")
+    return lines
 
 
 if __name__ == "__main__":

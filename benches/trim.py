@@ -34,22 +34,23 @@ def figures(record, vdd, vddh):
     time = record["time"]
     end = time[-1]
     f0 = sim.CARRIER_HZ
-    fundamental = measure.harmonic_power(time, record["v(out)"], 50.0, f0, end, PERIODS)
+    fundamental, drain, averages = sim.code_figures(record, vdd, ["v(xpa.vcasc)"], PERIODS)
     second = measure.harmonic_power(time, record["v(out)"], 50.0, f0, end, PERIODS, order=2)
-    drain = vdd * -measure.mean_over(time, record["i(vch)"], f0, end, PERIODS)
+    third = measure.harmonic_power(time, record["v(out)"], 50.0, f0, end, PERIODS, order=3)
     driver = vdd * -measure.mean_over(time, record["i(vdd)"], f0, end, PERIODS)
     control = vddh * -measure.mean_over(time, record["i(vddh)"], f0, end, PERIODS)
     return {
         "pout_dbm": measure.dbm(fundamental),
         "de_pct": measure.drain_efficiency(fundamental, drain),
         "h2_dbc": 10 * math.log10(second / fundamental),
+        "h3_dbc": 10 * math.log10(third / fundamental),
         "p_vdd_mw": driver * 1e3,
         "p_vddh_mw": control * 1e3,
         "p_ctrl_mw": (driver + control) * 1e3,
         "vd_peak_v": measure.peak(time, record["v(drain)"], time[0], end),
         "vd_turnon_v": turn_on_voltage(time, record["v(xpa.xcore.gate)"], record["v(drain)"], vdd / 2,
                                        end - PERIODS / f0),
-        "vcasc_v": measure.mean_over(time, record["v(xpa.vcasc)"], f0, end, PERIODS),
+        "vcasc_v": averages["v(xpa.vcasc)"],
     }
 
 
@@ -68,23 +69,33 @@ def main():
         return readings[trim_code]
 
     code, _ = trim.search(search_power)
-    # the criterion's step at the code found, which must stay above the reading error
-    lower = max(code - 1, 0)
-    step = search_power(lower + 1) - search_power(lower)
+    step = criterion_step(code, search_power)
 
-    # efficiency, supply power and the second harmonic, at the default charge tolerance
+    # efficiency, supply power and the harmonics, at the default charge tolerance
     final = sim.run(corner.folder, "final", deck(corner, "final", TOP_CODE, code, corner.vdd, corner.vddh,
                                                  corner.temp, sim.DEFAULT_CHARGE_TOLERANCE), VECTORS)
     untrimmed = sim.run(corner.folder, "untrimmed",
                         deck(corner, "untrimmed", TOP_CODE, MIDDLE_TRIM, corner.vdd, corner.vddh, corner.temp),
                         VECTORS)
-    result = figures(final, corner.vdd, corner.vddh)
-    result["pout_untrimmed_dbm"] = figures(untrimmed, corner.vdd, corner.vddh)["pout_dbm"]
+    for line in report(figures(final, corner.vdd, corner.vddh), figures(untrimmed, corner.vdd, corner.vddh),
+                       code, step):
+        print(line)
+
+
+def criterion_step(code, read_dbm):
+    """The criterion's rise from the trim code below `code` (from trim 0 to 1 at trim 0), which
+    must stay above the reading error."""
+    lower = max(code - 1, 0)
+    return read_dbm(lower + 1) - read_dbm(lower)
+
+
+def report(final, untrimmed, code, step):
+    """The printed lines: the figures at the trim found, the untrimmed power, the trim and its step."""
+    result = dict(final)
+    result["pout_untrimmed_dbm"] = untrimmed["pout_dbm"]
     result["trim_code"] = code
     result["trim_step_db"] = step
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-
+    return [f"{name} = {value:.6g}" for name, value in result.items()]
 
 if __name__ == "__main__":
     try:

@@ -4,7 +4,6 @@ A separate run, started settled at the same code and trim with the carrier on,
 gives the final cascode gate voltage and output power.
 """
 import argparse
-import math
 import sys
 
 import numpy as np
@@ -73,6 +72,16 @@ def main(target, record, together):
     else:
         reference, wake = (sim.run(corner.folder, *deck) for deck in decks)
 
+    for name, value in figures(reference, wake, start, EN_RISE_S + record).items():
+        print(f"{name} = {value:.6g}")
+
+
+def figures(reference, wake, start, stop, enable=EN_RISE_S):
+    """The printed figures of a wake-up record against the settled reference run.
+
+    RF_IN starts at `start`, EN rises at `enable` and the record must run to `stop` in
+    steps of at most sim.MAX_STEP from `start` on.
+    """
     f0 = sim.CARRIER_HZ
     end = reference["time"][-1]
     final_vcasc = measure.mean_over(reference["time"], reference["v(xpa.vcasc)"], f0, end, PERIODS)
@@ -81,25 +90,27 @@ def main(target, record, together):
     ripple = np.ptp(reference["v(xpa.vcasc)"][last])
 
     time = wake["time"]
-    sim.check_fine_steps(time, start, EN_RISE_S + record)
-    ends, average = measure.period_average(time, wake["v(xpa.vcasc)"], f0, EN_RISE_S, time[-1])
-    settle = measure.settling_time(ends, average, final_vcasc, TOLERANCE_V, EN_RISE_S)
-    # a short run from the settled state: the 20 periods after the settling point
-    window_end = min(EN_RISE_S + settle + PERIODS / f0, time[-1])
+    sim.check_fine_steps(time, start, stop)
+    ends, average = measure.period_average(time, wake["v(xpa.vcasc)"], f0, enable, time[-1])
+    settle = measure.settling_time(ends, average, final_vcasc, TOLERANCE_V, enable)
+    # the run from the settled state: the 20 periods right after the settling point
+    window_end = enable + settle + PERIODS / f0
+    if window_end > time[-1]:
+        raise measure.MeasureError(f"the record ends {(window_end - time[-1]) * 1e9:.3g} ns before "
+                                   f"{PERIODS} periods after the settling point")
     woken_power = measure.harmonic_power(time, wake["v(out)"], 50.0, f0, window_end, PERIODS)
     end_power = measure.harmonic_power(time, wake["v(out)"], 50.0, f0, time[-1], PERIODS)
-    stress_vds = measure.peak(time, wake["v(xpa.xcore.mid)"], 0.0, time[-1])
-    stress_vdg = measure.peak(time, wake["v(drain)"] - wake["v(xpa.vcasc)"], 0.0, time[-1])
-
-    print(f"settle_us = {settle * 1e6:.6g}")
-    print(f"pout_dbm = {measure.dbm(end_power):.6g}")
-    print(f"pout_err_db = {abs(10 * math.log10(woken_power / final_power)):.6g}")
-    print(f"pout_ref_dbm = {measure.dbm(final_power):.6g}")
-    print(f"vds_switch_max_v = {stress_vds:.6g}")
-    print(f"vdg_cascode_max_v = {stress_vdg:.6g}")
-    print(f"vcasc_final_v = {final_vcasc:.6g}")
-    print(f"vcasc_ripple_mv = {ripple * 1e3:.6g}")
-
+    return {
+        "settle_us": settle * 1e6,
+        "pout_dbm": measure.dbm(end_power),
+        "pout_err_db": abs(measure.dbm(woken_power) - measure.dbm(final_power)),
+        "pout_ref_dbm": measure.dbm(final_power),
+        "pout_woken_dbm": measure.dbm(woken_power),
+        "vds_switch_max_v": measure.peak(time, wake["v(xpa.xcore.mid)"], 0.0, time[-1]),
+        "vdg_cascode_max_v": measure.peak(time, wake["v(drain)"] - wake["v(xpa.vcasc)"], 0.0, time[-1]),
+        "vcasc_final_v": final_vcasc,
+        "vcasc_ripple_mv": ripple * 1e3,
+    }
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

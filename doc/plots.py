@@ -39,23 +39,6 @@ class RecordError(RuntimeError):
 
 # RECORDS
 
-def printed_figures(path):
-    """{name: value} of the 'name = number' lines that a bench printed."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"can't read {path}: {error}") from error
-    figures = {}
-    for name, value in re.findall(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", text, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            continue
-    if not figures:
-        raise RecordError(f"{path}: no figures")
-    return figures
-
-
 def bench_folder(run, bench, corner):
     folder = run / "spec" / bench / corner
     if not folder.is_dir():
@@ -98,9 +81,7 @@ def power_code(run, model_record, label, path):
         rows = model[corner]
         power_axis.plot(rows[:, 0], rows[:, 2], color=colour, linewidth=1, label=f"{corner} model")
         efficiency_axis.plot(rows[:, 0], rows[:, 3], color=colour, linewidth=1)
-        figures = printed_figures(bench_folder(run, "model", corner) / "command.log")
-        if "trim" not in figures:
-            raise RecordError(f"model bench at {corner} printed no trim")
+        figures = measure.read_figures(bench_folder(run, "model", corner) / "command.log", ["trim"])
         trims.add(int(figures["trim"]))
         codes = sorted(int(found.group(1)) for name in figures
                        if (found := re.fullmatch(r"pout_code(\d+)_dbm", name)))

@@ -1,5 +1,7 @@
 """Spectral and power measurements on ngspice transient records."""
 import math
+import pathlib
+import re
 
 import numpy as np
 
@@ -40,6 +42,46 @@ def read_wrdata(path, names):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return columns
+
+
+# a figure line: a name, '=' and a number; ngspice's meas may add 'from= 1e-9 to= 2e-9' and the like
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+FIGURE_VALUE = re.compile(r"^\s*(\S+)((?:\s+[A-Za-z]+=\s*\S+)*)\s*$")
+
+
+def read_figures(path, names=()):
+    """{name: value} of the `name = value` lines that a bench printed (command.log, run.log).
+
+    Other lines are left alone. Fails on a file that can't be read or holds no figure, a
+    figure line whose value is not a finite number, a name printed twice with different
+    values, and a name of `names` that was not printed.
+    """
+    try:
+        text = pathlib.Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        found = FIGURE_LINE.match(line)
+        if not found:
+            continue
+        name, rest = found.groups()
+        parts = FIGURE_VALUE.match(rest)
+        try:
+            value = float(parts.group(1)) if parts else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}, line {number}: garbled figure {line.strip()!r}")
+        if name in figures and figures[name] != value:
+            raise MeasureError(f"{path}, line {number}: {name} printed as {figures[name]:g} and as {value:g}")
+        figures[name] = value
+    if not figures:
+        raise MeasureError(f"{path}: no figures")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return figures
 
 
 def window(time, t_end, frequency, periods, points=256):

@@ -329,11 +329,20 @@ def _code_run(corner, code, trim_code, name, charge_tolerance, averaged):
     vectors = ["time", "v(out)", "i(vch)"] + averaged
     text = top_deck(corner, name, code, trim_code, corner.vdd, corner.vddh, corner.temp, SETTLE_S, PERIODS,
                     vectors[1:], charge_tolerance)
-    record = run(corner.folder, name, text, vectors)
+    return code_figures(run(corner.folder, name, text, vectors), corner.vdd, averaged)
+
+
+def code_figures(record, vdd, averaged=(), periods=PERIODS):
+    """Output power at the fundamental in 50 ohm and drain supply power (W), and the mean of
+    each vector of `averaged`, over the record's last periods.
+
+    VCH feeds the drain at `vdd`; ngspice counts its current positive into its + node.
+    """
     time = record["time"]
-    power = measure.harmonic_power(time, record["v(out)"], 50.0, CARRIER_HZ, time[-1], PERIODS)
-    drain = corner.vdd * -measure.mean_over(time, record["i(vch)"], CARRIER_HZ, time[-1], PERIODS)
-    averages = {vector: measure.mean_over(time, record[vector], CARRIER_HZ, time[-1], PERIODS) for vector in averaged}
+    end = time[-1]
+    power = measure.harmonic_power(time, record["v(out)"], 50.0, CARRIER_HZ, end, periods)
+    drain = vdd * -measure.mean_over(time, record["i(vch)"], CARRIER_HZ, end, periods)
+    averages = {vector: measure.mean_over(time, record[vector], CARRIER_HZ, end, periods) for vector in averaged}
     return power, drain, averages
 
 

@@ -248,3 +248,50 @@ def test_code_powers_garbled_fail(codes, powers):
 def test_backoff_code_out_of_range_fails():
     with pytest.raises(measure.MeasureError):
         measure.backoff_code([0, 9, 18], [10.0, 11.0, 12.0], 6.0)
+
+
+# PRINTED FIGURES
+
+KNOWN_LOG = """search: trim 15 gives 14.2 dBm at code 45, 1.8 V, 27 C
+pout_dbm = 15.34
+de_pct = 62.2
+trim_code = 11
+qdd_mean            =  1.234000e-15 from=  6.875000e-08 to=  1.000000e-07
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+de_pct = 62.2
+"""
+
+
+def test_read_figures_of_a_known_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(KNOWN_LOG)
+    figures = measure.read_figures(log, ["pout_dbm", "trim_code"])
+    assert figures == {"pout_dbm": 15.34, "de_pct": 62.2, "trim_code": 11.0, "qdd_mean": 1.234e-15}
+
+
+@pytest.mark.parametrize("line", ["note = none", "pout_dbm = ", "pout_dbm = nan", "pout_dbm = 15.3 dBm",
+                                  "iq_ua = $&iq", "pout_dbm = 15.3 15.4"])
+def test_read_figures_garbled_line_fails(tmp_path, line):
+    log = tmp_path / "command.log"
+    log.write_text(KNOWN_LOG + line + "\n")
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        measure.read_figures(log)
+
+
+def test_read_figures_twice_with_different_values_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(KNOWN_LOG + "de_pct = 62.3\n")
+    with pytest.raises(measure.MeasureError, match="de_pct"):
+        measure.read_figures(log)
+
+
+def test_read_figures_missing_name_or_file_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(KNOWN_LOG)
+    with pytest.raises(measure.MeasureError, match="h2_dbc"):
+        measure.read_figures(log, ["pout_dbm", "h2_dbc"])
+    with pytest.raises(measure.MeasureError, match="can't read"):
+        measure.read_figures(tmp_path / "absent.log")
+    log.write_text("trim bench failed: ngspice failed\n")
+    with pytest.raises(measure.MeasureError, match="no figures"):
+        measure.read_figures(log)

@@ -41,3 +41,10 @@ def test_a_missing_corner_or_an_unfinished_run_fails(tmp_path):
         model_codes.read_logs(write_logs(tmp_path / "unfinished", model_codes.CORNERS, finished=False))
     with pytest.raises(model.FitError):
         model_codes.read_logs([tmp_path / "absent" / "spec" / "model" / "tt" / "command.log"])
+
+
+def test_a_garbled_figure_fails(tmp_path):
+    paths = write_logs(tmp_path, model_codes.CORNERS)
+    paths[2].write_text(paths[2].read_text() + "veq_v = 2.8 V\n")
+    with pytest.raises(model.FitError, match="garbled"):
+        model_codes.read_logs(paths)

@@ -11,23 +11,7 @@ plots = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(plots)
 
 
-def test_printed_figures_reads_name_value_lines(tmp_path):
-    log = tmp_path / "command.log"
-    log.write_text("search: trim 15 gives 14.2 dBm\npout_code63_dbm = 15.34\nde_code63_pct = 62.2\nnote = none\n")
-    assert plots.printed_figures(log) == {"pout_code63_dbm": 15.34, "de_code63_pct": 62.2}
-
-
-@pytest.mark.parametrize("text", ["", "ngspice failed\n"])
-def test_printed_figures_without_figures_fails(tmp_path, text):
-    log = tmp_path / "command.log"
-    log.write_text(text)
-    with pytest.raises(plots.RecordError):
-        plots.printed_figures(log)
-
-
 def test_missing_record_fails(tmp_path):
-    with pytest.raises(plots.RecordError):
-        plots.printed_figures(tmp_path / "absent.log")
     with pytest.raises(plots.RecordError):
         plots.bench_folder(tmp_path, "wakeup", "tt")
 

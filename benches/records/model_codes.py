@@ -29,13 +29,9 @@ def read_logs(paths):
         if corner not in CORNERS or path.parent.parent.name != "model":
             raise model.FitError(f"{path}: not a model bench run folder of a known corner")
         try:
-            text = path.read_text()
-        except OSError as error:
-            raise model.FitError(f"can't read {path}: {error}") from error
-        found = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
-        if "err_max_db" not in found:
-            raise model.FitError(f"{path}: the bench did not finish")
-        figures[corner] = found
+            figures[corner] = measure.read_figures(path, ["trim", "vdd_v", "temp_c", "err_max_db"])
+        except measure.MeasureError as error:
+            raise model.FitError(f"the model bench's figures: {error}") from error
         sources[corner] = f"{path} ({datetime.datetime.fromtimestamp(path.stat().st_mtime):%Y-%m-%d %H:%M})"
     missing = [corner for corner in CORNERS if corner not in figures]
     if missing:
@@ -93,14 +89,14 @@ def main():
         "# model/pa_cascode.va, not transistor runs, at each corner's supply and temperature",
         "# parameters: the model bench's printed figures in the command.log of each corner's run, from",
     ]
-    lines += [f"#   {corner}: {sources[corner]}, err_max_db {figures[corner]['err_max_db']}" for corner in CORNERS]
+    lines += [f"#   {corner}: {sources[corner]}, err_max_db {figures[corner]['err_max_db']:g}" for corner in CORNERS]
     checked = sorted({int(code) for corner in CORNERS for code in re.findall(r"pout_code(\d+)_dbm", " ".join(figures[corner]))})
     lines += [
         f"# held against transistor runs at codes {', '.join(str(code) for code in checked)}; below code {checked[0]}",
         "# it is extrapolated",
         f"# written {datetime.date.today().isoformat()} at commit {commit or 'unknown'}",
         "# VCASC = vt_rep_v + code v_fs_v / 63, the DAC line that the bench fitted at trim "
-        f"{figures['tt'].get('trim', '?')}",
+        f"{figures['tt']['trim']:g}",
         "# corner   code  vcasc_v  pout_dbm  de_pct",
     ]
     for corner in CORNERS:
