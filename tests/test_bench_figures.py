@@ -263,9 +263,10 @@ def test_model_code_lines():
 def test_core_figures_and_settled_gate():
     time = carrier_time(30)
     phase = OMEGA * time
-    # the switch drain peaks in the last periods only at 1.1 V
-    mid = 0.4 + 0.3 * np.sin(phase) + np.where(time < 10 * PERIOD, 0.5, 0.0)
-    record = {"time": time, "v(xcore.mid)": mid, "v(drain)": 1.8 + 4.0 * np.sin(phase),
+    # both peaks are higher before the last 20 periods
+    early = np.where(time < 10 * PERIOD, 1.0, 0.0)
+    mid = 0.4 + 0.3 * np.sin(phase) + 0.5 * early
+    record = {"time": time, "v(xcore.mid)": mid, "v(drain)": 1.8 + 4.0 * np.sin(phase) + early,
               "v(out)": 2.0 * np.sin(phase), "v(vcasc)": np.full_like(time, 1.6)}
     figures = core.figures(record, 1.62)
     assert figures == {"vds_switch_max_v": pytest.approx(0.7, abs=1e-3), "vcasc_v": 1.62,
