@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -138,6 +139,15 @@ def run_command(path):
 def test_command_prints_known_trim():
     result = run_command(CASES / "part_known.txt")
     assert result.returncode == 0
+    assert result.stdout == "trim_code = 11\n"
+
+
+def test_command_runs_from_any_folder(tmp_path):
+    # the installed package (python3 -m pip install -e .), not the project's root on the path
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+    result = subprocess.run([sys.executable, "-m", "pa.trim", str(CASES / "part_known.txt")], capture_output=True,
+                            text=True, cwd=tmp_path, env=environment)
+    assert result.returncode == 0, f"{result.stderr}(set up with: python3 -m pip install -e .)"
     assert result.stdout == "trim_code = 11\n"
 
 

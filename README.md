@@ -52,13 +52,16 @@ The model's fitted parameters are in `doc/datasheet.md` (Model). The sequencer's
 
 `signoff` is a tool this project needs: it runs the benches at every corner of `signoff/pa.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is listed in `signoff/pending`.
 
-Set-up, once, for the tests and the measurements:
+The machine must hold the SKY130 kit as `$PDK_ROOT/sky130A`, ngspice, Icarus Verilog (`iverilog`, `vvp`), Yosys, OpenVAF, OpenROAD with OpenROAD-flow-scripts (its `flow` folder as `$FLOW_HOME`), KLayout's Python module `klayout.db` in the interpreter `$PYTHON_EXE`, Magic, Netgen and `signoff`; `.ci/run` checks each and stops at the first one missing. Set-up, once, for the tests and the measurements (numpy, pytest, matplotlib, and the package `pa`, so that `python3 -m pa.trim` runs from any folder):
 
     python3 -m pip install -r requirements.txt
+    python3 -m pip install -e .
 
 The main job, the whole circuit waking up to code 24 at tt with the sequencer in d_cosim, beside a settled run at code 24 (4.4 minutes on two cores, 5.2 CPU-minutes; VCASC settles to 10 mV 2.80 us after EN):
 
     make wakeup
+
+Its last line is the verdict against the wake-up rows of the specification, `main job PASS` or `main job FAIL` (exit 1): VCASC within 10 mV of the settled run's at most 5 us after EN, and output power over the 20 carrier periods after that point (`pout_woken_dbm`) within 1 dB of the settled run's (`pout_ref_dbm`); `pout_err_db` is the difference of the two. The run's folder is `build/main`.
 
 The sign-off's wake-up to top code at tt is `make wakeup_full` (about 13 CPU-minutes). The tests of the Python measurements, the trim procedure and its command, the model's fit, the plots' readers and the generated DAC netlist:
 
