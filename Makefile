@@ -2,7 +2,7 @@
 CORNERS := tt ss_cold ss_hot ff_hot
 KIT_HEADERS := $(CORNERS:%=build/kit_%.spice)
 
-.PHONY: all test signoff wakeup wakeup_full blocks model plots clean
+.PHONY: all test signoff wakeup wakeup_full blocks model plots tables clean
 
 all: cosim seqnet layout extract model $(KIT_HEADERS)
 
@@ -50,14 +50,18 @@ build/spiceinit/.spiceinit:
 blocks: $(KIT_HEADERS) build/spiceinit/.spiceinit
 	sh benches/blocks/run.sh $(CURDIR)/build/spiceinit build/blocks benches/blocks/*_block.spice
 
-# the datasheet's curves from a whole sign-off run's records; the PNGs in doc/ are made with
-# PLOTS=doc and a LABEL that names the run
-RUN ?= build/signoff/pa
+# the datasheet's curves and the README's and datasheet's tables from a whole sign-off run
+# (RUN holds pa/ and pa_core/); the PNGs in doc/ are made with PLOTS=doc, and both with a LABEL
+# that names the run
+RUN ?= build/signoff
 PLOTS ?= build/plots
 LABEL ?= sign-off run in $(RUN)
 plots:
 	mkdir -p $(PLOTS)
-	python3 doc/plots.py $(RUN) --label "$(LABEL)" --out $(PLOTS)
+	python3 doc/plots.py $(RUN)/pa --label "$(LABEL)" --out $(PLOTS)
+
+tables:
+	python3 doc/tables.py $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build

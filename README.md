@@ -20,7 +20,7 @@ The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.62 V
 
 ## Results
 
-All figures are from `signoff run signoff/pa.toml` in the last whole run of `.ci/run` on a clean clone (commit e487c3a), simulated in ngspice with the kit's models at the four corners of `signoff/pa.limits.toml`: tt (1.8 V, VDDH 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C), ss_hot (1.62 V, 3.0 V, 85 C) and ff_hot (1.98 V, 3.6 V, 85 C). Every bench runs the extracted pa_core: Magic's capacitance-only extraction of the drawn core, with the parallel fingers of each device merged into devices of at most 10 fingers (`layout/fingers.py`, `make extract`). The other blocks are not drawn and run as schematics, which is why the table marks the rows that only they decide (DAC step, phase margin, start-up, idle current) as met on the schematic. Each run leaves the whole table in `build/signoff/pa/spec/table.md`.
+All figures are from `signoff run signoff/pa.toml` in the last whole run of `.ci/run` on a clean clone (commit e487c3a), simulated in ngspice with the kit's models at the four corners of `signoff/pa.limits.toml`: tt (1.8 V, VDDH 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C), ss_hot (1.62 V, 3.0 V, 85 C) and ff_hot (1.98 V, 3.6 V, 85 C). Every bench runs the extracted pa_core: Magic's capacitance-only extraction of the drawn core, with the parallel fingers of each device merged into devices of at most 10 fingers (`layout/fingers.py`, `make extract`). The other blocks are not drawn and run as schematics, which is why the rows that only they decide (DAC step, phase margin, start-up, idle current) are met on the schematic. Each run leaves the whole table in `build/signoff/pa/spec/table.md`, and its figures in `build/signoff/pa/spec/values.csv`, from which `make tables` writes this table and the datasheet's electrical characteristics (see Running); the two below still predate it and are written by hand from that run.
 
 | figure | row | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The trim of a part from a tester's readings (output power at code 45, 1.8 V and 
 
     python3 -m pa.trim READINGS
 
-The datasheet is `doc/datasheet.md`. Its curves are drawn by `doc/plots.py` from a whole sign-off run's records (`make plots RUN=build/signoff/pa PLOTS=doc LABEL="..."`; `.ci/run` draws them into `build/plots`). matplotlib, the plotting package, comes with `requirements.txt`.
+The datasheet is `doc/datasheet.md`. Its curves are drawn by `doc/plots.py` from a whole sign-off run's records (`make plots RUN=build/signoff PLOTS=doc LABEL="..."`; `.ci/run` draws them into `build/plots`). matplotlib, the plotting package, comes with `requirements.txt`. The results table above and the datasheet's electrical characteristics are written by `doc/tables.py` from the same run's `spec/values.csv` files (`make tables RUN=build/signoff LABEL="..."`), each between marker comments that name the run; the generator lists each row once, and fails without writing on a missing file, a missing value or a garbled one. Rows of `signoff/pa.toml` without a limit put the printed figures that the tables show (trim code, drain at turn-on, driver power at every corner, H3, VCASC at codes 0 and 63, VDDH current without VDD) into values.csv.
 
 `make model` compiles the Verilog-A model of output power against the cascode gate voltage (`model/pa_cascode.va`) with OpenVAF into `build/pa_cascode.osdi`; `make all` includes it.
 
