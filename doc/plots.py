@@ -3,8 +3,9 @@
 Writes doc/power_code.png, doc/wakeup.png and doc/waveforms.png. Every curve comes from
 the records that `signoff run signoff/pa.toml` leaves in its run folder (each bench's
 printed figures in command.log, and the wake-up bench's wakeup.txt), except the model
-lines, which come from doc/records/model_codes.txt (`make model-record`). The PNGs are
-generated files: rerun this script after a whole run, naming that run in --label.
+lines, which come from doc/records/model_codes.txt (`make model-record`) and which the
+power plot's own title names. The PNGs are generated files: rerun this script after a whole
+run, naming that run, and only the run, in --label.
 
     python3 doc/plots.py build/signoff/pa --label "whole run of .ci/run, commit 0123abc"
 """
@@ -29,8 +30,13 @@ WAKE_VECTORS = ["time", "v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)"
 # output envelope: fundamental power over windows of this many carrier periods
 ENVELOPE_PERIODS = 4
 WAVEFORM_PERIODS = 3
-FIGURE_SIZE = (7.0, 4.2)
-DPI = 90
+# 1200 x 700 pixels, with type to match at the datasheet's width
+FIGURE_SIZE = (12.0, 7.0)
+DPI = 100
+STYLE = {"font.size": 14, "axes.titlesize": 14, "axes.labelsize": 14, "xtick.labelsize": 13,
+         "ytick.labelsize": 13, "legend.fontsize": 12, "figure.titlesize": 15, "lines.linewidth": 1.8,
+         "lines.markersize": 7}
+plt.rcParams.update(STYLE)
 
 
 class RecordError(RuntimeError):
@@ -79,8 +85,8 @@ def power_code(run, model_record, label, path):
     for corner in CORNERS:
         colour = COLOURS[corner]
         rows = model[corner]
-        power_axis.plot(rows[:, 0], rows[:, 2], color=colour, linewidth=1, label=f"{corner} model")
-        efficiency_axis.plot(rows[:, 0], rows[:, 3], color=colour, linewidth=1)
+        power_axis.plot(rows[:, 0], rows[:, 2], color=colour, label=f"{corner} model")
+        efficiency_axis.plot(rows[:, 0], rows[:, 3], color=colour)
         figures = measure.read_figures(bench_folder(run, "model", corner) / "command.log", ["trim"])
         trims.add(int(figures["trim"]))
         codes = sorted(int(found.group(1)) for name in figures
@@ -88,19 +94,19 @@ def power_code(run, model_record, label, path):
         if not codes:
             raise RecordError(f"model bench at {corner} printed no transistor powers")
         power_axis.plot(codes, [figures[f"pout_code{code}_dbm"] for code in codes], "o", color=colour,
-                        markersize=4, label=f"{corner} transistors")
-        efficiency_axis.plot(codes, [figures[f"de_code{code}_pct"] for code in codes], "o", color=colour,
-                             markersize=4)
+                        label=f"{corner} transistors")
+        efficiency_axis.plot(codes, [figures[f"de_code{code}_pct"] for code in codes], "o", color=colour)
     power_axis.set_xlabel("code")
     power_axis.set_ylabel("output power (dBm)")
     efficiency_axis.set_xlabel("code")
     efficiency_axis.set_ylabel("drain efficiency (%)")
-    power_axis.legend(fontsize=6, ncol=2)
+    power_axis.legend(ncol=2)
     for axis in (power_axis, efficiency_axis):
-        axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"Output power and drain efficiency against code at trim {', '.join(map(str, sorted(trims)))}: model bench, extracted pa_core\n{label}",
-                    fontsize=8)
-    save(figure, path)
+        axis.grid(True, linewidth=0.4)
+    title = (f"Output power and drain efficiency against code at trim {', '.join(map(str, sorted(trims)))}\n"
+             f"points: model bench, whole circuit on the extracted pa_core; lines: Verilog-A model, {model_record.name}\n"
+             f"{label}")
+    return save(figure, title, path)
 
 
 def envelope(time, out, gate):
@@ -124,17 +130,17 @@ def wakeup(run, label, path):
         record = wake_record(run, corner)
         time = record["time"]
         ends, powers, gates = envelope(time, record["v(out)"], record["v(xpa.vcasc)"])
-        gate_axis.plot(ends * 1e6, gates, color=COLOURS[corner], linewidth=1, label=corner)
-        power_axis.plot(ends * 1e6, powers, color=COLOURS[corner], linewidth=1)
+        gate_axis.plot(ends * 1e6, gates, color=COLOURS[corner], label=corner)
+        power_axis.plot(ends * 1e6, powers, color=COLOURS[corner])
     gate_axis.set_ylabel(f"VCASC (V, mean of\n{ENVELOPE_PERIODS} periods)")
     power_axis.set_ylabel(f"output power (dBm,\n{ENVELOPE_PERIODS} periods)")
     power_axis.set_xlabel("time (us); EN rises at 0.1 us")
     power_axis.set_ylim(-30, 20)
-    gate_axis.legend(fontsize=7)
+    gate_axis.legend()
     for axis in (gate_axis, power_axis):
-        axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"Wake-up to code 63, trim 15: wakeup bench, extracted pa_core\n{label}", fontsize=8)
-    save(figure, path)
+        axis.grid(True, linewidth=0.4)
+    return save(figure, f"Wake-up to code 63, trim 15: wakeup bench, whole circuit on the extracted pa_core\n{label}",
+                path)
 
 
 def waveforms(run, label, path):
@@ -144,26 +150,27 @@ def waveforms(run, label, path):
         time = record["time"]
         shown = time >= time[-1] - WAVEFORM_PERIODS / sim.CARRIER_HZ
         shown_ns = (time[shown] - time[shown][0]) * 1e9
-        axis.plot(shown_ns, record["v(drain)"][shown], color="tab:red", linewidth=1, label="cascode drain")
-        axis.plot(shown_ns, record["v(xpa.xcore.mid)"][shown], color="tab:blue", linewidth=1,
-                  label="switch drain")
+        axis.plot(shown_ns, record["v(drain)"][shown], color="tab:red", label="cascode drain")
+        axis.plot(shown_ns, record["v(xpa.xcore.mid)"][shown], color="tab:blue", label="switch drain")
         axis.plot(shown_ns, record["v(drain)"][shown] - record["v(xpa.vcasc)"][shown], color="tab:gray",
-                  linewidth=0.8, linestyle="--", label="cascode drain-gate")
-        axis.set_title(corner, fontsize=8)
+                  linestyle="--", label="cascode drain-gate")
+        axis.set_title(corner)
         axis.set_xlabel("time (ns)")
-        axis.grid(True, linewidth=0.3)
+        axis.grid(True, linewidth=0.4)
     axes[0].set_ylabel("voltage (V)")
-    axes[0].legend(fontsize=6, loc="center right")
-    figure.suptitle(f"Drain and switch at code 63, trim 15, end of the wake-up: wakeup bench, extracted pa_core\n"
-                    f"{label}", fontsize=8)
-    save(figure, path)
+    axes[0].legend(loc="center right")
+    return save(figure, "Drain and switch at code 63, trim 15, end of the wake-up: wakeup bench, whole circuit on "
+                f"the extracted pa_core\n{label}", path)
 
 
-def save(figure, path):
+def save(figure, title, path):
+    """Title the figure, write it at FIGURE_SIZE and DPI, and return the title."""
+    figure.suptitle(title)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     print(f"wrote {path}")
+    return title
 
 
 def main(argv=None):

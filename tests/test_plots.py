@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 
+import matplotlib.image
 import numpy as np
 import pytest
 
@@ -49,3 +50,47 @@ def test_envelope_of_a_known_carrier():
     assert gates == pytest.approx(1.2, abs=1e-3)
     # half the amplitude is 6 dB less
     assert plots.envelope(time, out / 2, gate)[1] == pytest.approx(10.0 - 6.02, abs=0.01)
+
+
+def synthetic_run(folder):
+    """A run folder with the model bench's figures and a short wake-up record at each corner."""
+    period = 1 / sim.CARRIER_HZ
+    time = np.arange(200 * 64 + 1) * period / 64
+    phase = 2 * np.pi * sim.CARRIER_HZ * time
+    ramp = np.minimum(time / time[-1] * 2, 1.0)
+    for corner in plots.CORNERS:
+        model = folder / "spec" / "model" / corner
+        model.mkdir(parents=True)
+        model.joinpath("command.log").write_text(
+            "trim = 11\n" + "".join(f"pout_code{code}_dbm = {code / 4:.2f}\nde_code{code}_pct = {code:.1f}\n"
+                                    for code in (12, 36, 63)))
+        wake = folder / "spec" / "wakeup" / corner
+        wake.mkdir(parents=True)
+        columns = np.column_stack([time, ramp * np.sin(phase), 0.6 + ramp, 1.8 + 3 * ramp * np.sin(phase),
+                                   0.4 + 0.3 * np.sin(phase)])
+        np.savetxt(wake / "wakeup.txt", columns, header=" ".join(plots.WAKE_VECTORS), comments="")
+
+
+def test_plots_are_readable_and_their_titles_true(tmp_path):
+    run = tmp_path / "run"
+    synthetic_run(run)
+    record = tmp_path / "model_codes.txt"
+    record.write_text(model_text(plots.CORNERS))
+    out = tmp_path / "plots"
+    out.mkdir()
+    assert plots.main([str(run), "--label", "test run", "--model-record", str(record), "--out", str(out)]) == 0
+    for name in ["power_code", "wakeup", "waveforms"]:
+        height, width = matplotlib.image.imread(out / f"{name}.png").shape[:2]
+        assert width >= 1200 and height >= 700
+    power = plots.power_code(run, record, "test run", out / "power_code.png")
+    assert "lines: Verilog-A model, model_codes.txt" in power and power.endswith("\ntest run")
+    for title in (plots.wakeup(run, "test run", out / "wakeup.png"),
+                  plots.waveforms(run, "test run", out / "waveforms.png")):
+        assert "model" not in title and title.endswith("\ntest run")
+
+
+def test_plots_of_a_run_without_records_fail(tmp_path):
+    record = tmp_path / "model_codes.txt"
+    record.write_text(model_text(plots.CORNERS))
+    assert plots.main([str(tmp_path), "--label", "test run", "--model-record", str(record), "--out",
+                       str(tmp_path)]) == 1
