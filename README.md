@@ -63,7 +63,7 @@ The main job, the whole circuit waking up to code 24 at tt with the sequencer in
 
 Its last line is the verdict against the wake-up rows of the specification, `main job PASS` or `main job FAIL` (exit 1): VCASC within 10 mV of the settled run's at most 5 us after EN, and output power over the 20 carrier periods after that point (`pout_woken_dbm`) within 1 dB of the settled run's (`pout_ref_dbm`); `pout_err_db` is the difference of the two. The run's folder is `build/main`.
 
-The sign-off's wake-up to top code at tt is `make wakeup_full` (about 13 CPU-minutes). The tests of the Python measurements, the trim procedure and its command, the model's fit, the plots' readers and the generated DAC netlist:
+The sign-off's wake-up to top code at tt is `make wakeup_full` (about 13 CPU-minutes). The tests of the Python measurements, the benches' figure code on records with known answers, the reader of printed figures, the trim procedure and its command from any folder, the model's fit, the main job's verdict, the plots, the tables' generator and the generated DAC netlist:
 
     make test
 
