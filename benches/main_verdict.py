@@ -42,7 +42,7 @@ def verdict(figures, ceilings):
         raise measure.MeasureError(f"pout_err_db {error:g} is not |pout_woken_dbm - pout_ref_dbm| "
                                    f"({woken:g} and {settled:g} dBm)")
     passed = settle <= ceilings["settle_us"] and error <= ceilings["pout_err_db"]
-    line = (f"main job {'PASS' if passed else 'FAIL'}: VCASC within 10 mV {settle:.3g} us after EN "
+    line = (f"main job {'PASS' if passed else 'FAIL'}: VCASC within 10 mV {settle:.2f} us after EN "
             f"(at most {ceilings['settle_us']:g} us); output power over the 20 periods after settling "
             f"{woken:.2f} dBm against {settled:.2f} dBm settled, {error:.3g} dB apart "
             f"(at most {ceilings['pout_err_db']:g} dB)")

@@ -30,7 +30,7 @@ def test_verdict_against_the_rows(tmp_path, capsys, settle, woken, code, word):
     assert main_verdict.main([str(write(tmp_path, settle, woken))]) == code
     printed = capsys.readouterr().out.splitlines()
     assert len(printed) == 1
-    assert printed[0].startswith(f"main job {word}: VCASC within 10 mV {settle:.3g} us after EN (at most 5 us)")
+    assert printed[0].startswith(f"main job {word}: VCASC within 10 mV {settle:.2f} us after EN (at most 5 us)")
     assert f"{woken:.2f} dBm against 9.20 dBm settled, {abs(woken - 9.2):.3g} dB apart (at most 1 dB)" in printed[0]
 
 
