@@ -12,7 +12,7 @@ SETTLED_V = 0.002
 # CARRIER RUN
 SETTLE_S = 80e-9
 PERIODS = 20
-PROBES = ["v(xcore.mid)", "v(drain)", "v(vcasc)", "v(out)"]
+PROBES = ["v(xcore.mid)", "v(drain)", "v(vcasc)", "v(out)", "v(vss)"]
 
 
 def control_deck(corner, parts):
@@ -54,15 +54,12 @@ def carrier_deck(corner, parts, vcasc):
                          f"core bench: carrier on at VCASC {vcasc:.4f} V")
 
 
-def main():
-    corner = sim.Corner()
-    parts = sim.cells(corner.netlist)
-
+def figures(corner, parts):
+    """Top-code figures of the core at the VCASC that the DAC and buffer settle to."""
     control = sim.run(corner.folder, "control", control_deck(corner, parts), ["time", "v(vcasc)"])
     final = settled_gate(control)
     record = sim.run(corner.folder, "carrier", carrier_deck(corner, parts, final), ["time"] + PROBES)
-    for name, value in figures(record, final).items():
-        print(f"{name} = {value:.6g}")
+    return carrier_figures(record, final)
 
 
 def settled_gate(control):
@@ -76,18 +73,26 @@ def settled_gate(control):
     return final
 
 
-def figures(record, vcasc):
-    """Switch and drain peaks and output power over the carrier run's last periods, at `vcasc`."""
+def carrier_figures(record, vcasc):
+    """Switch, drain and drain-gate peaks and output power over the carrier run's last periods, at `vcasc`."""
     time = record["time"]
     end = time[-1]
     window = end - PERIODS / sim.CARRIER_HZ
     power = measure.harmonic_power(time, record["v(out)"], 50.0, sim.CARRIER_HZ, end, PERIODS)
     return {
-        "vds_switch_max_v": measure.peak(time, record["v(xcore.mid)"], window, end),
+        "vds_switch_max_v": measure.peak(time, record["v(xcore.mid)"] - record["v(vss)"], window, end),
         "vcasc_v": vcasc,
         "vd_peak_v": measure.peak(time, record["v(drain)"], window, end),
+        "vdg_peak_v": measure.peak(time, record["v(drain)"] - record["v(vcasc)"], window, end),
         "pout_dbm": measure.dbm(power),
     }
+
+
+def main():
+    corner = sim.Corner()
+    for name, value in figures(corner, sim.cells(corner.netlist)).items():
+        print(f"{name} = {value:.6g}")
+
 
 if __name__ == "__main__":
     try:

@@ -118,37 +118,38 @@ def configuration(path):
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"can't read {path}: {error}") from error
-    corners = [corner["name"] for corner in data.get("corner", [])]
-    specs = list(data.get("spec", []))
+    corners, specs = [], []
     included = data.get("include", [])
     for child in [included] if isinstance(included, str) else included:
         more_corners, more_specs = configuration(child)
         corners += more_corners
         specs += more_specs
-    return corners, specs
+    # the included specification's rows first
+    return corners + [corner["name"] for corner in data.get("corner", [])], specs + list(data.get("spec", []))
 
 
 def limit_text(specs):
     """The limits of a figure's rows in words: 'at least 12; at most 14.5, stretch'.
 
-    A floor and a ceiling at the same corners and weight read '12 to 14.5'; a bound at some
-    corners that a row holds at every corner is left out.
+    A lone floor and a lone ceiling at the same corners and weight read '12 to 14.5'; a bound
+    at some corners that a row holds at every corner is left out.
     """
-    bounds = {}
+    groups = {}
     for spec in specs:
-        key = (tuple(spec.get("corners", ())), bool(spec.get("stretch")))
+        group = groups.setdefault((tuple(spec.get("corners", ())), bool(spec.get("stretch"))), {"min": [], "max": []})
         for side in ("min", "max"):
-            if spec.get(side) is not None:
-                bounds.setdefault(key, {})[side] = spec[side]
+            if spec.get(side) is not None and spec[side] not in group[side]:
+                group[side].append(spec[side])
     shown = []
-    for (corners, stretch), bound in bounds.items():
-        if corners and bounds.get(((), stretch)) == bound:
+    for (corners, stretch), group in groups.items():
+        if corners and groups.get(((), stretch)) == group:
             continue
-        if len(bound) == 2:
-            words = f"{bound['min']:g} to {bound['max']:g}"
+        if len(group["min"]) == 1 and len(group["max"]) == 1:
+            words = [f"{group['min'][0]:g} to {group['max'][0]:g}"]
         else:
-            words = f"at least {bound['min']:g}" if "min" in bound else f"at most {bound['max']:g}"
-        shown.append(words + "".join(f", {corner}" for corner in corners) + (", stretch" if stretch else ""))
+            words = [f"at least {low:g}" for low in group["min"]] + [f"at most {high:g}" for high in group["max"]]
+        suffix = "".join(f", {corner}" for corner in corners) + (", stretch" if stretch else "")
+        shown += [word + suffix for word in words]
     return "; ".join(shown) or "printed"
 
 

@@ -150,7 +150,9 @@ def wake_records(tail_periods=60):
     amplitude = np.where(time < STEP, 0.2, np.where(time < STEP + 30 * PERIOD, 1.0, 1.2))
     vcasc = np.where(time < STEP, 0.6, 1.2)
     wake = {"time": time, "v(out)": amplitude * np.sin(phase), "v(xpa.vcasc)": vcasc,
-            "v(drain)": 1.8 + 3.0 * np.sin(phase), "v(xpa.xcore.mid)": 0.5 + 0.3 * np.sin(phase)}
+            "v(drain)": 1.8 + 3.0 * np.sin(phase), "v(xpa.xcore.mid)": 0.5 + 0.3 * np.sin(phase),
+            # the die's ground bounces behind the package
+            "v(vss)": -0.1 * np.sin(phase)}
     ref_time = carrier_time(30)
     reference = {"time": ref_time, "v(out)": 1.1 * np.sin(OMEGA * ref_time),
                  "v(xpa.vcasc)": 1.2 + 0.005 * np.sin(OMEGA * ref_time)}
@@ -168,7 +170,7 @@ def test_wakeup_figures_known_answers():
     assert figures["pout_err_db"] == pytest.approx(20 * math.log10(1.1), abs=1e-3)
     assert figures["pout_err_db"] == pytest.approx(abs(figures["pout_woken_dbm"] - figures["pout_ref_dbm"]))
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(14.4), abs=1e-3)
-    assert figures["vds_switch_max_v"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["vds_switch_max_v"] == pytest.approx(0.9, abs=1e-3)
     # drain less gate: 4.8 - 0.6 V before the step
     assert figures["vdg_cascode_max_v"] == pytest.approx(4.2, abs=1e-3)
     assert figures["vcasc_final_v"] == pytest.approx(1.2, abs=1e-5)
@@ -267,10 +269,11 @@ def test_core_figures_and_settled_gate():
     early = np.where(time < 10 * PERIOD, 1.0, 0.0)
     mid = 0.4 + 0.3 * np.sin(phase) + 0.5 * early
     record = {"time": time, "v(xcore.mid)": mid, "v(drain)": 1.8 + 4.0 * np.sin(phase) + early,
-              "v(out)": 2.0 * np.sin(phase), "v(vcasc)": np.full_like(time, 1.6)}
-    figures = core.figures(record, 1.62)
-    assert figures == {"vds_switch_max_v": pytest.approx(0.7, abs=1e-3), "vcasc_v": 1.62,
-                       "vd_peak_v": pytest.approx(5.8, abs=1e-3), "pout_dbm": pytest.approx(16.0206, abs=1e-3)}
+              "v(out)": 2.0 * np.sin(phase), "v(vcasc)": 1.6 - 0.2 * np.sin(phase), "v(vss)": 0.1 * np.sin(phase)}
+    figures = core.carrier_figures(record, 1.62)
+    assert figures == {"vds_switch_max_v": pytest.approx(0.6, abs=1e-3), "vcasc_v": 1.62,
+                       "vd_peak_v": pytest.approx(5.8, abs=1e-3), "vdg_peak_v": pytest.approx(4.4, abs=1e-3),
+                       "pout_dbm": pytest.approx(16.0206, abs=1e-3)}
     slow = np.linspace(0, core.CONTROL_S, 8001)
     assert core.settled_gate({"time": slow, "v(vcasc)": 1.6 + 0 * slow}) == pytest.approx(1.6)
     with pytest.raises(measure.MeasureError, match="not settled"):

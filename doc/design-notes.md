@@ -340,3 +340,46 @@ Each `[[fault]]` in `signoff/` is a patch in `tests/faults/` that sign-off appli
 | floating_decoupling (pa_core.toml) | the driver decoupling's metal 4 bridge misses the lower unit | lvs | mismatch | match |
 
 The crossed DAC bits are the circuit fault that moves the model bench's figures. With the patch, the model bench at tt (`signoff sim signoff/pa.toml model --corner tt` on a patched copy) printed v_fs_v 0.918 V against 1.026 V, line_err_max_mv 136 against 0.066, VCASC at code 12 0.968 V against 0.838 V and the transistors' power there -1.78 dBm against -14.35 dBm. Its err_max_db stayed within the row (0.417 dB against 0.262 dB), since the model is refitted and judged at each run's own VCASC, so the fault is aimed at the dac bench instead.
+
+## DRAIN pad
+
+The DRAIN pin leaves through the kit's analog pad without supply diodes, `sky130_ef_io__analog_noesd_pad`, which the kit netlists as one metal 5 resistor from P_PAD to P_CORE with no capacitance.
+
+- **The pad carries 0.47 pF, not the 100 fF held so far.** `python3 layout/pad_capacitance.py` reads the pad's .mag files and their subcells, traces the P_CORE and P_PAD net through the metals and vias, and applies Magic's nominal figures from the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (defaultareacap, defaultperimeter, defaultoverlap, defaultsideoverlap, defaultsidewall). Every other net of the frame (supply and ground buses, guard rings, wells) is AC ground. It gives 467 fF: 104 fF to substrate and 363 fF to the frame's metal. Most of it is the 19 um wide metal 3 feed from P_CORE up to the pad, which runs under the frame's metal 4 buses: 2495 um2 of overlap (210 fF) and 713 um of bus edges over it (50 fF), with 52 fF of area and 22 fF of fringe to substrate and 54 fF to the guard rings beneath it. The pad's own metal 5 (3350 um2) adds only 21 fF. Magic's own extraction of the flattened pad (ext2spice with cthresh 0, a scratch run) gives 457 fF from P_CORE and P_PAD to the other nets, 150 fF of it to VDDIO, 110 fF to VSSA and 66 fF to VSSIO, within 2% of the script. The route from the core's DRAIN to P_CORE is not included.
+
+## Metal over the tap bars
+
+- **The two tap bars inside the ring were local interconnect only.** The bar between switch and cascode and the bar above the cascode are 121.5 um long and 0.5 um wide, with licons along them but no metal, because the switch's MID stripes crossed the middle bar on metal 1 and 2. That is 3.1 kohm end to end in li1 (12.8 ohm a square), and about 260 ohm from substrate current collected evenly along a bar to its two ends, so the cascode's body reached VSS through about 130 ohm. Fix (`layout/pa_core.py`): both bars now carry metal 1 from side to side, joined to the ring's metal 1 sides, with an mcon over each of the 333 licons of a bar. The switch's MID stripes stop their metal 1 0.3 um short of the middle bar, pass their current to the metal 2 cover through two via 1 cuts at the top of the stub, and cross the bar on metal 2 widened to 1.0 um (0.65 mA at the estimated 0.65 mA/um, for 0.58 mA a stripe), which starts above the gate bar's contacts. The body path is now 1.3 ohm for the switch and 2.7 ohm for the cascode (`python3 layout/resistance.py`, below).
+- **Coupling.** Magic's extraction (`make extract`) before and after: DRAIN to VSS 78.3 to 83.9 fF (the top bar's metal 1 faces the drain band's metal 1 across 0.5 um), to MID 170.9 to 170.8 fF and to VCASC 75.3 to 74.1 fF, 324.6 to 328.9 fF in all; MID to VSS 246.2 to 258.1 fF (the middle bar under the widened metal 2 and beside the MID strap), to GATE 63.9 to 67.3 fF, to VCASC 104.5 to 104.7 fF, 585.6 to 601.0 fF in all. `signoff run signoff/pa_core.toml` ends SIGNOFF PASS: DRC, LVS, the planted floating decoupling fault, and the core bench's switch drain-source peak at 1.137, 1.150, 1.010 and 1.119 V at tt, ss_cold, ss_hot and ff_hot (1.14, 1.15, 1.01 and 1.12 V before).
+
+## Contact and strap resistance
+
+Magic extracts capacitance only, so the benches see no resistance in the stack's contacts and straps. `python3 layout/resistance.py` draws pa_core as `layout/pa_core.py` does, counts the cuts in each source-drain region, via stack and tap bar, and takes the nominal figures of the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`: the `contact` entries ndc,nsc (185 ohm a licon on the switch's n diffusion), mvndc (185 ohm on the cascode's), pdc,psc (585 ohm on a p tap), mcon (9.3 ohm), m2c (via 1, 4.5 ohm), m3c and via3 (3.41 ohm), and the `resist` entries allli (12.8 ohm a square), allm1 and allm2 (0.125) and allm3 and allm4 (0.047). A region's stripe collects its current evenly and carries it to its strap; a terminal's regions share the fingers' current, the inner ones two fingers each.
+
+| terminal | contacts | stripes and straps | lumped (ohm) |
+|---|---|---|---|
+| switch source, to VSS (87 regions of 12 licons and 12 mcons) | 0.187 | 0.006 | 0.193 |
+| switch drain, to MID (86 regions) | 0.188 | 0.007 | 0.196 |
+| cascode source, to MID (57 regions of 34 licons and 34 mcons) | 0.101 | 0.011 | 0.112 |
+| cascode drain, to DRAIN (56 regions, two via stacks each, metal 4 risers, drain band to its centre) | 0.102 | 0.074 | 0.176 |
+| switch body: middle bar and the bottom strip under the VSS strap | | | 1.30 |
+| cascode body: middle and top bars | | | 2.74 |
+
+The licons dominate: 185 ohm each, 12 to a switch region. `make resistance` runs top code at ss_hot, trim 11, with the trim bench's deck (`pa.sim.top_deck`) on the extracted, merged core, without and with these six values as lumped resistors at the switch's and cascode's terminals (`layout/resistance.py --split`): 13.51 dBm and 56.5% without, 13.22 dBm and 54.6% with, so the contacts and straps cost 0.29 dB and 1.9 points (`doc/records/resistance.txt`). Each licon more a switch region (13 in place of 12) would take about 0.015 ohm from each switch terminal; the region's height holds no more at the 0.36 um pitch.
+
+## Schematic against the extracted core
+
+- **The schematic pa_core peaked 1.7 V above the extracted one.** With the shipped network, the core bench's decks at top code gave 15.47 dBm, a 6.75 V drain-gate peak and an 8.61 V drain peak at tt on `spice/pa_core.spice`, against 15.69 dBm, 5.03 V and 6.89 V on the extracted core (scratch runs of `benches/core.py`'s carrier deck at the bench's VCASC of 1.815 V), and `make blocks` printed a 6.27 V drain-gate peak and passed. The network is tuned on the extracted core, and the schematic lacked two things the drawing has: the wiring (329 fF on DRAIN, 601 fF on MID, 272 fF on GATE in Magic's extraction) and the drawn junctions, whose 0.5 um source-drain regions give the cascode 1.7 times the drain area of the kit's default for its nf (350 against 203 um2). The extraction's wiring alone brought the schematic to 15.74 dBm and 5.34 V at tt and 15.88 dBm and 5.88 V at ff_hot, still 0.31 and 0.21 V above the extracted core.
+- **LVS refuses the wire loads in the schematic.** A capacitor line in `spice/pa_core.spice` fails the LVS of `signoff/pa_core.toml` ("the schematic holds ideal elements, which can't be drawn"), and so does a subcircuit of capacitors instanced in it. Wire loads at the pa_core instance in `pa_top` would not serve either: `signoff/pa.toml` simulates pa_top with the extracted pa_core, which carries this wiring already, so every row would count it twice, and the loads on MID and GATE, inside pa_core, cannot be reached from pa_top.
+- **Fix.** `spice/pa_core.spice` now carries the drawn fingers and junctions (switch 172 fingers, ad 200 and as 202 um2; each cascode half 56 fingers, ad 175 and as 178 um2), and stays LVS-matched. The extraction's wiring is its own subcircuit, `pa_core_wires` in `spice/pa_core_wires.spice`, written from Magic's netlist by `layout/wire_loads.py` at every `make extract`: one capacitor for each pair of nets, with ports for pa_core's six pins and its inner nets DRVB, GATE and MID. A deck that simulates the schematic pa_core on its own places it beside the core and joins the inner nets by their hierarchical names (`XWIRES ... XCORE.DRVB XCORE.GATE XCORE.MID pa_core_wires`): the core block bench and the package and VDD-fall records do. The sign-off swaps pa_core itself for its extraction, so its runs see the wiring once. `signoff sim ... --schematic` runs the LVS schematic without them (core bench at tt: 15.55 dBm, 6.31 V drain-gate peak).
+- **Agreement.** `make schematic-core` runs the core bench's decks (VCASC settled at top code from the DAC and buffer, then the carrier into the shipped network) on both netlists at tt and ff_hot (`doc/records/schematic_core.txt`):
+
+| corner | view | pout (dBm) | drain-gate peak (V) | drain peak (V) | switch drain-source peak (V) |
+|---|---|---|---|---|---|
+| tt | extracted | 15.685 | 5.031 | 6.886 | 1.137 |
+| tt | schematic with wire loads | 15.677 | 5.013 | 6.869 | 1.131 |
+| ff_hot | extracted | 15.947 | 5.672 | 7.354 | 1.118 |
+| ff_hot | schematic with wire loads | 15.908 | 5.638 | 7.320 | 1.112 |
+
+  The schematic reads 0.008 and 0.040 dB low and 18 and 34 mV low on the drain-gate peak. The core bench's deck has no pad on DRAIN, which is why its ff_hot peak is above the wake-up bench's 5.29 V.
+- **Block benches fail on a missed row.** Each printed figure that the specification or the architecture bounds has a row in `benches/blocks/rows.txt` (pout, efficiency, both stress peaks, driver power and VCASC ripple of the core; the DAC's smallest step, V_T,rep, V_FS at trim 15, replica offset, currents and power-down; the op-amp's phase margin at codes 0, 1 and 63, VCASC at code 63, current, divider current, settling and power-down; the reference's start-up, flatness, current and power-down). `benches/blocks/run.sh` holds the last printed value of each to its row with `benches/blocks/rows.py`, which also fails on a figure not printed or not a number. The code levels of the DAC, V_FS at trim 0, the string and bias currents, V_REF itself, the op-amp's unity-gain frequency and gains are printed without a row, since neither document bounds them (the architecture's 0.8 V low end of V_FS was given up when the string was shortened). On the old schematic the core bench's 6.27 V drain-gate peak now fails `make blocks`.
