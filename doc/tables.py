@@ -19,6 +19,9 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pa import measure  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CONFIGS = {"pa": "signoff/pa.toml", "pa_core": "signoff/pa_core.toml"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -168,11 +171,8 @@ def read_values(path):
     for number, fields in enumerate(lines[1:], 2):
         if len(fields) != len(HEADER):
             raise TableError(f"{path}, line {number}: garbled line {','.join(fields)!r}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = measure.finite(fields[2])
+        if value is None:
             raise TableError(f"{path}, line {number}: garbled value {fields[2]!r} of {fields[0]}")
         key = (fields[0], fields[1])
         if key in values and values[key] != value:

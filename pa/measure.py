@@ -49,6 +49,15 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 FIGURE_VALUE = re.compile(r"^\s*(\S+)((?:\s+[A-Za-z]+=\s*\S+)*)\s*$")
 
 
+def finite(text):
+    """The finite number that `text` spells, or None."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        return None
+    return value if math.isfinite(value) else None
+
+
 def read_figures(path, names=()):
     """{name: value} of the `name = value` lines that a bench printed (command.log, run.log).
 
@@ -67,11 +76,8 @@ def read_figures(path, names=()):
             continue
         name, rest = found.groups()
         parts = FIGURE_VALUE.match(rest)
-        try:
-            value = float(parts.group(1)) if parts else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = finite(parts.group(1)) if parts else None
+        if value is None:
             raise MeasureError(f"{path}, line {number}: garbled figure {line.strip()!r}")
         if name in figures and figures[name] != value:
             raise MeasureError(f"{path}, line {number}: {name} printed as {figures[name]:g} and as {value:g}")
