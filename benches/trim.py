@@ -9,7 +9,7 @@ from pa import measure, sim, trim
 PERIODS = sim.PERIODS
 TOP_CODE = 63
 MIDDLE_TRIM = 8
-VECTORS = ["time", "v(out)", "v(drain)", "i(vch)", "i(vdd)", "i(vddh)", "v(xpa.vcasc)", "v(xpa.xcore.gate)"]
+VECTORS = ["time", "v(out)", "v(drain)", "i(vch)", "i(vdd)", "i(vddh)", "v(xpa.vcasc)", "v(xpa.xcore.gate)", "v(vss)"]
 
 
 def deck(corner, name, code, trim_code, vdd, vddh, temp, tolerance=None):
@@ -39,6 +39,8 @@ def figures(record, vdd, vddh):
     third = measure.harmonic_power(time, record["v(out)"], 50.0, f0, end, PERIODS, order=3)
     driver = vdd * -measure.mean_over(time, record["i(vdd)"], f0, end, PERIODS)
     control = vddh * -measure.mean_over(time, record["i(vddh)"], f0, end, PERIODS)
+    # drain and switch gate on the die's ground, behind the VSS bonds
+    drain_die = record["v(drain)"] - record["v(vss)"]
     return {
         "pout_dbm": measure.dbm(fundamental),
         "de_pct": measure.drain_efficiency(fundamental, drain),
@@ -47,8 +49,11 @@ def figures(record, vdd, vddh):
         "p_vdd_mw": driver * 1e3,
         "p_vddh_mw": control * 1e3,
         "p_ctrl_mw": (driver + control) * 1e3,
-        "vd_peak_v": measure.peak(time, record["v(drain)"], time[0], end),
-        "vd_turnon_v": turn_on_voltage(time, record["v(xpa.xcore.gate)"], record["v(drain)"], vdd / 2,
+        "i_vdd_ma": driver / vdd * 1e3,
+        "i_choke_ma": drain / vdd * 1e3,
+        "i_vddh_ma": control / vddh * 1e3,
+        "vd_peak_v": measure.peak(time, drain_die, time[0], end),
+        "vd_turnon_v": turn_on_voltage(time, record["v(xpa.xcore.gate)"] - record["v(vss)"], drain_die, vdd / 2,
                                        end - PERIODS / f0),
         "vcasc_v": averages["v(xpa.vcasc)"],
     }

@@ -47,14 +47,17 @@ def trim_record(vdd):
     phase = OMEGA * time
     # the gate crosses VDD/2 rising at phase 7 pi / 6, where the drain is 0.75 V below VDD
     gate = vdd / 2 * (1 - np.cos(phase - 2 * math.pi / 3))
+    # the die's ground bounces on its bonds; drain and gate are read against it
+    bounce = 0.2 * np.sin(3 * phase + 1.0)
     return {"time": time,
             "v(out)": 2.0 * np.sin(phase) + 0.4 * np.sin(2 * phase + 0.3) + 0.1 * np.cos(3 * phase),
-            "v(drain)": vdd + 1.5 * np.sin(phase),
+            "v(drain)": vdd + 1.5 * np.sin(phase) + bounce,
+            "v(vss)": bounce,
             "i(vch)": -0.05 + 0.03 * np.sin(phase),
             "i(vdd)": -0.002 + 0.001 * np.cos(phase),
             "i(vddh)": -0.0005 * np.ones_like(time),
             "v(xpa.vcasc)": 1.5 + 0.01 * np.sin(phase),
-            "v(xpa.xcore.gate)": gate}
+            "v(xpa.xcore.gate)": gate + bounce}
 
 
 def test_trim_figures_known_answers():
@@ -69,6 +72,9 @@ def test_trim_figures_known_answers():
     assert figures["p_vdd_mw"] == pytest.approx(1.62 * 2.0, rel=1e-4)
     assert figures["p_vddh_mw"] == pytest.approx(3.0 * 0.5, rel=1e-4)
     assert figures["p_ctrl_mw"] == pytest.approx(1.62 * 2.0 + 3.0 * 0.5, rel=1e-4)
+    assert figures["i_vdd_ma"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["i_choke_ma"] == pytest.approx(50.0, rel=1e-4)
+    assert figures["i_vddh_ma"] == pytest.approx(0.5, rel=1e-4)
     assert figures["vd_peak_v"] == pytest.approx(vdd + 1.5, abs=1e-3)
     assert figures["vd_turnon_v"] == pytest.approx(vdd - 0.75, abs=2e-3)
     assert figures["vcasc_v"] == pytest.approx(1.5, abs=1e-5)
@@ -80,7 +86,8 @@ def test_trim_report_names_order_and_values():
     untrimmed = dict(final, pout_dbm=14.2)
     lines = trim_bench.report(final, untrimmed, 11, 0.45)
     assert [line.split(" = ")[0] for line in lines] == [
-        "pout_dbm", "de_pct", "h2_dbc", "h3_dbc", "p_vdd_mw", "p_vddh_mw", "p_ctrl_mw", "vd_peak_v",
+        "pout_dbm", "de_pct", "h2_dbc", "h3_dbc", "p_vdd_mw", "p_vddh_mw", "p_ctrl_mw", "i_vdd_ma",
+        "i_choke_ma", "i_vddh_ma", "vd_peak_v",
         "vd_turnon_v", "vcasc_v", "pout_untrimmed_dbm", "trim_code", "trim_step_db"]
     printed = parsed(lines)
     assert printed["pout_dbm"] == pytest.approx(final["pout_dbm"], abs=1e-4)
