@@ -23,7 +23,7 @@ First review
      - Code 0 sat 0.2 V above turn-on and the replica's grounded body added 0.08 V; code 1 came 14 to 26 dB below top code, against 30 dB.
      - high
      - No fixed offset. Two replicas in isolated p-wells with the body on the source. The string hangs on replica 1, and the buffer's divider returns to replica 2.
-     - sweep: range_db 37.4 dB at trim 15; dac: code0_above_replica_mv
+     - sweep: range_db (37.4 dB at trim 15 on the first circuit); dac: code0_above_replica_mv
      - fixed
    * - R2
      - A PTAT full scale lifted the switch drain above 2.0 V at ff_hot, trim 15.
@@ -58,14 +58,14 @@ First review
    * - O2
      - The output stage mixed infinite-choke and finite-choke sets. At 50 ohm no shunt capacitance could be tuned.
      - high
-     - One finite-choke set at 100 ohm through an L-match with Q 1.0. Shunt capacitance is the drain plus a MIM trim. The model's ratio of peak drain current to output current is fitted at each corner (2.14 to 2.20 in place of 1.537).
+     - One finite-choke set, at first 100 ohm through an L-match with Q 1.0, now about 53 ohm through the board's filter (output port below). Shunt capacitance is the drain, the DRAIN pad and a MIM trim. The model's ratio of peak drain current to output current is fitted at each corner in place of 1.537.
      - trim: pout_dbm, de_pct; model: ratio, err_max_db
      - fixed
    * - O3
      - The replica was placed in two blocks.
      - medium
      - Both replicas in pa_dac, common-centroid (B A B B A B B A B B A B).
-     - pa_core's layout, not drawn yet
+     - LVS of the drawn pa_core (signoff/pa_core.toml)
      - fixed in the schematic
    * - B1
      - Driver power above budget.
@@ -114,7 +114,7 @@ Second review
    * - 2
      - The wake-up record ended at 4.04 us and took its own end as the final value, so a slow gate passed.
      - high
-     - A separate run, started settled at code 63 and trim 15 with the carrier on, gives the final VCASC and power. The record runs 5.2 us past EN.
+     - A separate run, started settled at code 63 and trim 15 with the carrier on, gives the final VCASC and power. The record runs 5 us and 22 carrier periods past EN.
      - wakeup: settle_us, pout_err_db
      - fixed
    * - 3
@@ -132,7 +132,7 @@ Second review
    * - 5
      - The q = 1.412 set peaks near 3.65 VDD and breaks the drain-gate limit at ff_hot mid-ramp.
      - high
-     - A set with a 3.1 VDD peak (K_L = 1.0 at 100 ohm, 0.3 pF trim). The drain-gate voltage is 4.55 V at most over VCASC 0.9 to 2.1 V at ff_hot.
+     - A set with a 3.1 VDD peak (K_L = 1.0 at 100 ohm, 0.3 pF trim) gave 4.55 V at most over VCASC 0.9 to 2.1 V at ff_hot on the first circuit; the board network of the output port holds it to 5.0 V (cascode_stress_margin).
      - wakeup: vdg_cascode_max_v
      - fixed
 
@@ -158,12 +158,12 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
      - The whole sign-off took about 600 CPU-minutes and 100 minutes on 8 cores.
      - high
      - One deck writer for every RF bench (``pa/sim.py``): KLU, ``xtrtol=7`` with d_cosim, no kit buffers around d_cosim, RF_IN a smooth square wave that sets no breakpoints, the trapezoidal rule and a charge tolerance of 1e-13 from code 18 up (gear and the default below), 100 ns of carrier before a code's record, the wake-up stepped coarsely until just before the carrier, the DAC in 0.6 us steps, the idle charge at 20 ps. The extracted core's parallel fingers are merged ten to a device (``layout/fingers.py``), which halves its runs. Design notes, run time.
-     - the last whole ``.ci/run`` on a clean clone, with every RF row on the extracted core: about 119 CPU-minutes and 18.2 minutes on 8 cores; the longest run, a wake-up, 12.7 CPU-minutes
+     - each whole ``.ci/run`` on a clean clone, with its CPU in the README (about 119 CPU-minutes and 18.2 minutes on 8 cores when closed)
      - fixed
    * - T2
      - The idle bench ran 1.5 us at 34 ms a point and was not converged in step.
      - high
-     - RF_IN at 29 times CLK, the supply charge over one common period from 68.75 ns, 10 ps maximum step (0.2309, 0.2303, 0.2284 and 0.2284 uA at 50, 20, 10 and 5 ps, tt).
+     - RF_IN at 29 times CLK, the supply charge over one common period from 68.75 ns, integrated by the simulator (0.2309, 0.2303, 0.2284 and 0.2284 uA at 50, 20, 10 and 5 ps, tt, first circuit); the bench runs at 20 ps.
      - idle: iq_ua
      - fixed
    * - T3
@@ -199,19 +199,19 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
    * - C5
      - H2 at the load about -20 dBc.
      - low
-     - Printed. The 80 ohm match has a lower Q, so H2 is now -16 to -18 dBc.
-     - trim: h2_dbc
-     - printed
+     - A harmonic filter on the board and rows of at most -40 dBc for H2 and -56 dBc for H3 at the load (output port below).
+     - trim: second_harmonic_load, third_harmonic_load
+     - fixed (trim: h2_dbc, h3_dbc)
    * - P1
      - Codes 54 to 63 rose by 0.029 dB at ss_cold.
      - high
-     - Cascode 2 x 700 um, network at 80 ohm, string shortened so that trim 15 reaches the knee of a 3 sigma low part.
+     - Cascode 2 x 700 um, string shortened so that trim 15 reaches the knee of a 3 sigma low part (then at 0.97 V); with the board network the top codes sit below the knee.
      - sweep: rise_min_db
      - fixed (attempt 2)
    * - P2
      - The trim searched on the power plateau and returned 15 when the target was out of reach.
      - medium-high
-     - The trim targets power at code 45 (0.41 dB a trim step) and fails on a target out of reach or a garbled reading.
+     - The trim targets power at code 45 (about 0.46 dB a trim step) and fails on a target out of reach or a garbled reading.
      - trim: trim_step_db; tests/test_trim.py
      - fixed
    * - P3

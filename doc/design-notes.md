@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building the first circuit, with its cause and fix.
+Each design failure met while building the macro, with its cause and fix, in the order met. Each note gives the figures of the circuit and benches of its time, which its section names; the present figures are in the README and the datasheet, which `make tables` writes from the last whole run.
 
 ## Output stage and network
 
