@@ -3,37 +3,40 @@ pa_core and pa_predriver block bench: top code with the gate held by a resistor
 .include spice/pa_predriver.spice
 .include spice/pa_core.spice
 .include spice/pa_core_wires.spice
+.include benches/package.spice
 .include benches/network.spice
 .param vcasc=1.9 tper={1/915e6}
 
 * SUPPLIES
-VDD VDD 0 {vdd}
+* on the board; the die's VDD and VSS sit behind the package's bonds
+VDD VDD_BOARD 0 {vdd}
 VCH SUPPLY 0 {vdd}
-VPD PD 0 0
+VPD PD VSS 0
 * cascode gate from a stiff source behind 200 ohm (stand-in for the buffer)
-VGC VGS 0 {vcasc}
+VGC VGS VSS {vcasc}
 RGC VGS VCASC 200
 
 * CARRIER
-* MCU clock output: 50 ohm source, 60 ps edges
-VRF RFS 0 PULSE(0 {vdd} 0 60p 60p {tper/2-60p} {tper})
+* MCU clock output on the same die: 50 ohm source, 60 ps edges
+VRF RFS VSS PULSE(0 {vdd} 0 60p 60p {tper/2-60p} {tper})
 RRF RFS RF_IN 50
-XPRE RF_IN VDD DRV VDD 0 pa_predriver
-XCORE DRV VCASC PD DRAIN VDD 0 pa_core
+XPRE RF_IN VDD DRV VDD VSS pa_predriver
+XCORE DRV VCASC PD DRAIN VDD VSS pa_core
 * the extraction's wiring, joined to the core's inner nets by name
-XWIRES DRV VCASC PD DRAIN VDD 0 XCORE.DRVB XCORE.GATE XCORE.MID pa_core_wires
-XNET DRAIN OUT SUPPLY 0 network
+XWIRES DRV VCASC PD DRAIN VDD VSS XCORE.DRVB XCORE.GATE XCORE.MID pa_core_wires
+XPKG DRAIN VDD VSS DRAIN_BOARD VDD_BOARD package
+XNET DRAIN_BOARD OUT SUPPLY 0 network
 RLOAD OUT 0 50
 
 .tran 2p {80*tper} {60*tper} 10p
 .meas tran pl_avg avg par('v(out)*v(out)/50') from={60*tper} to={80*tper}
 .meas tran ich avg i(VCH) from={60*tper} to={80*tper}
 .meas tran idd avg i(VDD) from={60*tper} to={80*tper}
-.meas tran vds_max max v(xcore.mid) from={60*tper} to={80*tper}
-.meas tran vd_max max v(drain) from={60*tper} to={80*tper}
+.meas tran vds_max max par('v(xcore.mid)-v(vss)') from={60*tper} to={80*tper}
+.meas tran vd_max max par('v(drain)-v(vss)') from={60*tper} to={80*tper}
 .meas tran vdg_max max par('v(drain)-v(vcasc)') from={60*tper} to={80*tper}
-.meas tran vc_max max v(vcasc) from={60*tper} to={80*tper}
-.meas tran vc_min min v(vcasc) from={60*tper} to={80*tper}
+.meas tran vc_max max par('v(vcasc)-v(vss)') from={60*tper} to={80*tper}
+.meas tran vc_min min par('v(vcasc)-v(vss)') from={60*tper} to={80*tper}
 .meas tran pout_dbm param='10*log10(pl_avg*1000)'
 .meas tran de_pct param='100*pl_avg/(-ich*vdd)'
 .meas tran p_drv_mw param='-idd*vdd*1000'

@@ -5,8 +5,8 @@ verramp_pa is a 915 MHz class-E power amplifier macro in SKY130 for a sub-GHz wi
 ```
                  VDD (1.8 V)                                    VDD
                     |                                            |
- RF_IN ──► pa_predriver ──► [ last inverters ─► M_sw ]      L_RFC (off-core, Q 25)
- (915 MHz)   (RF_EN gate)   [       pa_core     M_cas ]──────── DRAIN ──► L0 C0 ──► L-match ──► 50 ohm
+ RF_IN ──► pa_predriver ──► [ last inverters ─► M_sw ]      L_RFC (board, Q 25)
+ (915 MHz)   (RF_EN gate)   [       pa_core     M_cas ]──pad─bond─ DRAIN ──► L0 C0 ──► filter ──► 50 ohm
                             [  clamp   C_dec ──┘gate  ]
                                                ▲ VCASC
  VDDH (3.3 V)                                  │
@@ -16,7 +16,7 @@ verramp_pa is a 915 MHz class-E power amplifier macro in SKY130 for a sub-GHz wi
  pa_sequencer (SystemVerilog, CLK 32 MHz): EN, TARGET[5:0] ──► BIAS_EN, RF_EN, CODE[5:0], READY
 ```
 
-The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.62 V to 1.17 V over the 16 trim codes at tt and is a res_high_po ratio times a temperature-flat V_REF. The trim sets it once per part at 1.8 V and 27 C, on output power at code 45. The cascode is 2 x 700 um and the switch 800 um. The output network is a finite-choke class-E set at 70 ohm (K_L = 1.14, 10 ohm of excess reactance in the series resonator, tuned on the extracted core with a 7 x 7 um MIM shunt in pa_core) followed by a low-pass L-match to 50 ohm, with Q 25 inductors and Q 100 board capacitors (`benches/network.spice`). pa_core is drawn by `layout/pa_core.py` (`doc/pa_core_layout.png`).
+The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.62 V to 1.17 V over the 16 trim codes at tt and is a res_high_po ratio times a temperature-flat V_REF. The trim sets it once per part at 1.8 V and 27 C, on output power at code 45. The cascode is 2 x 700 um and the switch 800 um. DRAIN leaves the die through the kit's analog pad without supply diodes (0.47 pF, estimated from its metal) and a 1 nH bond, and every RF bench carries that pad and the assumed package's bonds (`benches/package.spice`). The board network is built from orderable parts with Q 25 inductors and Q 100 capacitors (`benches/network.spice`): an 18 nH choke, a low-Q series resonator (15 nH, 5.8 pF) and a filter whose two tanks notch 2f0 and 3f0, about 53 + j7 ohm at the drain. The stage is tuned on the extracted core inside that environment, with a 7 x 7 um MIM shunt in pa_core. pa_core is drawn by `layout/pa_core.py` (`doc/pa_core_layout.png`).
 
 ## Results
 

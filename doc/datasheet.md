@@ -11,8 +11,8 @@ VCASC = V_T,rep + code x V_FS/63. V_T,rep is the gate-source voltage of a diode-
 ```
                  VDD (1.8 V)                                    VDD
                     |                                            |
- RF_IN ──► pa_predriver ──► [ last inverters ─► M_sw ]      L_RFC (off-core, Q 25)
- (915 MHz)   (RF_EN gate)   [       pa_core     M_cas ]──────── DRAIN ──► L0 C0 ──► L-match ──► 50 ohm
+ RF_IN ──► pa_predriver ──► [ last inverters ─► M_sw ]      L_RFC (board, Q 25)
+ (915 MHz)   (RF_EN gate)   [       pa_core     M_cas ]──pad─bond─ DRAIN ──► L0 C0 ──► filter ──► 50 ohm
                             [  clamp   C_dec ──┘gate  ]
                                                ▲ VCASC
  VDDH (3.3 V)                                  │
@@ -30,20 +30,22 @@ VCASC = V_T,rep + code x V_FS/63. V_T,rep is the gate-source voltage of a diode-
 | pa_opamp | spice/pa_opamp.spice | two-stage Miller buffer, gain 3, into the cascode gate |
 | pa_bias | spice/pa_bias.spice | temperature-flat reference current (PTAT plus V_GS/R) |
 | pa_sequencer | rtl/pa_sequencer.sv | wake-up and power-down sequence, synchronisers, clock gate |
-| network | benches/network.spice | off-core: choke, series resonator and L-match to 50 ohm (Q 25 inductors) |
+| network | benches/network.spice | on the board: choke, low-Q series resonator and harmonic filter to 50 ohm (parts below) |
+| package | benches/package.spice | the assumed package's bonds and the DRAIN pad, in every RF bench |
+| pa_macro | spice/pa_macro.spice | the macro with the pins below: pa_top and the sequencer's synthesised kit cells |
 
 ## Pins
 
 | pin | direction | domain | function |
 |---|---|---|---|
 | RF_IN | input | VDD | 915 MHz carrier, square wave between VSS and VDD, duty 45 to 55% |
-| CLK | input | VDD | sequencer clock, 32 MHz |
+| CLK | input | VDD | sequencer clock, 30 to 34 MHz |
 | RST_N | input | VDD | power-on reset of the sequencer, active low, asynchronous |
 | EN | input | VDD | enable: high wakes the amplifier, low ramps it down and powers it off |
 | TARGET[5:0] | input | VDD | output power code, 0 to 63; taken when two successive clock samples agree |
 | TRIM[3:0] | input | VDD | full-scale trim, held on pins (the part's trim code, see Trim) |
 | READY | output | VDD | high while the code equals TARGET and the carrier is on |
-| DRAIN | output | up to 7 V peak | cascode drain, to the choke and the output network |
+| DRAIN | output | up to 6 V peak at 50 ohm | cascode drain, through a pad without supply diodes to the choke and the board network; protected on the board (below) |
 | VDD | supply | 1.62 to 1.98 V | driver, logic and the choke's supply |
 | VDDH | supply | 3.0 to 3.6 V | bias, DAC and buffer |
 | VSS | ground | | |
@@ -59,10 +61,39 @@ Inside the macro the sequencer drives BIAS_EN, RF_EN and CODE[5:0] of the analog
 | temperature | -40 | 27 | 85 | C |
 | carrier frequency | | 915 | | MHz |
 | RF_IN duty | 45 | 50 | 55 | % |
-| CLK | | 32 | | MHz |
-| load | | 50 | | ohm, through benches/network.spice |
+| RF_IN edges, 10 to 90% | | 48 | 60 | ps, from a source of at most 50 ohm |
+| CLK | 30 | 32 | 34 | MHz |
+| load | | 50 | | ohm, through the board network below |
+
+CLK sets the wake-up: 3 clocks of synchroniser, 48 of BIAS and 63 of ramp. At 30 MHz these take 3.80 us against 3.56 us at 32 MHz, which keeps the wake-up under 5 us with the settling that the wakeup bench shows; at 34 MHz BIAS still lasts 1.41 us, longer than the bias start-up (startup bench), and the flow's setup slack at 32 MHz (7.5 ns) covers the shorter period. CLK needs no filtering beyond the MCU's clock tree.
 
 The four corners of the specification are tt (1.8 V, VDDH 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C), ss_hot (1.62 V, 3.0 V, 85 C) and ff_hot (1.98 V, 3.6 V, 85 C), with the kit's resistor and capacitor corners following the process.
+
+## Board network and package
+
+The macro's DRAIN leaves the die through the kit's analog pad without supply diodes (`sky130_ef_io__analog_noesd_pad`), whose 0.47 pF to the substrate and the pad frame's buses is estimated from its metal (`layout/pad_capacitance.py`). Every RF bench carries that pad, the assumed package and the board network below (`benches/package.spice`, `benches/network.spice`).
+
+| package element | value |
+|---|---|
+| DRAIN bond | 1 nH, 0.12 ohm |
+| VDD bond | 1 nH, 0.12 ohm, behind pa_core's 40 pF of driver decoupling |
+| VSS down-bonds | 0.3 nH in all, 0.04 ohm |
+| DRAIN pad | 0.47 pF to AC ground |
+
+The board network is built from orderable parts: E12 inductors and capacitors in 0.1 pF steps. It presents about 53 + j7 ohm at the board side of the DRAIN bond at 915 MHz, and its filter notches 2f0 and 3f0.
+
+| part | from | to | value | tolerance | Q at 915 MHz | job |
+|---|---|---|---|---|---|---|
+| LRFC | VDD | DRAIN | 18 nH | ±2% | 25 | choke, carries the drain's DC |
+| L0 | DRAIN | N1 | 15 nH | ±2% | 25 | series resonator |
+| C0 | N1 | N2 | 5.8 pF | ±0.05 pF | 100 | series resonator, DC block |
+| CF1 | N2 | ground | 3.4 pF | ±0.05 pF | 100 | filter shunt |
+| LF2 | N2 | N3 | 2.2 nH | ±2% | 25 | tank at 3f0 |
+| CF2 | N2 | N3 | 1.5 pF | ±0.05 pF | 100 | tank at 3f0 |
+| LF3 | N3 | RF out | 4.7 nH | ±2% | 25 | tank at 2f0 |
+| CF3 | N3 | RF out | 1.6 pF | ±0.05 pF | 100 | tank at 2f0 |
+
+The DRAIN pin has no clamp on the die: a diode to a supply would conduct on the drain's swing, and a grounded-gate clamp of a thicker device would trigger only after the cascode. The pin relies on the board: the choke LRFC carries a discharge on DRAIN to the VDD rail and its supply clamp, and a bidirectional ESD suppressor of at most 0.5 pF and at least 5 V working voltage sits at the antenna port, behind the filter. That part's capacitance is not in the benches. No ESD level of the pin was simulated, and none is claimed.
 
 ## Electrical characteristics
 
