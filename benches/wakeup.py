@@ -25,7 +25,7 @@ TOLERANCE_V = 0.010
 CARRIER_LEAD = 16
 # carrier periods from the end of the coarse steps to the carrier's start
 FINE_LEAD = 2
-REFERENCE_PROBES = ["v(out)", "v(xpa.vcasc)"]
+REFERENCE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(vss)"]
 WAKE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)", "v(vss)"]
 
 
@@ -87,7 +87,8 @@ def figures(reference, wake, start, stop, enable=EN_RISE_S):
     final_vcasc = measure.mean_over(reference["time"], reference["v(xpa.vcasc)"], f0, end, PERIODS)
     final_power = measure.harmonic_power(reference["time"], reference["v(out)"], 50.0, f0, end, PERIODS)
     last = reference["time"] >= end - PERIODS / f0
-    ripple = np.ptp(reference["v(xpa.vcasc)"][last])
+    # on the die, against its own ground
+    ripple = np.ptp((reference["v(xpa.vcasc)"] - reference["v(vss)"])[last])
 
     time = wake["time"]
     sim.check_fine_steps(time, start, stop)

@@ -161,8 +161,10 @@ def wake_records(tail_periods=60):
             # the die's ground bounces behind the package
             "v(vss)": -0.1 * np.sin(phase)}
     ref_time = carrier_time(30)
+    # the gate rides on the die's ground, which bounces by more than the ripple
+    bounce = 0.03 * np.sin(2 * OMEGA * ref_time)
     reference = {"time": ref_time, "v(out)": 1.1 * np.sin(OMEGA * ref_time),
-                 "v(xpa.vcasc)": 1.2 + 0.005 * np.sin(OMEGA * ref_time)}
+                 "v(xpa.vcasc)": 1.2 + 0.005 * np.sin(OMEGA * ref_time) + bounce, "v(vss)": bounce}
     return reference, wake
 
 
