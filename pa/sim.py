@@ -28,6 +28,8 @@ LOW_CODE_METHOD = "gear"
 # T/50 of the carrier
 MAX_STEP = "22p"
 MAX_STEP_S = 22e-12
+# relative error of a step read from a record
+STEP_READING_TOLERANCE = 1e-4
 # below this code the output is over 15 dB down, where the looser tolerance and the
 # trapezoidal rule mislead
 LOOSE_CHARGE_FROM = 18
@@ -289,7 +291,8 @@ def check_fine_steps(time, since, until):
     if time[-1] < until * (1 - 1e-9):
         raise SimulationError(f"the record ends at {time[-1]:.4g} s, before {until:.4g} s")
     widest = float(np.max(np.diff(later)))
-    if widest > MAX_STEP_S * (1 + 1e-6):
+    # wrdata prints time to ten digits, so at 5 us a 22 ps step can read 0.1 fs long
+    if widest > MAX_STEP_S * (1 + STEP_READING_TOLERANCE):
         raise SimulationError(f"a step of {widest:.3g} s after {since:.4g} s, over the {MAX_STEP} maximum")
 
 

@@ -194,6 +194,16 @@ def test_check_fine_steps():
         sim.check_fine_steps(fine, 2e-9, end + 1e-9)
 
 
+def test_check_fine_steps_reads_time_to_ten_digits():
+    # 22 ps steps near 4.7 us, as wrdata prints them
+    steps = np.round(4.7e-6 + np.arange(100) * 22e-12, 16)
+    sim.check_fine_steps(steps, steps[0], steps[-1])
+    longer = steps.copy()
+    longer[60:] += 0.1e-12
+    with pytest.raises(sim.SimulationError):
+        sim.check_fine_steps(longer, steps[0], longer[-1])
+
+
 def test_log_is_clean_allows_only_the_pauses_asked_for():
     paused = sim.transient(5e-6, 0, 1.6e-6)
     plain = sim.transient(5e-6, 0)
