@@ -292,3 +292,120 @@ row says otherwise; ``make`` targets write their records to ``doc/records/``.
      - Both use ``pa.sim.rf_deck``.
      - \-
      - fixed
+
+Review of the built specification
+---------------------------------
+
+The built specification was reviewed against a real board, antenna and integrator. Each
+case is named by its number in that review. Figures marked "bench" are single-corner
+``signoff sim`` runs on the extracted pa_core of the output port's design; the whole run's
+figures are in the README's table, which ``make tables`` writes. The trim, model and
+load-mismatch cases T1, M1, M2 and the protection half of R1 belong to later work and
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Status
+   * - R1
+     - 0.21 V of drain-gate margin at ff_hot and 50 ohm; VSWR 2:1, 25 ohm or a 60% duty crossed 5.5 V.
+     - high
+     - The board network, package and pad retune the stage to a 3.89 V drain-gate peak in the wake-up at ff_hot (bench), held to at most 5.0 V at every corner. Load-mismatch protection (pa_ovp and the sequencer's back-off) is not built yet.
+     - wakeup: cascode_stress_margin; ``make tolerance``; ``make duty``
+     - margin fixed; protection open
+   * - R2
+     - No stress run at the crossing of ff transistors with high resistors.
+     - medium
+     - A settled top-code run at that crossing beside ff_hot.
+     - ``make crossing-stress`` (``doc/records/crossing_stress.txt``)
+     - fixed
+   * - R3
+     - DRAIN had no pad and no clamp; the kit's ESD pads conduct near 4 V.
+     - high
+     - ``sky130_ef_io__analog_noesd_pad`` with 0.47 pF estimated from its metal, in every RF bench; the pin is protected on the board (choke to VDD, a suppressor at the antenna port), stated in the datasheet with no ESD level claimed.
+     - every RF bench (``benches/package.spice``); ``layout/pad_capacitance.py``
+     - fixed
+   * - R4
+     - H2 -14 dBc and H3 -35 dBc at the load.
+     - high
+     - A filter of a shunt capacitor and two parallel tanks notched at 2f0 and 3f0 behind a low-Q resonator: H2 -49.3 to -51.4 dBc (trim bench, each corner), H3 -66.8 to -75.5 dBc (board scratch).
+     - trim: second_harmonic_load, third_harmonic_load
+     - fixed
+   * - R5
+     - Contacts, bonds and a filter would take ss_hot to about 12.15 dBm.
+     - high
+     - Package, pad and filter in every RF bench; the tap bars carry metal; R_L lowered to about 53 ohm. ss_hot gives 13.61 dBm at the trim found (bench), about 0.3 dB less with the estimated contact resistance.
+     - trim: peak_power_margin at ss_hot; ``make resistance``
+     - fixed
+   * - R6
+     - Board values nobody can order; a high-Q resonator that tolerances detune.
+     - high
+     - E12 inductors and 0.1 pF capacitors; a 15 nH and 5.8 pF resonator; 20 seeded tolerance samples.
+     - ``make tolerance`` (``doc/records/tolerance.txt``)
+     - fixed
+   * - R7
+     - The schematic pa_core peaked 1.7 V above the extracted one; ``make blocks`` passed on it.
+     - medium
+     - The schematic carries the drawn junctions and, beside it, the extraction's wiring (``spice/pa_core_wires.spice``, generated); the block benches hold each figure to its row; the records run the final circuit.
+     - ``make schematic-core``; ``make blocks``; ``make vdd-fall``; ``make package``
+     - fixed
+   * - I1
+     - No macro netlist with the datasheet's pins.
+     - medium
+     - ``spice/pa_macro.spice``: pa_top and the sequencer's synthesised cells.
+     - ``make macro``
+     - fixed
+   * - I2
+     - Board values, package, currents, RF_IN and CLK missing from the datasheet; power-down with the carrier on never simulated.
+     - medium
+     - Datasheet sections on the board network and package, currents at peak, RF_IN's edges and source, CLK's range; EN low mid-ramp and RST_N low in ON at ff_hot and ss_cold.
+     - ``make powerdown`` (``doc/records/powerdown.txt``); trim: i_vdd_ma, i_choke_ma, i_vddh_ma
+     - fixed
+   * - I3
+     - The duty range rested on an older circuit.
+     - medium
+     - 45, 50 and 55% rerun on this circuit at ff_hot (stress) and ss_hot (power).
+     - ``make duty`` (``doc/records/duty.txt``)
+     - fixed
+   * - I4
+     - The power-down figure left out the flip-flops' junction leakage.
+     - low
+     - The datasheet states what the figure holds and adds the Liberty estimate of the rest.
+     - idle: iq_ua
+     - fixed (stated)
+   * - I5
+     - The main job printed no verdict; ``pout_err_db`` used another window; the set-up was not stated; ``python3 -m pa.trim`` ran only from the root.
+     - medium
+     - A verdict line that fails on a miss; ``pout_woken_dbm`` printed beside the reference; the README's set-up lists the tools and the kit, and ``.ci/run`` checks each; ``pyproject.toml`` installs ``pa``.
+     - ``make wakeup``; tests/test_main_verdict.py; tests/test_trim.py
+     - fixed
+   * - I6
+     - Figures copied by hand had drifted.
+     - medium
+     - ``make tables`` writes the README's and the datasheet's tables from a whole run's values and fails on a missing or garbled value; figures in the notes and this table are marked with their circuit.
+     - ``make tables``; tests/test_tables.py
+     - fixed
+   * - I7
+     - Small plots, false titles, an unlabelled layout picture.
+     - low
+     - 1200 x 700 plots with true titles; the layout picture with scale bars and the switch, cascode and MIMs labelled.
+     - ``make plots``; ``make layout``
+     - fixed
+   * - Q1
+     - Twelve one-line changes to figure code passed every test.
+     - medium
+     - The benches' figure code as pure functions with known-answer tests; 27 one-line changes tried, each caught.
+     - tests/test_bench_figures.py
+     - fixed
+   * - Q2
+     - Two readers of ``name = value`` lines, one silent on a garbled line.
+     - low
+     - One reader, ``pa.measure.read_figures``, which fails on a garbled, repeated or missing figure.
+     - tests/test_measure.py
+     - fixed

@@ -395,3 +395,4 @@ Every RF bench now carries what lies between pa_core and a real 50 ohm load (`be
 - **The knee moved out of the trim's reach.** With about 53 ohm at the drain the stack needs more current for the same swing, and the top nine codes rise by 0.5 dB only at V_FS = 1.11 V at tt (board scratch, V_T,rep 0.642 V), against 0.97 V with the 70 ohm set. Trim 15 gives 1.17 V at tt, so a part whose V_FS is 3 sigma (16%) low could not reach that knee. The trim target is kept at 12.75 dBm at code 45, which still lands on trim 11 at every corner (V_FS about 1.02 V at tt): top code sits about 0.8 dB of rise below the knee, and the trim sets top-code power more directly. The power rise at ss_cold, which the top codes decide, rose from 0.114 to 0.133 dB (sweep bench).
 - **The MIM shunt trim stays.** The pad adds 0.47 pF to the 7 x 7 um MIM's 0.1 pF, so the drain is no nearer zero volts at turn-on (about 2.3 V at tt and ff_hot, trim bench). Without the MIM, board scratch gave 0.09 dB more at ss_hot, 0.3 to 0.8 points more efficiency and 0.17 V more drain-gate peak at ff_hot; the drawn core is kept.
 - **The wake-up stopped with "timestep too small" at 355 ns.** It ran at bias start-up, long before the carrier, in the trapezoidal and the gear rule alike, and only with the VSS bonds in (a run without the DRAIN or VDD bond stopped as well). Gear named RF_IN: held at 0 V through its 50 ohm source on the board's ground, it is a node of a few femtofarads of gate against 50 ohm, so the die's ground ringing on its 0.3 nH made it stiffer than any step could follow. The MCU drives the macro's pins on the same die, so the benches now drive RF_IN, CLK, RST_N, EN, TARGET, TRIM, RF_EN and BIAS_EN from sources on the die's VSS (`pa/sim.py`, DIE_GROUND), and the run passes.
+- **The die's VDD rings above 1.98 V at ff_hot.** With the carrier on, the driver's current rings the die's supply on the 1 nH VDD bond and the 0.3 nH of VSS bonds against pa_core's 40 pF of driver decoupling, whose resonance (about 700 MHz) lies near the carrier. In board scratch at ff_hot, top code, the die's VDD to VSS peaked at 2.074 V on the settled stage and the largest voltage across a thin-oxide device's terminals was 2.085 V; the power-down record (`make powerdown`) gives 2.22 V when EN falls mid-ramp and 2.19 V when RST_N falls in ON, against a limit of 1.98 V, while ss_cold stays at 1.83 V and the cascode's drain-gate peak stays within 4.4 V. Sizing runs in board scratch at ff_hot, settled: 80 pF more decoupling gave 1.998 V of supply peak and 2.021 V across a thin-oxide device, 160 pF more 1.989 and 2.014 V, and 160 pF behind 5 ohm (a damper at the loop's 5.7 ohm) 2.035 and 2.061 V; the rest above the supply is the switch gate's overshoot. The added decoupling is not drawn yet, so the case stands in `signoff/pending`.
