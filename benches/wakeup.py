@@ -37,15 +37,26 @@ def carrier_start():
     return rf_enable - CARRIER_LEAD / sim.CARRIER_HZ
 
 
-def wake_deck(corner, target, record, start):
+def fall_points(when, vdd):
+    """The PWL points that take a pin from vdd to 0 at `when` in 200 ps, none without `when`."""
+    return f" {when:.10g} {vdd} {when + 200e-12:.10g} 0" if when else ""
+
+
+def wake_deck(corner, target, record, start, en_fall=None, reset_fall=None, probes=WAKE_PROBES, name="wakeup",
+              coarse_from=None, extra=""):
+    """EN rises at EN_RISE_S to wake the circuit to `target`, recorded for `record` after EN.
+
+    Given `en_fall` or `reset_fall`, EN or RST_N falls then; given `coarse_from`, the steps
+    are coarse again from then on (sim.transient). `extra` holds further netlist lines.
+    """
     clock = 1 / sim.CLOCK_HZ
     vdd = corner.vdd
     cosim = (sim.ROOT / "benches" / "sequencer_cosim.spice").read_text().replace("$ROOT", str(sim.ROOT))
     drive = f"""VCK CKS 0 PULSE(0 {vdd} {CLOCK_DELAY_S} 200p 200p {clock / 2 - 200e-12} {clock})
 RCK CKS CLK 50
-VRS RSS 0 PWL(0 0 50n 0 50.2n {vdd})
+VRS RSS 0 PWL(0 0 50n 0 50.2n {vdd}{fall_points(reset_fall, vdd)})
 RRS RSS RST_N 1k
-VEN ENS 0 PWL(0 0 {EN_RISE_S} 0 {EN_RISE_S + 200e-12} {vdd})
+VEN ENS 0 PWL(0 0 {EN_RISE_S} 0 {EN_RISE_S + 200e-12} {vdd}{fall_points(en_fall, vdd)})
 REN ENS EN 1k
 {sim.pin_sources("TARGET", target, 6, vdd)}
 {sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
@@ -56,9 +67,11 @@ XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
     method, tolerance = sim.numerics_at(target)
     # until shortly before the carrier, bias start-up and the clock alone set the step
     coarse_until = start - FINE_LEAD / sim.CARRIER_HZ
-    return sim.rf_deck(f"wakeup bench: enable to code {target}, trim {HIGHEST_TRIM}", corner,
-                       corner.vdd, corner.vddh, corner.temp, drive, EN_RISE_S + record, 0, WAKE_PROBES,
-                       "wakeup", cosim, tolerance, method, coarse_until)
+    title = f"{name} bench: enable to code {target}, trim {HIGHEST_TRIM}"
+    title += f", EN low at {en_fall * 1e9:.1f} ns" if en_fall else ""
+    title += f", RST_N low at {reset_fall * 1e9:.1f} ns" if reset_fall else ""
+    return sim.rf_deck(title, corner, corner.vdd, corner.vddh, corner.temp, drive, EN_RISE_S + record, 0, probes,
+                       name, cosim + extra, tolerance, method, coarse_until, coarse_from)
 
 
 def main(target, record, together):

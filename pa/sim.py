@@ -12,6 +12,7 @@ from pa.measure import MeasureError, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAVES = ["pa_predriver", "pa_core", "pa_dac", "pa_opamp", "pa_bias"]
+BOARD_PARTS = ["package", "network"]
 CARRIER_HZ = 915e6
 CLOCK_HZ = 32e6
 # Charge tolerance of RF runs that measure output power and voltage peaks. Against
@@ -67,15 +68,19 @@ def conditions(header, vdd, vddh, temp):
 
 
 def cells(netlist):
-    """The sign-off netlist plus the project's leaf cells it does not hold, pa_top, the package and the network."""
+    """The sign-off netlist plus pa_top and the project's leaf cells, package and network that it does not hold.
+
+    A netlist that defines `package` or `network` itself (a record's variant of the board) keeps its own.
+    """
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M)}
     parts = [netlist]
     for leaf in LEAVES:
         if leaf not in defined:
             parts.append((ROOT / "spice" / f"{leaf}.spice").read_text())
     parts.append((ROOT / "spice" / "pa_top.spice").read_text())
-    parts.append((ROOT / "benches" / "package.spice").read_text())
-    parts.append((ROOT / "benches" / "network.spice").read_text())
+    for board in BOARD_PARTS:
+        if board not in defined:
+            parts.append((ROOT / "benches" / f"{board}.spice").read_text())
     return "\n".join(parts)
 
 
@@ -144,22 +149,36 @@ def pin_sources(prefix, value, width, vdd):
 # RF_IN is a smooth square wave, vdd/2 (1 + tanh(k sin(w t - pi/2))): 10-90% edges of
 # 2 atanh(0.8) / (k w), 48 ps at k = 8, like a 60 ps trapezoid's, but with no corners, so it
 # sets no breakpoints. Against the trapezoid it took about a quarter fewer points, and moved
-# code-63 power by 0.014 dB and code-1 power by 0.046 dB (tt, extracted core).
+# code-63 power by 0.014 dB and code-1 power by 0.046 dB (tt, extracted core). A duty d other
+# than 50% subtracts cos(pi d) from the sine, which moves the crossings of vdd/2 and slows the
+# edges by the factor sin(pi d), 1.2% at 45 and 55%.
 CARRIER_SHARPNESS = 8
 
 
-def carrier_level(time, vdd, start=0.0):
+def duty_threshold(duty):
+    """The level of the sine that RF_IN's wave crosses at vdd/2, so that it is high for `duty` of a period."""
+    if not 0.0 < duty < 1.0:
+        raise SimulationError(f"RF_IN duty {duty} outside 0 to 1")
+    # rounded, so that 50% gives no shift at all
+    return round(math.cos(math.pi * duty), 12)
+
+
+def carrier_level(time, vdd, start=0.0, duty=0.5):
     """RF_IN's open-circuit voltage at `time` (seconds): low until `start`, then the carrier."""
     omega = 2 * math.pi * CARRIER_HZ
     phase = omega * (np.asarray(time, dtype=float) - start) - math.pi / 2
-    level = vdd / 2 * (1 + np.tanh(CARRIER_SHARPNESS * np.sin(phase)))
+    level = vdd / 2 * (1 + np.tanh(CARRIER_SHARPNESS * (np.sin(phase) - duty_threshold(duty))))
     return np.where(np.asarray(time) < start, 0.0, level)
 
 
-def carrier(vdd, start=0.0):
+def carrier(vdd, start=0.0, duty=0.5):
     """RF_IN from a 50 ohm source, the carrier of `carrier_level`, held low until `start`."""
     omega = 2 * math.pi * CARRIER_HZ
-    wave = f"{vdd / 2:g}*(1+tanh({CARRIER_SHARPNESS}*sin({omega:.10g}*(time-{start:.10g})-{math.pi / 2:.10f})))"
+    shift = duty_threshold(duty)
+    sine = f"sin({omega:.10g}*(time-{start:.10g})-{math.pi / 2:.10f})"
+    if shift:
+        sine = f"({sine}-({shift:.10g}))"
+    wave = f"{vdd / 2:g}*(1+tanh({CARRIER_SHARPNESS}*{sine}))"
     if start > 0:
         wave = f"time < {start:.10g} ? 0 : {wave}"
     return f"""BRF RFS 0 V = {wave}
@@ -174,14 +193,15 @@ RLOAD OUT 0 50"""
 
 
 def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
-            charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0):
+            charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0, coarse_from=None):
     """pa_top through the package into the network and the 50 ohm load, driven by `drive`.
 
     The die's supply and ground are VDD and VSS, behind the package's bonds; the
     supplies, the sources and the load sit on the board's ground, node 0. `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and TRIM (or what drives
     them); `parts` holds any further subcircuits. Records `probes` from `start` to
     `stop` into `{name}.txt`. Before `coarse_until`, which must precede the carrier,
-    only the truncation error and the sources' breakpoints set the step.
+    and from `coarse_from` on, only the truncation error and the sources' breakpoints set
+    the step.
     """
     body = f"""{parts}
 VDD VDD_BOARD 0 {vdd}
@@ -205,7 +225,7 @@ XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TR
 set num_threads=1
 {xspice_tolerance}option klu
 option method={method} chgtol={charge_tolerance:g}
-{transient(stop, start, coarse_until)}
+{transient(stop, start, coarse_until, coarse_from)}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {saved}
@@ -255,22 +275,32 @@ wrdata {name}.txt {saved}
 """
 
 
-def transient(stop, start, coarse_until=0.0):
+def transient(stop, start, coarse_until=0.0, coarse_from=None):
     """The control lines of the transient: a MAX_STEP maximum step, from `coarse_until` on.
 
     ngspice holds one maximum step for a whole run, but sets it again on a resume, from
     tstep once nostepsizelimit is unset: the run pauses at `coarse_until` and goes on at
     MAX_STEP. In a wake-up to code 8 this took 50,000 points in place of 125,000, and the
-    figures agreed to every printed digit.
+    figures agreed to every printed digit. Given `coarse_from`, the run pauses again there
+    and goes on with nostepsizelimit set, where only the truncation error sets the step.
     """
-    if coarse_until <= 0:
+    if coarse_until <= 0 and coarse_from is None:
         return f"tran 2p {stop} {start} {MAX_STEP}"
-    return f"""set nostepsizelimit
+    lines = f"""set nostepsizelimit
 stop when time > {coarse_until:.10g}
 tran {MAX_STEP} {stop} {start}
 unset nostepsizelimit
 delete all
-resume"""
+"""
+    if coarse_from is not None:
+        if not coarse_until < coarse_from < stop:
+            raise SimulationError(f"coarse steps from {coarse_from:.4g} s, outside {coarse_until:.4g} to {stop:.4g} s")
+        lines += f"""stop when time > {coarse_from:.10g}
+resume
+set nostepsizelimit
+delete all
+"""
+    return lines + "resume"
 
 
 def check_fine_steps(time, since, until):
@@ -294,11 +324,12 @@ def numerics_at(code):
 
 
 def top_deck(corner, name, code, trim_code, vdd, vddh, temp, settle, periods, probes,
-             charge_tolerance=None):
+             charge_tolerance=None, duty=0.5):
     """pa_top and the network at one code and trim, carrier on from a settled operating point.
 
     Records `probes` over the last periods (and two more) into `{name}.txt`. The
     integration method follows `code`, and so does the charge tolerance unless given.
+    RF_IN is high for `duty` of each period.
     """
     method, code_tolerance = numerics_at(code)
     if charge_tolerance is None:
@@ -312,7 +343,7 @@ VRE RES 0 {vdd}
 RRE RES RF_EN 1k
 {pin_sources("CODE", code, 6, vdd)}
 {pin_sources("TRIM", trim_code, 4, vdd)}
-{carrier(vdd)}"""
+{carrier(vdd, duty=duty)}"""
     return rf_deck(f"{name}: code {code}, trim {trim_code}", corner, vdd, vddh, temp, drive, stop, start, probes,
                    name, charge_tolerance=charge_tolerance, method=method)
 

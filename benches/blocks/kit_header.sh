@@ -1,5 +1,6 @@
 #!/bin/sh
-# Writes the model header of one corner of signoff/pa.limits.toml for the block benches.
+# Writes the model header of one corner of signoff/pa.limits.toml, or of a crossing, for the block
+# benches and the records.
 # Usage: kit_header.sh CORNER > build/kit_CORNER.spice
 set -eu
 corner=$1
@@ -9,6 +10,8 @@ case $corner in
   ss_cold) process=ss rescap=res_high__cap_high       vdd=1.62 vddh=3.0 temp=-40 ;;
   ss_hot)  process=ss rescap=res_high__cap_high       vdd=1.62 vddh=3.0 temp=85 ;;
   ff_hot)  process=ff rescap=res_low__cap_low         vdd=1.98 vddh=3.6 temp=85 ;;
+  # crossings of benches/crossings/crossings.toml that a record runs
+  ff_rc_high) process=ff rescap=res_high__cap_high   vdd=1.98 vddh=3.6 temp=85 ;;
   *) echo "unknown corner $corner" >&2; exit 1 ;;
 esac
 case $rescap in
