@@ -43,11 +43,12 @@ def fall_points(when, vdd):
 
 
 def wake_deck(corner, target, record, start, en_fall=None, reset_fall=None, probes=WAKE_PROBES, name="wakeup",
-              coarse_from=None, extra=""):
+              fine=None, extra=""):
     """EN rises at EN_RISE_S to wake the circuit to `target`, recorded for `record` after EN.
 
-    Given `en_fall` or `reset_fall`, EN or RST_N falls then; given `coarse_from`, the steps
-    are coarse again from then on (sim.transient). `extra` holds further netlist lines.
+    RF_IN starts at `start`. Given `en_fall` or `reset_fall`, EN or RST_N falls then; given
+    `fine`, steps are fine only in those windows (sim.transient). `extra` holds further
+    netlist lines.
     """
     clock = 1 / sim.CLOCK_HZ
     vdd = corner.vdd
@@ -71,7 +72,7 @@ XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
     title += f", EN low at {en_fall * 1e9:.1f} ns" if en_fall else ""
     title += f", RST_N low at {reset_fall * 1e9:.1f} ns" if reset_fall else ""
     return sim.rf_deck(title, corner, corner.vdd, corner.vddh, corner.temp, drive, EN_RISE_S + record, 0, probes,
-                       name, cosim + extra, tolerance, method, coarse_until, coarse_from)
+                       name, cosim + extra, tolerance, method, coarse_until, fine)
 
 
 def main(target, record, together):

@@ -193,15 +193,15 @@ RLOAD OUT 0 50"""
 
 
 def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
-            charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0, coarse_from=None):
+            charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0, fine=None):
     """pa_top through the package into the network and the 50 ohm load, driven by `drive`.
 
     The die's supply and ground are VDD and VSS, behind the package's bonds; the
     supplies, the sources and the load sit on the board's ground, node 0. `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and TRIM (or what drives
     them); `parts` holds any further subcircuits. Records `probes` from `start` to
     `stop` into `{name}.txt`. Before `coarse_until`, which must precede the carrier,
-    and from `coarse_from` on, only the truncation error and the sources' breakpoints set
-    the step.
+    or outside the `fine` windows, only the truncation error and the sources' breakpoints
+    set the step.
     """
     body = f"""{parts}
 VDD VDD_BOARD 0 {vdd}
@@ -225,7 +225,7 @@ XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TR
 set num_threads=1
 {xspice_tolerance}option klu
 option method={method} chgtol={charge_tolerance:g}
-{transient(stop, start, coarse_until, coarse_from)}
+{transient(stop, start, coarse_until, fine)}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {saved}
@@ -275,32 +275,32 @@ wrdata {name}.txt {saved}
 """
 
 
-def transient(stop, start, coarse_until=0.0, coarse_from=None):
+def transient(stop, start, coarse_until=0.0, fine=None):
     """The control lines of the transient: a MAX_STEP maximum step, from `coarse_until` on.
 
     ngspice holds one maximum step for a whole run, but sets it again on a resume, from
     tstep once nostepsizelimit is unset: the run pauses at `coarse_until` and goes on at
     MAX_STEP. In a wake-up to code 8 this took 50,000 points in place of 125,000, and the
-    figures agreed to every printed digit. Given `coarse_from`, the run pauses again there
-    and goes on with nostepsizelimit set, where only the truncation error sets the step.
+    figures agreed to every printed digit. In place of `coarse_until`, `fine` may list the
+    (from, until) windows of MAX_STEP steps; outside them only the truncation error and the
+    sources' breakpoints set the step.
     """
-    if coarse_until <= 0 and coarse_from is None:
-        return f"tran 2p {stop} {start} {MAX_STEP}"
-    lines = f"""set nostepsizelimit
-stop when time > {coarse_until:.10g}
-tran {MAX_STEP} {stop} {start}
-unset nostepsizelimit
-delete all
-"""
-    if coarse_from is not None:
-        if not coarse_until < coarse_from < stop:
-            raise SimulationError(f"coarse steps from {coarse_from:.4g} s, outside {coarse_until:.4g} to {stop:.4g} s")
-        lines += f"""stop when time > {coarse_from:.10g}
-resume
-set nostepsizelimit
-delete all
-"""
-    return lines + "resume"
+    if fine is None:
+        if coarse_until <= 0:
+            return f"tran 2p {stop} {start} {MAX_STEP}"
+        fine = [(coarse_until, stop)]
+    edges = [edge for window in fine for edge in window]
+    if not (0 < edges[0] and all(low < high for low, high in zip(edges, edges[1:])) and edges[-1] <= stop):
+        raise SimulationError(f"fine windows {fine} do not rise within 0 to {stop:.4g} s")
+    lines = ["set nostepsizelimit", f"stop when time > {edges[0]:.10g}", f"tran {MAX_STEP} {stop} {start}"]
+    for index, (_, until) in enumerate(fine):
+        lines += ["unset nostepsizelimit", "delete all"]
+        if until < stop:
+            lines += [f"stop when time > {until:.10g}", "resume", "set nostepsizelimit", "delete all"]
+            if index + 1 < len(fine):
+                lines.append(f"stop when time > {fine[index + 1][0]:.10g}")
+        lines.append("resume")
+    return "\n".join(lines)
 
 
 def check_fine_steps(time, since, until):

@@ -48,14 +48,19 @@ def test_carrier_duty_deck_line_is_the_same_wave():
             sim.carrier(1.8, duty=duty)
 
 
-def test_transient_goes_coarse_again():
-    lines = sim.transient(7e-6, 0, 1.6e-6, 4.3e-6).splitlines()
-    assert lines == ["set nostepsizelimit", "stop when time > 1.6e-06", "tran 22p 7e-06 0", "unset nostepsizelimit",
-                     "delete all", "stop when time > 4.3e-06", "resume", "set nostepsizelimit", "delete all",
-                     "resume"]
-    assert sim.log_is_clean("\n".join(lines), "simulation interrupted\n" * 2)
-    with pytest.raises(sim.SimulationError):
-        sim.transient(7e-6, 0, 1.6e-6, 8e-6)
+def test_transient_fine_windows():
+    lines = sim.transient(7e-6, 0, fine=[(1.6e-6, 2.9e-6), (3.8e-6, 4.2e-6)]).splitlines()
+    assert lines == ["set nostepsizelimit", "stop when time > 1.6e-06", "tran 22p 7e-06 0",
+                     "unset nostepsizelimit", "delete all", "stop when time > 2.9e-06", "resume",
+                     "set nostepsizelimit", "delete all", "stop when time > 3.8e-06", "resume",
+                     "unset nostepsizelimit", "delete all", "stop when time > 4.2e-06", "resume",
+                     "set nostepsizelimit", "delete all", "resume"]
+    assert sim.log_is_clean("\n".join(lines), "simulation interrupted\n" * 4)
+    # one window to the end is the wake-up's coarse_until
+    assert sim.transient(5e-6, 0, fine=[(1.6e-6, 5e-6)]) == sim.transient(5e-6, 0, 1.6e-6)
+    for windows in ([(1.6e-6, 8e-6)], [(2.9e-6, 1.6e-6)], [(1e-6, 3e-6), (2e-6, 4e-6)], [(0.0, 1e-6)]):
+        with pytest.raises(sim.SimulationError):
+            sim.transient(7e-6, 0, fine=windows)
 
 
 def test_wake_deck_with_en_and_reset_falling():
@@ -68,10 +73,11 @@ def test_wake_deck_with_en_and_reset_falling():
     plain = wakeup.wake_deck(Corner, 63, 5e-6, 1.675e-6)
     assert "VEN ENS 0 PWL(0 0 1e-07 0 1.002e-07 1.98)\n" in plain
     falling = wakeup.wake_deck(Corner, 63, 5e-6, 1.675e-6, en_fall=2.7e-6, reset_fall=4.0e-6, name="down",
-                               coarse_from=4.3e-6)
+                               fine=[(1.67e-6, 4.3e-6)], extra=".option rshunt=1e12\n")
     assert "VEN ENS 0 PWL(0 0 1e-07 0 1.002e-07 1.98 2.7e-06 1.98 2.7002e-06 0)\n" in falling
     assert "VRS RSS 0 PWL(0 0 50n 0 50.2n 1.98 4e-06 1.98 4.0002e-06 0)\n" in falling
     assert "stop when time > 4.3e-06" in falling and "wrdata down.txt" in falling
+    assert "stop when time > 1.67e-06" in falling and ".option rshunt=1e12" in falling
 
 
 # POWER-DOWN FIGURES
@@ -128,13 +134,19 @@ def test_powerdown_figures_fail_without_rf_en_falling():
 
 def test_powerdown_schedule_follows_the_sequencer():
     cases = powerdown.schedule()
-    en_fall, _, en_off = cases["en_low_at_code32"]
-    _, reset_fall, reset_off = cases["rst_n_low_in_on"]
+    en_fall, _, en_off, en_start, en_fine, en_stop = cases["en_low_at_code32"]
+    _, reset_fall, reset_off, reset_start, reset_fine, reset_stop = cases["rst_n_low_in_on"]
     clock = 1 / sim.CLOCK_HZ
+    lead = 2 / sim.CARRIER_HZ
     # RF_EN at 1692.5 ns; code 32 a clock a code later
     assert en_fall == pytest.approx(1692.5e-9 + 32.25 * clock)
     assert en_off - en_fall == pytest.approx((2.75 + 35) * clock)
     assert reset_fall == pytest.approx(1692.5e-9 + 74.25 * clock) and reset_off == reset_fall
+    # the carrier 200 ns ahead of the fall, fine steps around both falls and RF_EN's
+    assert en_start == pytest.approx(en_fall - 200e-9) and reset_start == pytest.approx(reset_fall - 200e-9)
+    assert np.ravel(en_fine) == pytest.approx([en_start - lead, en_fall + 250e-9, en_off - 100e-9, en_off + 300e-9])
+    assert np.ravel(reset_fine) == pytest.approx([reset_start - lead, reset_fall + 300e-9])
+    assert en_stop == pytest.approx(en_off + 1e-6) and reset_stop == pytest.approx(reset_fall + 2e-6)
 
 
 # TOLERANCE

@@ -7,10 +7,9 @@ Settled runs at trim 15, codes 63 and 54, at that crossing and at ff_hot.
 Usage: crossing_stress.py FOLDER RECORD
 """
 import pathlib
-import sys
 import time as clock
 
-from pa import measure, records, sim
+from pa import records, sim
 
 CORNERS = ["ff_rc_high", "ff_hot"]
 CODES = [63, 54]
@@ -46,18 +45,8 @@ def main(folder, output):
     _, highest = records.worst_of({key: result["vdg_max_v"] for key, result in figures.items()}, "max")
     lines.append(f"highest drain-gate peak {highest:.4f} V: "
                  f"{'met' if highest <= DRAIN_GATE_MAX_V else 'MISSED'} (at most {DRAIN_GATE_MAX_V} V)")
-    lines.append(f"cpu_minutes = {records.cpu_minutes():.1f} (wall {(clock.time() - started) / 60:.1f} minutes, "
-                 f"{records.WORKERS} runs at once)")
-    records.write_record(output, lines)
-    print("\n".join(lines))
+    records.finish(output, lines, started)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: crossing_stress.py FOLDER RECORD", file=sys.stderr)
-        sys.exit(2)
-    try:
-        main(sys.argv[1], sys.argv[2])
-    except (sim.SimulationError, measure.MeasureError, records.RecordError) as error:
-        print(f"crossing-stress record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.command("crossing_stress", main)

@@ -7,10 +7,9 @@ Usage: duty.py FOLDER RECORD
 """
 import concurrent.futures
 import pathlib
-import sys
 import time as clock
 
-from pa import measure, records, sim, trim
+from pa import records, sim, trim
 
 DUTIES = [0.45, 0.50, 0.55]
 TOP_CODE = 63
@@ -64,18 +63,8 @@ def main(folder, output):
         duty, value = records.worst_of({duty: result[name] for duty, result in figures.items()}, sense)
         corner = STRESS_CORNER if figures is stress_figures else POWER_CORNER
         lines.append(f"worst {name} = {value:.4g} at {corner}, duty {duty * 100:.0f}%")
-    lines.append(f"cpu_minutes = {records.cpu_minutes():.1f} (wall {(clock.time() - started) / 60:.1f} minutes, "
-                 f"{records.WORKERS} runs at once)")
-    records.write_record(output, lines)
-    print("\n".join(lines))
+    records.finish(output, lines, started)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: duty.py FOLDER RECORD", file=sys.stderr)
-        sys.exit(2)
-    try:
-        main(sys.argv[1], sys.argv[2])
-    except (sim.SimulationError, measure.MeasureError, records.RecordError, trim.TrimError) as error:
-        print(f"duty record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.command("duty", main)

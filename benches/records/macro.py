@@ -8,7 +8,6 @@ Usage: macro.py FOLDER RECORD
 """
 import os
 import pathlib
-import sys
 import time as clock
 
 import numpy as np
@@ -131,17 +130,8 @@ def main(folder, output):
              f"levels from {WINDOW_START_S * 1e9:g} ns, referred to the die's VSS (READY to the board's ground)"]
     lines += [f"{name} = {value:.4g}" for name, value in result.items()]
     lines.append(f"power-down current at most {POWER_DOWN_MAX_UA} uA: {verdict}")
-    lines.append(f"cpu_minutes = {records.cpu_minutes():.1f} (wall {(clock.time() - started) / 60:.1f} minutes)")
-    records.write_record(output, lines)
-    print("\n".join(lines))
+    records.finish(output, lines, started)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: macro.py FOLDER RECORD", file=sys.stderr)
-        sys.exit(2)
-    try:
-        main(sys.argv[1], sys.argv[2])
-    except (sim.SimulationError, measure.MeasureError, records.RecordError) as error:
-        print(f"macro record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.command("macro", main)

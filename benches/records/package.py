@@ -6,10 +6,9 @@ is 1 fH and the pad's capacitance is left out; the bonds' resistances stay.
 Usage: package.py FOLDER RECORD
 """
 import pathlib
-import sys
 import time as clock
 
-from pa import measure, records, sim
+from pa import records, sim
 
 CORNER = "ss_hot"
 TOP_CODE = 63
@@ -60,17 +59,8 @@ def main(folder, output):
                      f"vdd_vss_pp_mv = {result['vdd_vss_pp_mv']:.1f}")
     lines.append(f"package against none: pout {figures['assumed package']['pout_dbm'] - figures['no package']['pout_dbm']:+.3f} dB, "
                  f"de {figures['assumed package']['de_pct'] - figures['no package']['de_pct']:+.2f} points")
-    lines.append(f"cpu_minutes = {records.cpu_minutes():.1f} (wall {(clock.time() - started) / 60:.1f} minutes)")
-    records.write_record(output, lines)
-    print("\n".join(lines))
+    records.finish(output, lines, started)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: package.py FOLDER RECORD", file=sys.stderr)
-        sys.exit(2)
-    try:
-        main(sys.argv[1], sys.argv[2])
-    except (sim.SimulationError, measure.MeasureError, records.RecordError) as error:
-        print(f"package record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.command("package", main)

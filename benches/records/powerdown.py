@@ -24,12 +24,16 @@ TARGET = 63
 EN_LOW_CODE = 32
 # clocks in ON before RST_N falls, a quarter clock after an edge
 ON_CLOCKS = 10
-# after RF_EN falls: fine steps for the drain's ring-down, then coarse steps while the
-# clamp pulls VCASC down (time constant about 2.5 us)
-FINE_AFTER_S = 300e-9
-# recorded after RF_EN falls, within about 12 CPU-minutes a run: from code 63 VCASC has
-# further to fall
-RECORD_AFTER_S = {"en_low_at_code32": 2.5e-6, "rst_n_low_in_on": 3.5e-6}
+# Within about 12 CPU-minutes a run (about 10 ms a time point): RF_IN starts shortly before
+# EN or RST_N falls, when the stage has long held its code (a settled stage takes 100 ns of
+# carrier, sim.SETTLE_S); steps are fine from then to shortly after, and again around RF_EN's
+# fall and the drain's ring-down, and coarse elsewhere, where the clamp pulls VCASC down with
+# a time constant of about 2.5 us.
+CARRIER_BEFORE_S = 200e-9
+FINE_AFTER_FALL_S = 250e-9
+FINE_BEFORE_OFF_S = 100e-9
+FINE_AFTER_OFF_S = 300e-9
+RECORD_AFTER_OFF_S = {"en_low_at_code32": 1.0e-6, "rst_n_low_in_on": 2.0e-6}
 THIN_OXIDE_MAX_V = 1.98
 DRAIN_GATE_MAX_V = 5.5
 # the drain has rung down once it stays within this of its mean over the last periods
@@ -44,8 +48,12 @@ BASE_PROBES = ["v(out)", "v(drain)", "v(xpa.vcasc)", "v(xpa.xcore.mid)", "v(vss)
 
 
 def schedule():
-    """{case: (EN fall, RST_N fall, expected RF_EN fall)} in seconds, from the sequencer's timing."""
+    """{case: (EN fall, RST_N fall, expected RF_EN fall, carrier start, fine windows, stop)} in seconds.
+
+    From the sequencer's timing and the stepping above.
+    """
     period = 1 / sim.CLOCK_HZ
+    lead = wakeup.FINE_LEAD / sim.CARRIER_HZ
     bias_length = sim.bias_clocks((sim.ROOT / "rtl" / "pa_sequencer.sv").read_text())
     rf_enable = sim.rf_enable_time(bias_length, wakeup.CLOCK_DELAY_S, wakeup.EN_RISE_S)
     # EN low: two clocks to synchronise, one to enter DOWN, then a clock a code down to 0 and
@@ -53,9 +61,18 @@ def schedule():
     en_fall = rf_enable + (EN_LOW_CODE + 0.25) * period
     down_code = EN_LOW_CODE + 2
     en_off = rf_enable + (EN_LOW_CODE + 3 + down_code + 1) * period
-    # RST_N low: the ramp reaches TARGET after TARGET clocks and enters ON one clock later
+    en_start = en_fall - CARRIER_BEFORE_S
+    en_fine = [(en_start - lead, en_fall + FINE_AFTER_FALL_S),
+               (en_off - FINE_BEFORE_OFF_S, en_off + FINE_AFTER_OFF_S)]
+    # RST_N low: the ramp reaches TARGET after TARGET clocks and enters ON one clock later;
+    # RF_EN falls at once
     reset_fall = rf_enable + (TARGET + 1 + ON_CLOCKS + 0.25) * period
-    return {"en_low_at_code32": (en_fall, None, en_off), "rst_n_low_in_on": (None, reset_fall, reset_fall)}
+    reset_start = reset_fall - CARRIER_BEFORE_S
+    reset_fine = [(reset_start - lead, reset_fall + FINE_AFTER_OFF_S)]
+    return {"en_low_at_code32": (en_fall, None, en_off, en_start, en_fine,
+                                 en_off + RECORD_AFTER_OFF_S["en_low_at_code32"]),
+            "rst_n_low_in_on": (None, reset_fall, reset_fall, reset_start, reset_fine,
+                                reset_fall + RECORD_AFTER_OFF_S["rst_n_low_in_on"])}
 
 
 def falling_edge(time, values, level, since):
@@ -114,35 +131,39 @@ def verdicts(result):
 def main(folder, output):
     started = clock.time()
     jobs, runs = [], []
-    start = wakeup.carrier_start()
     bias_length = sim.bias_clocks((sim.ROOT / "rtl" / "pa_sequencer.sv").read_text())
     rf_enable = sim.rf_enable_time(bias_length, wakeup.CLOCK_DELAY_S, wakeup.EN_RISE_S)
+    cases = schedule()
     for corner_name in CORNERS:
-        for case, (en_fall, reset_fall, off) in schedule().items():
+        for case, (en_fall, reset_fall, off, start, fine, stop) in cases.items():
             corner = records.kit_corner(corner_name, pathlib.Path(folder) / corner_name)
             devices = records.thin_oxide_devices(sim.cells(corner.netlist))
             nodes = sorted({node for terminals in devices for node in terminals} - set(BASE_PROBES))
             probes = BASE_PROBES + nodes
-            fine_until = off + FINE_AFTER_S
-            text = wakeup.wake_deck(corner, TARGET, off + RECORD_AFTER_S[case] - wakeup.EN_RISE_S, start, en_fall,
-                                    reset_fall, probes, case, fine_until, SHUNT)
+            text = wakeup.wake_deck(corner, TARGET, stop - wakeup.EN_RISE_S, start, en_fall, reset_fall, probes, case,
+                                    fine, SHUNT)
             jobs.append((corner.folder, case, text, ["time"] + probes))
-            runs.append((corner, case, devices, off, fine_until, en_fall or reset_fall))
+            runs.append((corner, case, devices, fine, en_fall or reset_fall))
     results = records.run_all(jobs)
 
     lines = [records.header("powerdown", "benches/records/powerdown.py"),
-             f"# the whole circuit, sequencer in d_cosim, trim {wakeup.HIGHEST_TRIM}, target {TARGET}, carrier on "
-             f"throughout; EN rises at {wakeup.EN_RISE_S * 1e9:.0f} ns, RF_EN at {rf_enable * 1e6:.4f} us",
-             f"# steps at most {sim.MAX_STEP} from {start - wakeup.FINE_LEAD / sim.CARRIER_HZ:.4g} s to "
-             f"{FINE_AFTER_S * 1e9:.0f} ns after RF_EN's expected fall, coarse before and after; peaks over the "
-             f"whole record; voltages across terminals, referred to the die's VSS and VDD behind the bonds",
+             f"# the whole circuit, sequencer in d_cosim, trim {wakeup.HIGHEST_TRIM}, target {TARGET}; EN rises at "
+             f"{wakeup.EN_RISE_S * 1e9:.0f} ns, RF_EN at {rf_enable * 1e6:.4f} us; RF_IN (sim.carrier) starts "
+             f"{CARRIER_BEFORE_S * 1e9:.0f} ns before EN or RST_N falls and stays on to the end",
+             "# steps at most " + sim.MAX_STEP + " in the windows " + "; ".join(
+                 f"{case}: " + ", ".join(f"{low * 1e6:.3f} to {high * 1e6:.3f} us" for low, high in cases[case][4])
+                 for case in cases) + ", set by the truncation error elsewhere; peaks over the whole record; voltages "
+             "across terminals, the die's VSS and VDD behind the bonds",
              "# ngspice option rshunt=1e12 (1 Tohm from every node to ground), without which the deck stops at "
              "355 ns at ff_hot (timestep too small); at ff_hot, code 63, settled, it moved power by 0.001 dB and the "
              "drain-gate peak by 5 mV",
              f"# limits: thin oxide at most {THIN_OXIDE_MAX_V} V across any terminal pair, cascode drain-gate at most "
              f"{DRAIN_GATE_MAX_V} V"]
-    for (corner, case, devices, off, fine_until, event), record in zip(runs, results):
-        sim.check_fine_steps(record["time"], start, fine_until)
+    for (corner, case, devices, fine, event), record in zip(runs, results):
+        for low, high in fine:
+            # from two periods after each switch to fine steps, the lead that the wake-up deck gives
+            sim.check_fine_steps(record["time"][record["time"] <= high], low + wakeup.FINE_LEAD / sim.CARRIER_HZ,
+                                 high - sim.MAX_STEP_S)
         result, peaks = figures(record, devices, corner.vdd, rf_enable, event)
         what = "EN falls" if case.startswith("en") else "RST_N falls"
         lines.append(f"{corner.name} {case}: {what} at {event * 1e6:.4f} us")
@@ -151,18 +172,8 @@ def main(folder, output):
             lines.append(f"{corner.name} {case}: thin oxide {peak:.4f} V across {pair[0]} - {pair[1]}: "
                          f"{records.device_label(instances)}")
         lines.append(f"{corner.name} {case}: {verdicts(result)}")
-    lines.append(f"cpu_minutes = {records.cpu_minutes():.1f} (wall {(clock.time() - started) / 60:.1f} minutes, "
-                 f"{records.WORKERS} runs at once)")
-    records.write_record(output, lines)
-    print("\n".join(lines))
+    records.finish(output, lines, started)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: powerdown.py FOLDER RECORD", file=sys.stderr)
-        sys.exit(2)
-    try:
-        main(sys.argv[1], sys.argv[2])
-    except (sim.SimulationError, measure.MeasureError, records.RecordError) as error:
-        print(f"power-down record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.command("powerdown", main)

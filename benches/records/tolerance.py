@@ -10,12 +10,11 @@ board, so it is searched once on the shipped network (the trim bench's search) a
 Usage: tolerance.py FOLDER RECORD [SAMPLES]
 """
 import pathlib
-import sys
 import time as clock
 
 import numpy as np
 
-from pa import measure, records, sim, trim
+from pa import records, sim
 
 SEED = 915
 SAMPLES = 20
@@ -63,8 +62,12 @@ def sample_figures(ff_top, ss_trimmed, ss_rise_from, ss_top, ff_vdd, ss_vdd):
     }
 
 
-def main(folder, output, count):
+def main(folder, output, count=SAMPLES):
     started = clock.time()
+    try:
+        count = int(count)
+    except ValueError:
+        raise records.RecordError(f"not a count of samples: {count!r}") from None
     folder = pathlib.Path(folder)
     shipped = (sim.ROOT / "benches" / "network.spice").read_text()
     parts, drawn = samples(shipped, count)
@@ -106,18 +109,8 @@ def main(folder, output, count):
     for name, sense in WORST:
         label, value = records.worst_of({label: result[name] for label, result in seeded.items()}, sense)
         lines.append(f"worst {name} = {value:.4f} ({label}; shipped {figures['shipped'][name]:.4f})")
-    lines.append(f"cpu_minutes = {records.cpu_minutes():.1f} (wall {(clock.time() - started) / 60:.1f} minutes, "
-                 f"{records.WORKERS} runs at once, {len(jobs) + len(readings)} runs)")
-    records.write_record(output, lines)
-    print("\n".join(lines))
+    records.finish(output, lines, started, f", {len(jobs) + len(readings)} runs")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        print("usage: tolerance.py FOLDER RECORD [SAMPLES]", file=sys.stderr)
-        sys.exit(2)
-    try:
-        main(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) == 4 else SAMPLES)
-    except (sim.SimulationError, measure.MeasureError, records.RecordError, trim.TrimError, ValueError) as error:
-        print(f"tolerance record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.command("tolerance", main, "FOLDER RECORD [SAMPLES]")

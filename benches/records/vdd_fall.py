@@ -8,7 +8,6 @@ and the carrier. Prints where PD_H rises, the VDD current and the switch gate af
 Usage: vdd_fall.py FOLDER RECORD
 """
 import pathlib
-import sys
 import time as clock
 
 import numpy as np
@@ -103,18 +102,8 @@ def main(folder, output):
              "windows; gate and PD_H referred to the die's VSS"]
     for corner, record in zip(corners, results):
         lines += [f"{corner.name}: {name} = {value:.4g}" for name, value in figures(record).items()]
-    lines.append(f"cpu_minutes = {records.cpu_minutes():.1f} (wall {(clock.time() - started) / 60:.1f} minutes, "
-                 f"{records.WORKERS} runs at once)")
-    records.write_record(output, lines)
-    print("\n".join(lines))
+    records.finish(output, lines, started)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: vdd_fall.py FOLDER RECORD", file=sys.stderr)
-        sys.exit(2)
-    try:
-        main(sys.argv[1], sys.argv[2])
-    except (sim.SimulationError, measure.MeasureError, records.RecordError) as error:
-        print(f"vdd fall record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.command("vdd_fall", main)

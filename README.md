@@ -76,7 +76,7 @@ The datasheet is `doc/datasheet.md`. Its curves are drawn by `doc/plots.py` from
 
 `make model` compiles the Verilog-A model of output power against the cascode gate voltage (`model/pa_cascode.va`) with OpenVAF into `build/pa_cascode.osdi`; `make all` includes it.
 
-Runs too long for CI write their figures to `doc/records/`: `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (bond-wire inductance at ss_hot), `make crossings` (the short benches at the crossings of the specification's ranges) and `make model-record` (the compiled model at all 64 codes of every corner, from the parameters that the model bench printed in a sign-off run's folders; `MODEL_LOGS` names the four command.log files when each corner ran on its own).
+Runs too long for CI write their figures to `doc/records/`: `make macro` (the macro netlist `spice/pa_macro.spice` with the sequencer's kit cells, in power-down at tt), `make powerdown` (EN low in the middle of the ramp and RST_N low in ON with the carrier on, ff_hot and ss_cold, with the stress of every thin-oxide device), `make duty` (RF_IN duty 45, 50 and 55% at ff_hot and ss_hot), `make tolerance` (20 seeded samples of the board's inductors and capacitors), `make crossing-stress` (the stress at the crossing of ff transistors with high resistors), `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (the board without the package and pad against the assumed package, ss_hot), `make crossings` (the short benches at the crossings of the specification's ranges) and `make model-record` (the compiled model at all 64 codes of every corner, from the parameters that the model bench printed in a sign-off run's folders; `MODEL_LOGS` names the four command.log files when each corner ran on its own). The records from `make macro` to `make package` run the decks of `pa/sim.py` on the extracted pa_core with the package and network (`pa/records.py`), need `make all` first, run at most three ngspice at once (`RECORD_WORKERS=N` for fewer) and name their circuit, board and commit in their first line; they must be rerun whenever the circuit, the network or the package changes.
 
 ## Benches
 
@@ -115,7 +115,7 @@ A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on
 
 | folder | contents |
 |---|---|
-| spice/ | pa_predriver, pa_core, pa_dac, pa_opamp, pa_bias, pa_top joining them, and the generator of the DAC's string and tree |
+| spice/ | pa_predriver, pa_core, pa_dac, pa_opamp, pa_bias, pa_top joining them, pa_macro with the datasheet's pins (pa_top and the sequencer's kit cells), and the generator of the DAC's string and tree |
 | benches/ | sign-off benches, the network, the sequencer's d_cosim wrapper, block benches, records, the crossings and main-job configurations |
 | layout/ | the klayout.db script that draws pa_core |
 | flow/ | the sequencer's configuration, constraints and run script for OpenROAD-flow-scripts |
