@@ -176,11 +176,11 @@ def _short_hash(path):
 
 
 def _commit():
-    """The commit of the work tree, and whether tracked files differ from it."""
+    """The commit of the work tree, and whether tracked files but the documents differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sim.ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=sim.ROOT,
-                             capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                             cwd=sim.ROOT, capture_output=True, text=True).stdout.strip()
     return f"{commit} with uncommitted changes" if changed else commit
 
 
