@@ -93,14 +93,15 @@ def powerdown_record(off=3.0e-6, ring_tau=20e-9, peak=4.0):
     drain = 1.98 + swing
     record = {"time": time, "v(drain)": drain, "v(xpa.vcasc)": vcasc, "v(vss)": np.zeros_like(time),
               "v(xpa.xcore.mid)": np.where(on, 0.9, 0.3), "v(rf_en)": np.where(on & (time > 1.69e-6), 1.98, 0.0),
-              "v(a)": np.full_like(time, 1.2), "v(b)": np.zeros_like(time)}
+              "v(a)": np.where(time < 2.0e-6, 1.9, np.where(on, 1.2, 1.5)), "v(b)": np.zeros_like(time),
+              "v(vdd)": 1.98 + np.where(on, 0.05, 0.1) * np.sin(2 * math.pi * f0 * time)}
     return record
 
 
 def test_powerdown_figures_known_answer():
     record = powerdown_record()
     devices = {("v(a)", "v(b)", "v(b)", "v(b)"): ["x.one"]}
-    result, peaks = powerdown.figures(record, devices, 1.98, 1.6925e-6, 2.0e-6)
+    result, peaks = powerdown.figures(record, devices, 1.98, 1.6925e-6, 2.8e-6)
     assert result["rf_en_off_us"] == pytest.approx(3.0, abs=1e-4)
     assert result["vdg_cascode_max_v"] == pytest.approx(1.98 + 4.0 - 1.6, abs=0.01)
     assert result["vdg_cascode_max_at_us"] < 3.0
@@ -110,7 +111,11 @@ def test_powerdown_figures_known_answer():
     assert result["drain_ringdown_ns"] == pytest.approx(20 * math.log(80), abs=1.2)
     assert result["vcasc_code0_v"] == pytest.approx(0.5)
     assert result["vcasc_end_v"] == pytest.approx(1.6 * math.exp(-3.0 / 2.5), rel=1e-3)
-    assert result["thin_oxide_max_v"] == pytest.approx(1.2)
+    # from 100 ns before the fall: the 1.9 V before 2 us is left out
+    assert result["thin_oxide_max_v"] == pytest.approx(1.5)
+    assert result["thin_oxide_max_before_fall_v"] == pytest.approx(1.2)
+    assert result["vdd_vss_max_v"] == pytest.approx(2.08, abs=1e-3)
+    assert result["vdd_vss_max_before_fall_v"] == pytest.approx(2.03, abs=1e-3)
     assert "thin oxide at most 1.98 V: met" in powerdown.verdicts(result)
     assert "0.018 V under code 0's level at the end, not yet 0.2 V below" in powerdown.verdicts(result)
 
@@ -129,7 +134,7 @@ def test_powerdown_figures_fail_without_rf_en_falling():
     record = powerdown_record()
     record["v(rf_en)"] = np.full_like(record["time"], 1.98)
     with pytest.raises(measure.MeasureError):
-        powerdown.figures(record, {("v(a)", "v(b)", "v(b)", "v(b)"): ["x"]}, 1.98, 1.6925e-6, 2.0e-6)
+        powerdown.figures(record, {("v(a)", "v(b)", "v(b)", "v(b)"): ["x"]}, 1.98, 1.6925e-6, 2.8e-6)
 
 
 def test_powerdown_schedule_follows_the_sequencer():

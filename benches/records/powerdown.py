@@ -30,6 +30,9 @@ ON_CLOCKS = 10
 # fall and the drain's ring-down, and coarse elsewhere, where the clamp pulls VCASC down with
 # a time constant of about 2.5 us.
 CARRIER_BEFORE_S = 200e-9
+# peaks from this long before the fall: the abrupt start of the carrier at code 63 rings the
+# bonds, which a wake-up from code 0 does not
+PEAK_BEFORE_S = 100e-9
 FINE_AFTER_FALL_S = 250e-9
 FINE_BEFORE_OFF_S = 100e-9
 FINE_AFTER_OFF_S = 300e-9
@@ -88,27 +91,42 @@ def falling_edge(time, values, level, since):
 
 
 def figures(record, devices, vdd, rf_enable, since):
-    """The stress and timing figures of one power-down run; `since` is shortly before RF_EN falls."""
+    """The stress and timing figures of one power-down run; `since` is when EN or RST_N falls.
+
+    Peaks from PEAK_BEFORE_S before the fall, when the stage has settled on the carrier, to
+    the end; the same peaks over the settled time before the fall alone show what the
+    power-down adds.
+    """
     time = record["time"]
     end = time[-1]
     f0 = sim.CARRIER_HZ
     off = falling_edge(time, record["v(rf_en)"], vdd / 2, since)
-    drain_gate = record["v(drain)"] - record["v(xpa.vcasc)"]
-    switch = record["v(xpa.xcore.mid)"] - record["v(vss)"]
+    kept = time >= since - PEAK_BEFORE_S
+    steady = kept & (time < since)
+    if not np.any(steady):
+        raise measure.MeasureError("no record before EN or RST_N falls")
+    window = {name: values[kept] for name, values in record.items()}
+    drain_gate = window["v(drain)"] - window["v(xpa.vcasc)"]
+    switch = window["v(xpa.xcore.mid)"] - window["v(vss)"]
+    supply = window["v(vdd)"] - window["v(vss)"]
     final_drain = measure.mean_over(time, record["v(drain)"], f0, end, 4)
     ring = measure.settling_time(time, record["v(drain)"], final_drain, RING_TOLERANCE_V, off)
     before = (time > rf_enable - 100e-9) & (time < rf_enable)
     if not np.any(before):
         raise measure.MeasureError("no record before RF_EN rises")
-    peaks = records.terminal_peaks(record, devices)
+    peaks = records.terminal_peaks(window, devices)
+    settled = records.terminal_peaks({name: values[steady] for name, values in record.items()}, devices)
     return {
         "rf_en_off_us": off * 1e6,
         "vdg_cascode_max_v": float(np.max(drain_gate)),
-        "vdg_cascode_max_at_us": float(time[np.argmax(drain_gate)]) * 1e6,
-        "vdg_cascode_max_after_off_v": measure.peak(time, drain_gate, off, end),
+        "vdg_cascode_max_at_us": float(window["time"][np.argmax(drain_gate)]) * 1e6,
+        "vdg_cascode_max_after_off_v": measure.peak(time, record["v(drain)"] - record["v(xpa.vcasc)"], off, end),
         "vds_switch_max_v": float(np.max(switch)),
-        "vds_switch_max_after_off_v": measure.peak(time, switch, off, end),
+        "vds_switch_max_after_off_v": measure.peak(time, record["v(xpa.xcore.mid)"] - record["v(vss)"], off, end),
         "thin_oxide_max_v": peaks[0][0],
+        "thin_oxide_max_before_fall_v": settled[0][0],
+        "vdd_vss_max_v": float(np.max(supply)),
+        "vdd_vss_max_before_fall_v": float(np.max((record["v(vdd)"] - record["v(vss)"])[steady])),
         "drain_ringdown_ns": ring * 1e9,
         "vcasc_code0_v": float(np.mean(record["v(xpa.vcasc)"][before])),
         "vcasc_at_off_v": float(np.interp(off, time, record["v(xpa.vcasc)"])),
@@ -120,6 +138,9 @@ def figures(record, devices, vdd, rf_enable, since):
 def verdicts(result):
     """The limits held against one run's figures, as words."""
     thin = "met" if result["thin_oxide_max_v"] <= THIN_OXIDE_MAX_V else "MISSED"
+    if "thin_oxide_max_before_fall_v" in result:
+        settled = "met" if result["thin_oxide_max_before_fall_v"] <= THIN_OXIDE_MAX_V else "MISSED"
+        thin += f" ({settled} on the settled stage before the fall)"
     cascode = "met" if result["vdg_cascode_max_v"] <= DRAIN_GATE_MAX_V else "MISSED"
     below = result["vcasc_code0_v"] - result["vcasc_end_v"]
     fallen = ("fallen well below threshold" if below >= BELOW_THRESHOLD_V
@@ -152,8 +173,9 @@ def main(folder, output):
              f"{CARRIER_BEFORE_S * 1e9:.0f} ns before EN or RST_N falls and stays on to the end",
              "# steps at most " + sim.MAX_STEP + " in the windows " + "; ".join(
                  f"{case}: " + ", ".join(f"{low * 1e6:.3f} to {high * 1e6:.3f} us" for low, high in cases[case][4])
-                 for case in cases) + ", set by the truncation error elsewhere; peaks over the whole record; voltages "
-             "across terminals, the die's VSS and VDD behind the bonds",
+                 for case in cases) + f", set by the truncation error elsewhere; peaks from {PEAK_BEFORE_S * 1e9:.0f} ns "
+             "before the fall to the end (before_fall: those ns alone, the settled stage); voltages across terminals, "
+             "the die's VSS and VDD behind the bonds",
              "# ngspice option rshunt=1e12 (1 Tohm from every node to ground), without which the deck stops at "
              "355 ns at ff_hot (timestep too small); at ff_hot, code 63, settled, it moved power by 0.001 dB and the "
              "drain-gate peak by 5 mV",
