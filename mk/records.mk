@@ -10,15 +10,15 @@ RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 RECORD_RUN = rm -rf build/records/$(1) && mkdir -p build/records/$(1) && \
   PYTHONPATH=. python3 benches/records/$(2).py build/records/$(1) doc/records/$(1).txt
 
-# the macro netlist in power-down at tt; about 5 CPU-minutes
+# the macro netlist in power-down at tt; about 19 CPU-minutes (the kit cells and the carrier)
 macro: seqnet build/kit_tt.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,macro,macro)
 
-# EN low mid-ramp and RST_N low in ON, carrier on, ff_hot and ss_cold; about 12 CPU-minutes a run, four runs
+# EN low mid-ramp and RST_N low in ON, carrier on, ff_hot and ss_cold; about 13 CPU-minutes a run, four runs
 powerdown: cosim build/kit_ff_hot.spice build/kit_ss_cold.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,powerdown,powerdown)
 
-# RF_IN duty 45, 50 and 55% at ff_hot and ss_hot, with the trim search at ss_hot; about 8 CPU-minutes
+# RF_IN duty 45, 50 and 55% at ff_hot and ss_hot, with the trim search at ss_hot; about 12 CPU-minutes
 duty: build/kit_ff_hot.spice build/kit_ss_hot.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,duty,duty)
 
@@ -26,7 +26,7 @@ duty: build/kit_ff_hot.spice build/kit_ss_hot.spice build/spiceinit/.spiceinit
 tolerance: build/kit_ff_hot.spice build/kit_ss_hot.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,tolerance,tolerance)
 
-# ff transistors with high resistors and capacitors against ff_hot, codes 63 and 54; about 3 CPU-minutes
+# ff transistors with high resistors and capacitors against ff_hot, codes 63 and 54; about 5 CPU-minutes
 crossing-stress: build/kit_ff_rc_high.spice build/kit_ff_hot.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,crossing_stress,crossing_stress)
 
@@ -34,7 +34,7 @@ crossing-stress: build/kit_ff_rc_high.spice build/kit_ff_hot.spice build/spicein
 vdd-fall: $(RECORD_CORNERS:%=build/kit_%.spice) build/spiceinit/.spiceinit
 	$(call RECORD_RUN,vdd_fall,vdd_fall)
 
-# ss_hot, code 63, trim 15, without the package and pad and with the assumed package
+# ss_hot, code 63, trim 15, without the package and pad and with the assumed package; about 2.5 CPU-minutes
 package: build/kit_ss_hot.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,package,package)
 
