@@ -71,11 +71,11 @@ def test_wake_deck_with_en_and_reset_falling():
         netlist = ""
         vdd, vddh, temp = 1.98, 3.6, 85
     plain = wakeup.wake_deck(Corner, 63, 5e-6, 1.675e-6)
-    assert "VEN ENS 0 PWL(0 0 1e-07 0 1.002e-07 1.98)\n" in plain
+    assert "VEN ENS VSS PWL(0 0 1e-07 0 1.002e-07 1.98)\n" in plain
     falling = wakeup.wake_deck(Corner, 63, 5e-6, 1.675e-6, en_fall=2.7e-6, reset_fall=4.0e-6, name="down",
                                fine=[(1.67e-6, 4.3e-6)], extra=".option rshunt=1e12\n")
-    assert "VEN ENS 0 PWL(0 0 1e-07 0 1.002e-07 1.98 2.7e-06 1.98 2.7002e-06 0)\n" in falling
-    assert "VRS RSS 0 PWL(0 0 50n 0 50.2n 1.98 4e-06 1.98 4.0002e-06 0)\n" in falling
+    assert "VEN ENS VSS PWL(0 0 1e-07 0 1.002e-07 1.98 2.7e-06 1.98 2.7002e-06 0)\n" in falling
+    assert "VRS RSS VSS PWL(0 0 50n 0 50.2n 1.98 4e-06 1.98 4.0002e-06 0)\n" in falling
     assert "stop when time > 4.3e-06" in falling and "wrdata down.txt" in falling
     assert "stop when time > 1.67e-06" in falling and ".option rshunt=1e12" in falling
 
