@@ -99,6 +99,20 @@ Runs too long for CI write their figures to `doc/records/`: `make macro` (the ma
 | flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 1.6 min (one thread) | 1 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 25 to 28 s | 4 |
 
+The records run outside sign-off, at most three ngspice at once; their CPU, measured on this machine while other runs shared it:
+
+| record | what it runs | CPU |
+|---|---|---|
+| `make macro` | spice/pa_macro.spice in power-down at tt | about 19 min |
+| `make powerdown` | EN low mid-ramp and RST_N low in ON, ff_hot and ss_cold | about 13 min a run, 4 runs |
+| `make duty` | 45, 50 and 55% duty at ff_hot and ss_hot, with the trim search | about 12 min |
+| `make tolerance` | 20 seeded samples of the board's parts, 4 runs each | about 60 min |
+| `make crossing-stress` | ff with high resistors against ff_hot, codes 63 and 54 | about 5 min |
+| `make vdd-fall` | VDD falling with the carrier on, every corner | about 5 min a corner |
+| `make package` | without and with the package and pad, ss_hot | about 2.5 min |
+| `make resistance` | contact and strap resistance at ss_hot | about 3 min |
+| `make schematic-core` | schematic with wire loads against extraction, tt and ff_hot | about 2 min |
+
 A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on 8 cores and about 123 CPU-minutes (the machine's busy time over the run), builds, tests and the plots included. The CPU of each run above is the span of its run folder's files in that run, single-threaded with at most 8 runs on 8 cores; the faults check took 36 s (pa.toml, three faults at every corner) and 4 s (pa_core.toml). A second whole run, on a clean clone of a3fcbd8 (the datasheet, its curves and the model's record, with the plot script reading the trim from the model bench), took 14.7 minutes on 8 cores and about 108 CPU-minutes, with the same verdicts and every value in values.csv unchanged. The last whole run, on a clean clone of 4eedbca (one expression of drain efficiency in the model bench and its record, whose printed figures at tt were unchanged), took 16.6 minutes on 8 cores and about 122 CPU-minutes, with the same verdicts and values; its runs took within the table's ranges but for the wakeup bench, up to 11.3 minutes, and the model bench, 3.6 to 3.9 minutes. RF benches use a maximum step of 22 ps (T/50), KLU, and from code 18 up the trapezoidal rule with a charge tolerance of 1e-13; below code 18, gear and ngspice's default tolerance (`pa/sim.py`). RF_IN is a smooth square wave with 48 ps edges, which sets no breakpoints, and the wake-up deck steps coarsely until two carrier periods before RF_IN starts. The block benches in `benches/blocks/` run one block at tt with `make blocks`, with the sign-off's ngspice start-up lines, and fail when a printed figure misses its row in `benches/blocks/rows.txt` (the specification's rows and the architecture's block budgets). Decks that simulate the schematic pa_core alone place the extraction's wiring beside it (`spice/pa_core_wires.spice`, written by `make extract`). `make tb` runs the sequencer's bench and reset test outside sign-off and prints `failures` and `unknown_outputs`.
 
 ## Operating notes

@@ -166,7 +166,7 @@ On a tester, write each reading as a line `TRIM DBM` and run
 
 which prints `trim_code = N`, or names the next trim code to read when the file lacks it, or fails with the reason (`tests/cases/trim/` holds examples).
 
-The trim bench finds trim 11 at every corner, where the criterion rises 0.444 to 0.455 dB a trim step, so the 0.2 dB reading error stays under half a step.
+The trim bench finds trim 11 at every corner, where the criterion rises about 0.46 to 0.47 dB a trim step, so the 0.2 dB reading error stays under half a step. With the board network's drain load of about 53 ohm, trim 11 leaves top code below the cascode's knee at tt (the top nine codes rise by about 0.8 dB), since the knee lies beyond what trim 15 gives a part whose V_FS is 3 sigma low.
 
 ## Power-down and wake-up
 
@@ -181,13 +181,15 @@ The trim bench finds trim 11 at every corner, where the criterion rises 0.444 to
 - Wake-up: EN is synchronised in two clocks, the bias settles during the 48 clocks of BIAS, RF_EN rises 1.59 us after EN, and the code ramps one step a clock, 63 clocks (1.97 us) to top code. VCASC is within 10 mV of its final value 3.85 to 4.20 us after EN.
 - Power-down: EN low ramps the code down to 0 first (up to 63 clocks), then drops RF_EN and BIAS_EN. BIAS_EN low turns the bias, string and buffer off and lets a slow clamp pull VCASC to VSS with a time constant of about 2.5 us; it is slow on purpose, since a fast clamp with the choke carrying current would lift the drain. RST_N low in ON drops RF_EN and BIAS_EN at once, which is safe because the drain rings down in tens of ns while the clamp takes microseconds.
 - In OFF with EN low the sequencer's clock is gated off.
+- The power-down current (idle bench) is that of all five analog blocks and the sequencer's synthesised kit cells on transistors, from VDD (choke included) and VDDH, with EN low and CLK and RF_IN running. The kit's cell netlists carry no junction areas, so the flip-flops' junction leakage is not in it: the kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, about 0.7 uA for the sequencer's 38, so the whole macro draws about 1 uA at ff_hot, within the 2 uA row.
+- Power-down with the carrier still on (`make powerdown`, `doc/records/powerdown.txt`, extracted pa_core, sequencer in d_cosim, trim 15, target 63): with EN falling at code 32 the cascode's drain-gate peak is 2.31 V at ff_hot and 2.11 V at ss_cold; with RST_N falling in ON it is 4.31 V and 2.90 V, and the drain rings down in about 20 ns. At ss_cold no thin-oxide device sees more than 1.83 V. At ff_hot, with VDD at 1.98 V, the die's supply rings on the package's bonds and the predriver's and pa_core's thin-oxide devices see up to 2.22 V (EN falling) and 2.19 V (RST_N falling), and about 2.08 V on the settled stage: above the 1.98 V limit, listed as open in `signoff/pending`, with more driver decoupling as the fix.
 
 ## Supplies and RF_IN
 
-- RF_IN must swing between VSS and VDD with a duty of 45 to 55%. The switch gate's duty follows it (52 to 54% at 50%). At the ends of that range ss_hot at 45% gives 12.61 dBm and ff_hot at trim 15 and 55% peaks at 4.77 V drain-gate (whole-circuit scratch runs before the retune, `doc/design-notes.md`, gate duty).
+- RF_IN comes from the MCU on the same die and must swing between VSS and VDD with a duty of 45 to 55%, 10 to 90% edges of at most 60 ps, from a source of at most 50 ohm. The switch gate's duty follows it. Over that range every row holds (`make duty`, `doc/records/duty.txt`, extracted pa_core): ss_hot at the trim found gives 13.28 dBm and 57.3% at 45% and 13.80 dBm and 54.9% at 55%; ff_hot at trim 15 peaks at 4.10 V drain-gate and 1.04 V switch drain-source at 55%.
 - VDD and VDDH may come up in either order. With VDDH up and VDD down, a VDD-present detector forces power-down (PD_H high, code 0) so the level shifters cannot leave the bias on; VDDH then draws 0.25 to 5.1 nA (startup bench, VDD at 0 V). The detector forces power-down below 1.36 V (tt), 1.45 V (ss_cold), 1.31 V (ss_hot) and 1.28 V (ff_hot) of VDD falling, at least 0.09 V above the level at which the driver stops switching, and releases at most 22 mV higher as VDD rises (trip bench, schematic).
 - VDD falling with the carrier on at top code (`make vdd-fall`, schematic, `doc/records/vdd_fall.txt`): PD_H rises at 1.24 to 1.37 V, the switch gate stays below 0.2 mV afterwards, and the VDD current after the trip is at most 0.19 mA.
-- The benches keep VSS and VDD ideal. With 1 nH of bond wire on each, output power at ss_hot falls from 13.50 to 12.93 dBm (`make package`, schematic, before the retune of the output stage, `doc/records/package.txt`).
+- Every RF bench carries the assumed package (board network and package, above). Against a board with no bonds and no pad, it costs 0.37 dB at ss_hot, top code and trim 15 (14.08 against 14.45 dBm), and the die's VSS swings by 130 mV peak to peak (`make package`, `doc/records/package.txt`, extracted pa_core).
 
 ## Model
 
