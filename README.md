@@ -100,7 +100,7 @@ A whole run of `.ci/run` on a clean clone of commit e487c3a took 16.8 minutes on
 
 ## Operating notes
 
-- RF_IN must swing between VSS and VDD, with a duty of 45 to 55%. The gate duty follows it (52 to 54% at 50%). The design notes give power, efficiency and stress at both ends of that range.
+- RF_IN must swing between VSS and VDD, with a duty of 45 to 55%. The gate duty follows it (52 to 54% at 50%). `make duty` (`doc/records/duty.txt`) gives power, efficiency and stress at both ends of that range on the present circuit, package and network.
 - After BIAS_EN falls, the clamp pulls VCASC down with a time constant of about 2.5 us, so the gate is still above 0.5 V 2 us later. It is slow on purpose, since the sequencer ramps the code down first and a fast clamp with the choke carrying current would lift the drain.
 - The VDD-present detector forces power-down below 1.36 V (tt), 1.45 V (ss_cold), 1.31 V (ss_hot) and 1.28 V (ff_hot) of VDD falling, and below 1.22 to 1.42 V at the crossings of `benches/crossings/crossings.toml`, with VDDH anywhere from 3.0 to 3.6 V (trip bench). It releases at most 22 mV higher as VDD rises, 1.47 V at most (ss_cold). The driver chain stops switching 0.09 V or more below the falling trip at every corner and crossing (`doc/design-notes.md`).
 
