@@ -22,7 +22,7 @@ powerdown: cosim build/kit_ff_hot.spice build/kit_ss_cold.spice build/spiceinit/
 duty: build/kit_ff_hot.spice build/kit_ss_hot.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,duty,duty)
 
-# 20 seeded samples of the board's parts, four runs each; about 60 CPU-minutes
+# 20 seeded samples of the board's parts, four runs each, and the trim search; about 95 CPU-minutes
 tolerance: build/kit_ff_hot.spice build/kit_ss_hot.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,tolerance,tolerance)
 
@@ -30,7 +30,7 @@ tolerance: build/kit_ff_hot.spice build/kit_ss_hot.spice build/spiceinit/.spicei
 crossing-stress: build/kit_ff_rc_high.spice build/kit_ff_hot.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,crossing_stress,crossing_stress)
 
-# VDD falling with the carrier on, every corner
+# VDD falling with the carrier on, every corner; about 15 CPU-minutes a corner
 vdd-fall: $(RECORD_CORNERS:%=build/kit_%.spice) build/spiceinit/.spiceinit
 	$(call RECORD_RUN,vdd_fall,vdd_fall)
 
