@@ -101,7 +101,7 @@ def powerdown_record(off=3.0e-6, ring_tau=20e-9, peak=4.0):
 def test_powerdown_figures_known_answer():
     record = powerdown_record()
     devices = {("v(a)", "v(b)", "v(b)", "v(b)"): ["x.one"]}
-    result, peaks = powerdown.figures(record, devices, 1.98, 1.6925e-6, 2.8e-6)
+    result, peaks = powerdown.figures(record, devices, 1.98, 1.6925e-6, 2.8e-6, [(1.6e-6, 6e-6)])
     assert result["rf_en_off_us"] == pytest.approx(3.0, abs=1e-4)
     assert result["vdg_cascode_max_v"] == pytest.approx(1.98 + 4.0 - 1.6, abs=0.01)
     assert result["vdg_cascode_max_at_us"] < 3.0
@@ -117,6 +117,10 @@ def test_powerdown_figures_known_answer():
     assert result["vdd_vss_max_v"] == pytest.approx(2.08, abs=1e-3)
     assert result["vdd_vss_max_before_fall_v"] == pytest.approx(2.03, abs=1e-3)
     assert "thin oxide at most 1.98 V: met" in powerdown.verdicts(result)
+    # a peak outside the fine windows is left out
+    record["v(drain)"][(record["time"] > 3.5e-6) & (record["time"] < 3.6e-6)] = 9.0
+    windows = [(1.6e-6, 3.4e-6), (3.7e-6, 6e-6)]
+    assert powerdown.figures(record, devices, 1.98, 1.6925e-6, 2.8e-6, windows)[0]["vdg_cascode_max_v"] < 5
     assert "0.018 V under code 0's level at the end, not yet 0.2 V below" in powerdown.verdicts(result)
 
 
@@ -134,7 +138,8 @@ def test_powerdown_figures_fail_without_rf_en_falling():
     record = powerdown_record()
     record["v(rf_en)"] = np.full_like(record["time"], 1.98)
     with pytest.raises(measure.MeasureError):
-        powerdown.figures(record, {("v(a)", "v(b)", "v(b)", "v(b)"): ["x"]}, 1.98, 1.6925e-6, 2.8e-6)
+        powerdown.figures(record, {("v(a)", "v(b)", "v(b)", "v(b)"): ["x"]}, 1.98, 1.6925e-6, 2.8e-6,
+                          [(1.6e-6, 6e-6)])
 
 
 def test_powerdown_schedule_follows_the_sequencer():

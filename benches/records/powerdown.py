@@ -90,18 +90,21 @@ def falling_edge(time, values, level, since):
     return float(time[index] + share * (time[index + 1] - time[index]))
 
 
-def figures(record, devices, vdd, rf_enable, since):
+def figures(record, devices, vdd, rf_enable, since, fine):
     """The stress and timing figures of one power-down run; `since` is when EN or RST_N falls.
 
-    Peaks from PEAK_BEFORE_S before the fall, when the stage has settled on the carrier, to
-    the end; the same peaks over the settled time before the fall alone show what the
-    power-down adds.
+    Peaks within the `fine` windows from PEAK_BEFORE_S before the fall, when the stage has
+    settled on the carrier, on: coarse steps may misread them. The same peaks over the settled
+    time before the fall alone show what the power-down adds.
     """
     time = record["time"]
     end = time[-1]
     f0 = sim.CARRIER_HZ
     off = falling_edge(time, record["v(rf_en)"], vdd / 2, since)
-    kept = time >= since - PEAK_BEFORE_S
+    inside = np.zeros(len(time), dtype=bool)
+    for low, high in fine:
+        inside |= (time >= low) & (time <= high)
+    kept = inside & (time >= since - PEAK_BEFORE_S)
     steady = kept & (time < since)
     if not np.any(steady):
         raise measure.MeasureError("no record before EN or RST_N falls")
@@ -120,9 +123,9 @@ def figures(record, devices, vdd, rf_enable, since):
         "rf_en_off_us": off * 1e6,
         "vdg_cascode_max_v": float(np.max(drain_gate)),
         "vdg_cascode_max_at_us": float(window["time"][np.argmax(drain_gate)]) * 1e6,
-        "vdg_cascode_max_after_off_v": measure.peak(time, record["v(drain)"] - record["v(xpa.vcasc)"], off, end),
+        "vdg_cascode_max_after_off_v": measure.peak(window["time"], drain_gate, off, end),
         "vds_switch_max_v": float(np.max(switch)),
-        "vds_switch_max_after_off_v": measure.peak(time, record["v(xpa.xcore.mid)"] - record["v(vss)"], off, end),
+        "vds_switch_max_after_off_v": measure.peak(window["time"], switch, off, end),
         "thin_oxide_max_v": peaks[0][0],
         "thin_oxide_max_before_fall_v": settled[0][0],
         "vdd_vss_max_v": float(np.max(supply)),
@@ -131,7 +134,7 @@ def figures(record, devices, vdd, rf_enable, since):
         "vcasc_code0_v": float(np.mean(record["v(xpa.vcasc)"][before])),
         "vcasc_at_off_v": float(np.interp(off, time, record["v(xpa.vcasc)"])),
         "vcasc_end_v": float(record["v(xpa.vcasc)"][-1]),
-        "record_end_us": end * 1e6,
+        "record_end_us": float(end) * 1e6,
     }, peaks
 
 
@@ -173,9 +176,9 @@ def main(folder, output):
              f"{CARRIER_BEFORE_S * 1e9:.0f} ns before EN or RST_N falls and stays on to the end",
              "# steps at most " + sim.MAX_STEP + " in the windows " + "; ".join(
                  f"{case}: " + ", ".join(f"{low * 1e6:.3f} to {high * 1e6:.3f} us" for low, high in cases[case][4])
-                 for case in cases) + f", set by the truncation error elsewhere; peaks from {PEAK_BEFORE_S * 1e9:.0f} ns "
-             "before the fall to the end (before_fall: those ns alone, the settled stage); voltages across terminals, "
-             "the die's VSS and VDD behind the bonds",
+                 for case in cases) + f", set by the truncation error elsewhere; peaks within those "
+             f"windows from {PEAK_BEFORE_S * 1e9:.0f} ns before the fall on (before_fall: those ns alone, the settled "
+             "stage); voltages across terminals, the die's VSS and VDD behind the bonds",
              "# ngspice option rshunt=1e12 (1 Tohm from every node to ground), without which the deck stops at "
              "355 ns at ff_hot (timestep too small); at ff_hot, code 63, settled, it moved power by 0.001 dB and the "
              "drain-gate peak by 5 mV",
@@ -186,7 +189,7 @@ def main(folder, output):
             # from two periods after each switch to fine steps, the lead that the wake-up deck gives
             sim.check_fine_steps(record["time"][record["time"] <= high], low + wakeup.FINE_LEAD / sim.CARRIER_HZ,
                                  high - sim.MAX_STEP_S)
-        result, peaks = figures(record, devices, corner.vdd, rf_enable, event)
+        result, peaks = figures(record, devices, corner.vdd, rf_enable, event, fine)
         what = "EN falls" if case.startswith("en") else "RST_N falls"
         lines.append(f"{corner.name} {case}: {what} at {event * 1e6:.4f} us")
         lines += [f"{corner.name} {case}: {name} = {value:.4g}" for name, value in result.items()]
