@@ -50,6 +50,8 @@ VCASC = V_T,rep + code x V_FS/63. V_T,rep is the gate-source voltage of a diode-
 
 Inside the macro the sequencer drives BIAS_EN, RF_EN and CODE[5:0] of the analog blocks (pa_top).
 
+The macro's netlist is `spice/pa_macro.spice` (subcircuit pa_macro, with the pins above). An integrator includes beside it `spice/pa_top.spice` and its five blocks, the sequencer's synthesised cells `build/pa_sequencer_cells.spice` (`make seqnet`) and the kit's standard-cell SPICE (`sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`), with the kit's device models. In power-down at tt, RST_N released, EN low, CLK and RF_IN running, it draws 0.217 uA from VDD and VDDH behind the package (`make macro`, `doc/records/macro.txt`).
+
 ## Operating conditions
 
 | quantity | min | typ | max | unit |
@@ -150,13 +152,15 @@ The trim bench finds trim 11 at every corner, where the criterion rises 0.444 to
 - Wake-up: EN is synchronised in two clocks, the bias settles during the 48 clocks of BIAS, RF_EN rises 1.59 us after EN, and the code ramps one step a clock, 63 clocks (1.97 us) to top code. VCASC is within 10 mV of its final value 3.85 to 4.20 us after EN.
 - Power-down: EN low ramps the code down to 0 first (up to 63 clocks), then drops RF_EN and BIAS_EN. BIAS_EN low turns the bias, string and buffer off and lets a slow clamp pull VCASC to VSS with a time constant of about 2.5 us; it is slow on purpose, since a fast clamp with the choke carrying current would lift the drain. RST_N low in ON drops RF_EN and BIAS_EN at once, which is safe because the drain rings down in tens of ns while the clamp takes microseconds.
 - In OFF with EN low the sequencer's clock is gated off.
+- Power-down with the carrier on (`make powerdown`, `doc/records/powerdown.txt`, ff_hot and ss_cold, trim 15, target 63): EN low at code 32 ramps down and drops RF_EN 1.18 us later, the drain rings down within 1 ns and the drain-gate peak is at most 2.08 V; RST_N low in ON drops RF_EN at once, the drain rings down in 17 to 19 ns and the drain-gate peak is 4.31 V (ff_hot), below the 5.5 V limit, with the switch's drain-source at most 1.07 V. VCASC then falls with the clamp's time constant; the record ends 2 us after RF_EN falls, with VCASC at 0.59 V (ff_hot) and 0.92 V (ss_cold). At ff_hot the thin-oxide devices see up to 2.19 V across a terminal pair, and 2.06 to 2.08 V already on the settled stage, from the ripple of the die's supply behind the bonds (`doc/design-notes.md`); at ss_cold at most 1.77 V.
 
 ## Supplies and RF_IN
 
-- RF_IN must swing between VSS and VDD with a duty of 45 to 55%. The switch gate's duty follows it (52 to 54% at 50%). At the ends of that range ss_hot at 45% gives 12.61 dBm and ff_hot at trim 15 and 55% peaks at 4.77 V drain-gate (whole-circuit scratch runs before the retune, `doc/design-notes.md`, gate duty).
+- RF_IN must swing between VSS and VDD with a duty of 45 to 55%. The switch gate's duty follows it (52 to 54% at 50%). At the ends of that range ss_hot at its trim code (11) and 45% gives 13.28 dBm (57.3%), against 13.61 dBm at 50%, and ff_hot at trim 15 and 55% peaks at 4.10 V drain-gate and 1.04 V switch drain-source, against 3.90 and 1.03 V at 50% (`make duty`, `doc/records/duty.txt`, extracted pa_core with the package and network).
 - VDD and VDDH may come up in either order. With VDDH up and VDD down, a VDD-present detector forces power-down (PD_H high, code 0) so the level shifters cannot leave the bias on; VDDH then draws 0.25 to 5.1 nA (startup bench, VDD at 0 V). The detector forces power-down below 1.36 V (tt), 1.45 V (ss_cold), 1.31 V (ss_hot) and 1.28 V (ff_hot) of VDD falling, at least 0.09 V above the level at which the driver stops switching, and releases at most 22 mV higher as VDD rises (trip bench, schematic).
-- VDD falling with the carrier on at top code (`make vdd-fall`, schematic, `doc/records/vdd_fall.txt`): PD_H rises at 1.24 to 1.37 V, the switch gate stays below 0.2 mV afterwards, and the VDD current after the trip is at most 0.19 mA.
-- The benches keep VSS and VDD ideal. With 1 nH of bond wire on each, output power at ss_hot falls from 13.50 to 12.93 dBm (`make package`, schematic, before the retune of the output stage, `doc/records/package.txt`).
+- VDD falling from 1.62 V to 0 V in 2 us with the carrier on at top code (`make vdd-fall`, extracted pa_core with the package and network, `doc/records/vdd_fall.txt`): PD_H rises at 1.24 to 1.37 V of VDD, the switch gate stays below 0.5 mV afterwards, and the VDD current after the trip, the choke's included, is at most 0.36 mA (ss_cold); the largest VDD current, 28.6 mA, is normal operation at the start of the fall.
+- The RF benches hold the DRAIN pad (0.47 pF) and the assumed package's bonds (1 nH and 0.12 ohm in DRAIN and in VDD, 0.3 nH and 0.04 ohm in VSS, `benches/package.spice`). The network was tuned with them: at ss_hot, code 63 and trim 15, the assumed package gives 14.08 dBm at 59.8% against 14.45 dBm at 56.1% without package and pad, with 130 mV peak to peak on the die's VSS (`make package`, `doc/records/package.txt`).
+- Board parts: with every inductor of the network within ±2% and every capacitor within ±0.05 pF (20 seeded samples), the drain-gate peak at ff_hot stays at most 3.95 V (3.90 V as shipped), H2 and H3 at the load at most -45.6 and -67.3 dBc, trimmed power at ss_hot at least 13.58 dBm (13.61 dBm) and the rise from code 54 to 63 at least 0.55 dB (`make tolerance`, `doc/records/tolerance.txt`).
 
 ## Model
 

@@ -328,6 +328,15 @@ The fit: a DC sweep of VCASC with the switch on and the drain at VDD gives V_T, 
 
   The fitted ratio, 2.14 to 2.20, stands for 1.537 and the network's loss together, since the load is the 70 ohm drain load and the power the one in 50 ohm. Drain efficiency is the weak part: at code 63 the model gives 58.4, 61.3, 53.8 and 51.7 % against 62.2, 65.7, 56.5 and 54.7 %, at code 36 36.3, 50.3, 25.4 and 24.1 % against 31.4, 49.3, 23.7 and 21.2 %, and at code 12 1.7 to 2.1 times the transistors' 0.7 to 3.2 %, where the kick's recharge current draws supply current that Section 4.2.1's cost does not hold. `make model-record` runs the compiled model at all 64 codes from these fits (`doc/records/model_codes.txt`); below code 12 it is extrapolated, and its power levels off near -23 dBm (tt) at the lowest codes, where the kick's term dominates.
 
+## Records on the board network and package
+
+The records of `mk/records.mk` (`pa/records.py`) run the decks of `pa/sim.py` on the extracted pa_core with the DRAIN pad, the assumed package and the network of orderable parts, so that they follow the circuit without edits.
+
+- **The whole-circuit wake-up deck stops at 355 ns at ff_hot.** With the package and the new network (bde0b9f), the wakeup bench's deck at ff_hot (`signoff sim signoff/pa.toml wakeup --corner ff_hot`) ends with "timestep too small" at 354.9 ns, as the bias and the buffer start. Gear, the default charge tolerance and `itl4=100` stop at the same point; the node voltages there are smooth and within the rails. With `.option rshunt=1e12` (1 Tohm from every node to ground) the deck runs; at ff_hot, code 63, settled, that option moved power by 0.001 dB and the drain-gate peak by 5 mV. The cause is not found: a node that only off devices and capacitors hold is likely. The power-down record carries the option; the sign-off bench does not yet, so its ff_hot row does not run (open).
+- **The power-down deck took 30 CPU-minutes a run.** Fine steps from the carrier's start through the ramp and the fall gave 168,538 points at about 10 ms a point (the whole circuit with the package is about four times dearer a point than the first circuit's wake-up deck). The carrier now starts 200 ns before EN or RST_N falls, when the code has long been reached, steps are fine only around the falls and RF_EN's (`sim.transient`'s windows), and a run takes about 13 CPU-minutes. The peaks are taken from 100 ns before the fall, since the abrupt start of the carrier at code 63 rings the bonds, which a wake-up from code 0 does not.
+- **Thin-oxide devices see more than 1.98 V at ff_hot, in power-down and before it.** In the power-down record at ff_hot the die's VDD to VSS reaches 2.04 to 2.07 V on the settled stage before EN or RST_N falls (1.98 V on the board), and the largest voltage across a terminal pair of a thin-oxide device of pa_predriver or pa_core is 2.06 to 2.08 V there and 2.19 V over the fall (the predriver's NAND, then the last inverters). The cause is the ripple of the driver's current through the 1 nH VDD bond and the 0.3 nH VSS bonds against pa_core's 40 pF of driver decoupling; at ss_cold the same figures are 1.65 to 1.67 V and at most 1.77 V. The power-down itself adds about 0.1 V at the NAND's inner node. Open: more driver decoupling or a second VDD and VSS bond, then the record rerun. The cascode's drain-gate peak stays at most 4.31 V (ff_hot, RST_N low in ON, as the switch stops with the choke carrying current) and the switch drain-source at most 1.07 V (`make powerdown`).
+- **The crossing of ff transistors with high resistors lowers the stress.** VCASC at code 63 is 44 mV lower at ff_rc_high than at ff_hot (1.592 against 1.636 V), but the drain swing falls with it: the drain-gate peak is 3.811 V against 3.899 V at code 63 and 3.451 against 3.615 V at code 54 (`make crossing-stress`). ff_hot stays the corner of the highest stress.
+
 ## Planted faults
 
 Each `[[fault]]` in `signoff/` is a patch in `tests/faults/` that sign-off applies to a copy. Figures from `signoff run signoff/pa.toml --only faults` (the patched copies' runs, stopped before the unpatched comparison finished, which reruns every row) and one `signoff sim` run:
