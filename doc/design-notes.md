@@ -332,7 +332,7 @@ The fit: a DC sweep of VCASC with the switch on and the drain at VDD gives V_T, 
 
 The records of `mk/records.mk` (`pa/records.py`) run the decks of `pa/sim.py` on the extracted pa_core with the DRAIN pad, the assumed package and the network of orderable parts, so that they follow the circuit without edits.
 
-- **The whole-circuit wake-up deck stops at 355 ns at ff_hot.** With the package and the new network (bde0b9f), the wakeup bench's deck at ff_hot (`signoff sim signoff/pa.toml wakeup --corner ff_hot`) ends with "timestep too small" at 354.9 ns, as the bias and the buffer start. Gear, the default charge tolerance and `itl4=100` stop at the same point; the node voltages there are smooth and within the rails. With `.option rshunt=1e12` (1 Tohm from every node to ground) the deck runs; at ff_hot, code 63, settled, that option moved power by 0.001 dB and the drain-gate peak by 5 mV. The cause is not found: a node that only off devices and capacitors hold is likely. The power-down record carries the option; the sign-off bench does not yet, so its ff_hot row does not run (open).
+- **The whole-circuit wake-up deck stops at 355 ns at ff_hot.** With the package and the new network (bde0b9f), the wakeup bench's deck at ff_hot (`signoff sim signoff/pa.toml wakeup --corner ff_hot`) ends with "timestep too small" at 354.9 ns, as the bias and the buffer start. Gear, the default charge tolerance and `itl4=100` stop at the same point; the node voltages there are smooth and within the rails. With `.option rshunt=1e12` (1 Tohm from every node to ground) the deck runs; at ff_hot, code 63, settled, that option moved power by 0.001 dB and the drain-gate peak by 5 mV. The power-down record was written with the option. The cause was found afterwards (output port on the board, below): RF_IN and the other pins driven from the board's ground, stiff against the die's ringing ground. With the pins on the die's ground the sign-off's wake-up runs at every corner without the option.
 - **The power-down deck took 30 CPU-minutes a run.** Fine steps from the carrier's start through the ramp and the fall gave 168,538 points at about 10 ms a point (the whole circuit with the package is about four times dearer a point than the first circuit's wake-up deck). The carrier now starts 200 ns before EN or RST_N falls, when the code has long been reached, steps are fine only around the falls and RF_EN's (`sim.transient`'s windows), and a run takes about 13 CPU-minutes. The peaks are taken from 100 ns before the fall, since the abrupt start of the carrier at code 63 rings the bonds, which a wake-up from code 0 does not.
 - **Thin-oxide devices see more than 1.98 V at ff_hot, in power-down and before it.** In the power-down record at ff_hot the die's VDD to VSS reaches 2.04 to 2.07 V on the settled stage before EN or RST_N falls (1.98 V on the board), and the largest voltage across a terminal pair of a thin-oxide device of pa_predriver or pa_core is 2.06 to 2.08 V there and 2.19 V over the fall (the predriver's NAND, then the last inverters). The cause is the ripple of the driver's current through the 1 nH VDD bond and the 0.3 nH VSS bonds against pa_core's 40 pF of driver decoupling; at ss_cold the same figures are 1.65 to 1.67 V and at most 1.77 V. The power-down itself adds about 0.1 V at the NAND's inner node. Open: more driver decoupling or a second VDD and VSS bond, then the record rerun. The cascode's drain-gate peak stays at most 4.31 V (ff_hot, RST_N low in ON, as the switch stops with the choke carrying current) and the switch drain-source at most 1.07 V (`make powerdown`).
 - **The crossing of ff transistors with high resistors lowers the stress.** VCASC at code 63 is 44 mV lower at ff_rc_high than at ff_hot (1.592 against 1.636 V), but the drain swing falls with it: the drain-gate peak is 3.811 V against 3.899 V at code 63 and 3.451 against 3.615 V at code 54 (`make crossing-stress`). ff_hot stays the corner of the highest stress.
