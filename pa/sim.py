@@ -206,8 +206,9 @@ def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, pa
     """pa_top through the package into the network and the 50 ohm load, driven by `drive`.
 
     The die's supply and ground are VDD and VSS, behind the package's bonds; the
-    supplies, the sources and the load sit on the board's ground, node 0. `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and TRIM (or what drives
-    them); `parts` holds any further subcircuits. Records `probes` from `start` to
+    supplies and the load sit on the board's ground, node 0, and the pins' sources on
+    the die's (DIE_GROUND). `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and
+    TRIM (or what drives them); `parts` holds any further subcircuits. Records `probes` from `start` to
     `stop` into `{name}.txt`. Before `coarse_until`, which must precede the carrier,
     or outside the `fine` windows, only the truncation error and the sources' breakpoints
     set the step.

@@ -17,7 +17,7 @@ from benches.records.kit_corner import check_start_up, corner
 from pa import measure, sim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
-WIRES = "XWIRES DRV VCASC PD_H DRAIN VDD 0 XCORE.DRVB XCORE.GATE XCORE.MID pa_core_wires"
+WIRES = "XWIRES DRV VCASC PD_H DRAIN VDD VSS XCORE.DRVB XCORE.GATE XCORE.MID pa_core_wires"
 FIGURES = ["pout_dbm", "vdg_peak_v", "vd_peak_v", "vds_switch_max_v", "vcasc_v"]
 
 
