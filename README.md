@@ -98,6 +98,8 @@ Runs too long for CI write their figures to `doc/records/`: `make macro` (the ma
 | startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 1.4 to 1.6 min | 14 (10 mismatch samples) |
 | sequencer | command, no corners | Icarus: the self-checking bench of `rtl/pa_sequencer.sv` (`tb/pa_sequencer_tb.sv`, every state change, with checks at each clock) and the reset test from unknown registers and inputs (`tb/pa_sequencer_reset.sv`) | 0.4 s | 1 |
 | model | command | DC sweeps of the extracted stack and eleven RF runs of the core with its network fit the Verilog-A model, which OpenVAF compiles into the run folder; the model against the whole circuit at codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11 | 18.6 to 22.0 min | 4 |
+| ovp | deck | pa_ovp alone, DRAIN driven with the top-code drain waveform at 50 ohm, then ramped through the trip to a 5.6 V drain-gate peak and released; entered before design at about 1 CPU-minute a run | about 1 min (estimate) | 14 (10 mismatch samples) |
+| vswr | command, ff_hot | VSWR 3:1 at 12 phases, the core at top code with VCASC held, then the whole wake-up with the sequencer in d_cosim and the back-off at the worst phase; entered before design at about 6 CPU-minutes for the phases and 10 for the wake-up at the speed of e487c3a's runs | about 16 min (estimate) | 1 |
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
 | flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 5.2 min (one thread) | 1 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 25 to 28 s | 4 |
