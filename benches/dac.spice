@@ -34,7 +34,9 @@ RC4 CS4 CODE4 1k
 RC5 CS5 CODE5 1k
 
 XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
-+ DRAIN VDD VDDH 0 pa_top
++ OVP DRAIN VDD VDDH 0 pa_top
+* the sequencer's OVP input
+COVP OVP 0 5f
 XNET DRAIN OUT SUPPLY 0 network
 RLOAD OUT 0 50
 

@@ -26,7 +26,7 @@ CARRIER_LEAD = 16
 # carrier periods from the end of the coarse steps to the carrier's start
 FINE_LEAD = 2
 REFERENCE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(vss)"]
-WAKE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)", "v(vss)"]
+WAKE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)", "v(vss)", "v(limit)"]
 
 
 def carrier_start():
@@ -61,8 +61,10 @@ REN ENS EN 1k
 {sim.pin_sources("TARGET", target, 6, vdd)}
 {sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
 {sim.carrier(vdd, start)}
-XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD VSS pa_sequencer_cosim"""
+XSEQ CLK RST_N EN OVP TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY LIMIT VDD VSS pa_sequencer_cosim
+* the MCU's input pin on LIMIT
+CLIM LIMIT VSS 5f"""
     # the same numerics as the settled reference at the target code
     method, tolerance = sim.numerics_at(target)
     # until shortly before the carrier, bias start-up and the clock alone set the step
@@ -86,15 +88,15 @@ def main(target, record, together):
     else:
         reference, wake = (sim.run(corner.folder, *deck) for deck in decks)
 
-    for name, value in figures(reference, wake, start, EN_RISE_S + record).items():
+    for name, value in figures(reference, wake, start, EN_RISE_S + record, corner.vdd).items():
         print(f"{name} = {value:.6g}")
 
 
-def figures(reference, wake, start, stop, enable=EN_RISE_S):
+def figures(reference, wake, start, stop, vdd, enable=EN_RISE_S):
     """The printed figures of a wake-up record against the settled reference run.
 
     RF_IN starts at `start`, EN rises at `enable` and the record must run to `stop` in
-    steps of at most sim.MAX_STEP from `start` on.
+    steps of at most sim.MAX_STEP from `start` on. LIMIT counts as high above `vdd`/2.
     """
     f0 = sim.CARRIER_HZ
     end = reference["time"][-1]
@@ -125,6 +127,7 @@ def figures(reference, wake, start, stop, enable=EN_RISE_S):
         "vdg_cascode_max_v": measure.peak(time, wake["v(drain)"] - wake["v(xpa.vcasc)"], 0.0, time[-1]),
         "vcasc_final_v": final_vcasc,
         "vcasc_ripple_mv": ripple * 1e3,
+        "limit_high": measure.ever_above(wake["v(limit)"] - wake["v(vss)"], vdd / 2),
     }
 
 if __name__ == "__main__":

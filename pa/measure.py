@@ -203,6 +203,14 @@ def peak(time, values, t_start, t_end):
     return float(np.max(values[selected]))
 
 
+def ever_above(values, level):
+    """1 if any sample of a logic signal lies above `level`, else 0."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no samples, or a sample that is not a number")
+    return int(np.max(values) > level)
+
+
 def worst(values, sense):
     """The worst of several figures: 'min' for a floor, 'max' for a ceiling."""
     values = list(values)

@@ -11,7 +11,7 @@ from pa import measure
 from pa.measure import MeasureError, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEAVES = ["pa_predriver", "pa_core", "pa_dac", "pa_opamp", "pa_bias"]
+LEAVES = ["pa_predriver", "pa_core", "pa_dac", "pa_opamp", "pa_bias", "pa_ovp"]
 BOARD_PARTS = ["package", "network"]
 CARRIER_HZ = 915e6
 CLOCK_HZ = 32e6
@@ -208,7 +208,7 @@ def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, pa
     The die's supply and ground are VDD and VSS, behind the package's bonds; the
     supplies and the load sit on the board's ground, node 0, and the pins' sources on
     the die's (DIE_GROUND). `drive` holds the sources of RF_IN, RF_EN, BIAS_EN, CODE and
-    TRIM (or what drives them); `parts` holds any further subcircuits. Records `probes` from `start` to
+    TRIM (or what drives them) and the load of OVP; `parts` holds any further subcircuits. Records `probes` from `start` to
     `stop` into `{name}.txt`. Before `coarse_until`, which must precede the carrier,
     or outside the `fine` windows, only the truncation error and the sources' breakpoints
     set the step.
@@ -219,7 +219,7 @@ VDDH VDDH 0 {vddh}
 VCH SUPPLY 0 {vdd}
 {drive}
 XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
-+ DRAIN VDD VDDH VSS pa_top
++ OVP DRAIN VDD VDDH VSS pa_top
 {BOARD}
 """
     xspice = re.search(r"^a\S*\s", body, re.I | re.M)
@@ -334,6 +334,10 @@ def numerics_at(code):
     return LOW_CODE_METHOD, DEFAULT_CHARGE_TOLERANCE
 
 
+# where no sequencer runs, its OVP input pin and wire load pa_ovp's output
+SEQUENCER_OVP_INPUT = "COVP OVP VSS 5f"
+
+
 def top_deck(corner, name, code, trim_code, vdd, vddh, temp, settle, periods, probes,
              charge_tolerance=None, duty=0.5):
     """pa_top and the network at one code and trim, carrier on from a settled operating point.
@@ -354,7 +358,8 @@ VRE RES VSS {vdd}
 RRE RES RF_EN 1k
 {pin_sources("CODE", code, 6, vdd)}
 {pin_sources("TRIM", trim_code, 4, vdd)}
-{carrier(vdd, duty=duty)}"""
+{carrier(vdd, duty=duty)}
+{SEQUENCER_OVP_INPUT}"""
     return rf_deck(f"{name}: code {code}, trim {trim_code}", corner, vdd, vddh, temp, drive, stop, start, probes,
                    name, charge_tolerance=charge_tolerance, method=method)
 

@@ -1,6 +1,6 @@
-* pa_top: the five analog blocks of the PA macro
+* pa_top: the six analog blocks of the PA macro
 .subckt pa_top RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
-+ DRAIN VDD VDDH VSS
++ OVP DRAIN VDD VDDH VSS
 XPRE RF_IN RF_EN DRV VDD VSS pa_predriver
 XCORE DRV VCASC PD_H DRAIN VDD VSS pa_core
 XDAC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BIAS_EN ISTR PD_H VDAC VTR
@@ -8,6 +8,8 @@ XDAC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BIAS_EN ISTR PD
 * the buffer senses VCASC at the decoupling capacitor
 XAMP VDAC VTR VCASC VCASC IBIAS PD_H VDDH VSS pa_opamp
 XBIAS PD_H IBIAS ISTR VDDH VSS pa_bias
+* senses the drain at the pad's route and the cascode gate at its decoupling
+XOVP DRAIN VCASC PD_H OVP VDD VDDH VSS pa_ovp
 
 * WIRE LOADS
 * estimates for the routes between blocks
@@ -16,6 +18,7 @@ CWD VDAC VSS 20f
 CWT VTR VSS 20f
 CWP PD_H VSS 30f
 CWR DRV VSS 10f
+CWS OVP VSS 10f
 * route from pa_core's DRAIN to the pad, about 150 um of 20 um wide metal 5; the pad itself
 * sits in the package model of the benches
 CWO DRAIN VSS 40f

@@ -159,7 +159,7 @@ def wake_records(tail_periods=60):
     wake = {"time": time, "v(out)": amplitude * np.sin(phase), "v(xpa.vcasc)": vcasc,
             "v(drain)": 1.8 + 3.0 * np.sin(phase), "v(xpa.xcore.mid)": 0.5 + 0.3 * np.sin(phase),
             # the die's ground bounces behind the package
-            "v(vss)": -0.1 * np.sin(phase)}
+            "v(vss)": -0.1 * np.sin(phase), "v(limit)": np.zeros_like(time)}
     ref_time = carrier_time(30)
     # the gate rides on the die's ground, which bounces by more than the ripple
     bounce = 0.03 * np.sin(2 * OMEGA * ref_time)
@@ -170,7 +170,7 @@ def wake_records(tail_periods=60):
 
 def test_wakeup_figures_known_answers():
     reference, wake = wake_records()
-    figures = wakeup.figures(reference, wake, ENABLE, wake["time"][-1])
+    figures = wakeup.figures(reference, wake, ENABLE, wake["time"][-1], 1.8)
     # the one-period average of VCASC enters the 10 mV band one period after the step, less 1/60
     assert figures["settle_us"] == pytest.approx((STEP + PERIOD * 59 / 60 - ENABLE) * 1e6, abs=PERIOD / 32 * 1e6)
     assert figures["pout_ref_dbm"] == pytest.approx(10 * math.log10(12.1), abs=1e-3)
@@ -184,18 +184,29 @@ def test_wakeup_figures_known_answers():
     assert figures["vdg_cascode_max_v"] == pytest.approx(4.2, abs=1e-3)
     assert figures["vcasc_final_v"] == pytest.approx(1.2, abs=1e-5)
     assert figures["vcasc_ripple_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["limit_high"] == 0
+
+
+def test_wakeup_limit_rising_once_counts():
+    reference, wake = wake_records()
+    # one sample at 1.0 V against the die's ground, above half of 1.8 V
+    wake["v(limit)"][len(wake["time"]) // 2] = 1.0 + wake["v(vss)"][len(wake["time"]) // 2]
+    assert wakeup.figures(reference, wake, ENABLE, wake["time"][-1], 1.8)["limit_high"] == 1
+    # 0.8 V stays below it
+    wake["v(limit)"][len(wake["time"]) // 2] = 0.8 + wake["v(vss)"][len(wake["time"]) // 2]
+    assert wakeup.figures(reference, wake, ENABLE, wake["time"][-1], 1.8)["limit_high"] == 0
 
 
 def test_wakeup_record_ending_before_the_window_fails():
     reference, wake = wake_records(tail_periods=15)
     with pytest.raises(measure.MeasureError, match="settling point"):
-        wakeup.figures(reference, wake, ENABLE, wake["time"][-1])
+        wakeup.figures(reference, wake, ENABLE, wake["time"][-1], 1.8)
 
 
 def test_wakeup_coarse_steps_after_the_carrier_fail():
     reference, wake = wake_records()
     with pytest.raises(sim.SimulationError):
-        wakeup.figures(reference, wake, 0.0, wake["time"][-1])
+        wakeup.figures(reference, wake, 0.0, wake["time"][-1], 1.8)
 
 
 # DAC AND START-UP POST SCRIPTS

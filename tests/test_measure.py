@@ -176,6 +176,19 @@ def test_peak_in_window():
         measure.peak(time, values, 2.0, 3.0)
 
 
+def test_ever_above_sees_one_sample_and_not_the_level_itself():
+    assert measure.ever_above([0.0, 0.0, 1.8, 0.0], 0.9) == 1
+    assert measure.ever_above([0.0, 0.9, 0.5], 0.9) == 0
+    # a negative swing is not high
+    assert measure.ever_above([-1.8, 0.0], 0.9) == 0
+
+
+@pytest.mark.parametrize("values", [[], [0.0, float("nan")]])
+def test_ever_above_missing_or_garbled_fails(values):
+    with pytest.raises(measure.MeasureError):
+        measure.ever_above(values, 0.9)
+
+
 def test_worst_in_both_orders():
     assert measure.worst([3.0, 1.0], "min") == 1.0
     assert measure.worst([1.0, 3.0], "min") == 1.0

@@ -46,7 +46,9 @@ BRF RFS 0 V = v(VDD_BOARD)*({wave})
 {pins}
 
 XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
-+ DRAIN VDD VDDH VSS pa_top
++ OVP DRAIN VDD VDDH VSS pa_top
+* the sequencer's OVP input
+COVP OVP VSS 5f
 {sim.BOARD}
 
 .save {saved}
