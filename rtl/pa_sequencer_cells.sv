@@ -5,6 +5,7 @@ module pa_sequencer_cells (
   input  logic CLK,
   input  logic RST_N,
   input  logic EN,
+  input  logic OVP,
   input  logic TARGET0,
   input  logic TARGET1,
   input  logic TARGET2,
@@ -20,6 +21,7 @@ module pa_sequencer_cells (
   output logic CODE4,
   output logic CODE5,
   output logic READY,
+  output logic LIMIT,
   inout  wire  VDD,   // cell supplies, joined after mapping
   inout  wire  VSS
 );
@@ -29,10 +31,12 @@ module pa_sequencer_cells (
     .rst_n   (RST_N),
     .en      (EN),
     .target  ({TARGET5, TARGET4, TARGET3, TARGET2, TARGET1, TARGET0}),
+    .ovp     (OVP),
     .bias_en (BIAS_EN),
     .rf_en   (RF_EN),
     .code    ({CODE5, CODE4, CODE3, CODE2, CODE1, CODE0}),
-    .ready   (READY)
+    .ready   (READY),
+    .limit   (LIMIT)
   );
 
 endmodule

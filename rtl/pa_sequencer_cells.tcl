@@ -49,8 +49,8 @@ yosys cd
 yosys setattr -mod -unset top pa_sequencer_cells
 yosys write_spice -neg VSS -pos VDD $netlist
 
-set ports {CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN CODE0 CODE1 CODE2
-  CODE3 CODE4 CODE5 READY VDD VSS}
+set ports {CLK RST_N EN OVP TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN CODE0 CODE1
+  CODE2 CODE3 CODE4 CODE5 READY LIMIT VDD VSS}
 set header [exec grep -m1 {^\.SUBCKT pa_sequencer_cells } $netlist]
 if {[lrange $header 2 end] ne [list {*}$ports]} {
   error "port order of $netlist: $header"
