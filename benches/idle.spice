@@ -32,10 +32,10 @@ RTR1 HIS TRIM1 1k
 RTR2 HIS TRIM2 1k
 RTR3 HIS TRIM3 1k
 
-XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD 0 pa_sequencer_cells
+XSEQ CLK RST_N EN OVP TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY LIMIT VDD 0 pa_sequencer_cells
 XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
-+ DRAIN VDD VDDH 0 pa_top
++ OVP DRAIN VDD VDDH 0 pa_top
 XNET DRAIN OUT SUPPLY 0 network
 RLOAD OUT 0 50
 
