@@ -4,8 +4,10 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
-# MCU INTERFACE
-# Inputs come from MCU registers and outputs go to MCU or analog inputs, a quarter period each.
+# MCU AND DETECTOR INTERFACE
+# TARGET comes from MCU registers; EN and OVP (from pa_ovp) are asynchronous and enter through
+# two flops, so their delay only times the first flop. Outputs go to MCU or analog inputs. A
+# quarter period each.
 set io_delay [expr {0.25 * $period}]
 set inputs [all_inputs -no_clocks]
 set_input_delay $io_delay -clock clk $inputs

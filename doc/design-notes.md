@@ -307,6 +307,12 @@ The self-checking bench (`tb/pa_sequencer_tb.sv`) found no fault in `rtl/pa_sequ
 - **Icarus 13's `$isunknown` returned 1 for a defined 9-bit concatenation of the outputs.** The bench tests the reduction XOR against X instead.
 - The bench's CODE checks allow one held clock where the state changes (RAMP to DOWN, DOWN to RAMP, ON to RAMP) and while TARGET's two samples disagree. The RTL does this by design, and VCASC does not step.
 
+## Sequencer back-off on OVP
+
+`rtl/pa_sequencer.sv` takes OVP through two flops like EN. In RAMP or ON, each clock with OVP taken steps CODE down one (not below 0) and sets a 6-bit ceiling to the new code; EN taken low sets the ceiling back to 63. RAMP ends at the lower of TARGET and the ceiling, a back-off in ON keeps ON and READY, and LIMIT is high while the ceiling is below TARGET. The bench's eight new cases and its every-clock model of the ceiling give failures = 0 and unknown_outputs = 0 (`make tb`). Twenty slips planted in copies of the RTL all fail it, among them the ceiling cleared every clock (598 failures), a back-off in ON going to RAMP (35), RAMP ending at TARGET only (156), a one-flop OVP synchroniser (387), READY gated by LIMIT (22), OVP opening the clock gate (1) and an unreset ceiling (reset test). The flow (`make flow`, NUM_CORES=2) gives 0 violations, 1.081 ns of slack at slow (hold; setup 6.93 ns) and 0.204 ns at fast (hold; setup 7.42 ns). The idle netlist has 47 flip-flops and 248 cells (2350 um2), against 38 and 138 (1575 um2) before.
+
+- **The reset test could not see an unreset ceiling or OVP synchroniser.** The first gated clock edge after reset takes EN low from the reset EN synchroniser and sets the ceiling to 63, and BIAS flushes the OVP flops, so no output was ever unknown. Fix: the test also fails when any flip-flop of either sequencer is unknown while RST_N is low.
+
 ## Model of output power against VCASC
 
 `model/pa_cascode.va` is the chapter's model of the cascode stage (Sira, "CMOS Power Amplifiers for Wireless Communication Systems", Sections 6.1 to 6.4): in the on half-cycle the switch is R_sw under the cascode, the cascode carries the saturation solution (Eq. 6.14) below the knee and the linear-region solution (Eq. 6.18) above it, with the empirical model's V_EQ and R_S (Section 6.3) as V_DD and R_Load, and the two are joined by a smooth minimum. The peak current over a fitted ratio gives the output current into the 70 ohm drain load (Eq. 6.1, 6.2), and Section 4.2.1's on-resistance cost with the stack's resistance at the peak, times a network efficiency (Eq. 4.72), gives the drain current. `pa/model.py` holds the same equations in numpy and the fit; the model bench (`benches/model.py`) fits each corner from runs of the extracted stack alone and of the core with its network, compiles the model with OpenVAF and holds it against eight whole-circuit runs at trim 11.
