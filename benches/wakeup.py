@@ -25,6 +25,7 @@ TOLERANCE_V = 0.010
 CARRIER_LEAD = 16
 # carrier periods from the end of the coarse steps to the carrier's start
 FINE_LEAD = 2
+COSIM = sim.ROOT / "benches" / "sequencer_cosim.spice"
 REFERENCE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(vss)"]
 WAKE_PROBES = ["v(out)", "v(xpa.vcasc)", "v(drain)", "v(xpa.xcore.mid)", "v(vss)"]
 
@@ -42,16 +43,17 @@ def fall_points(when, vdd):
 
 
 def wake_deck(corner, target, record, start, en_fall=None, reset_fall=None, probes=WAKE_PROBES, name="wakeup",
-              fine=None, extra=""):
+              fine=None, extra="", load=sim.LOAD_50):
     """EN rises at EN_RISE_S to wake the circuit to `target`, recorded for `record` after EN.
 
     RF_IN starts at `start`. Given `en_fall` or `reset_fall`, EN or RST_N falls then; given
     `fine`, steps are fine only in those windows (sim.transient). `extra` holds further
-    netlist lines.
+    netlist lines; `load` the lines of the load at OUT. Each pin of the sequencer's wrapper
+    sits on the node of its name.
     """
     clock = 1 / sim.CLOCK_HZ
     vdd = corner.vdd
-    cosim = (sim.ROOT / "benches" / "sequencer_cosim.spice").read_text().replace("$ROOT", str(sim.ROOT))
+    cosim = COSIM.read_text().replace("$ROOT", str(sim.ROOT))
     drive = f"""VCK CKS VSS PULSE(0 {vdd} {CLOCK_DELAY_S} 200p 200p {clock / 2 - 200e-12} {clock})
 RCK CKS CLK 50
 VRS RSS VSS PWL(0 0 50n 0 50.2n {vdd}{fall_points(reset_fall, vdd)})
@@ -61,8 +63,7 @@ REN ENS EN 1k
 {sim.pin_sources("TARGET", target, 6, vdd)}
 {sim.pin_sources("TRIM", HIGHEST_TRIM, 4, vdd)}
 {sim.carrier(vdd, start)}
-XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 READY VDD VSS pa_sequencer_cosim"""
+{sim.instance("XSEQ", "pa_sequencer_cosim", cosim)}"""
     # the same numerics as the settled reference at the target code
     method, tolerance = sim.numerics_at(target)
     # until shortly before the carrier, bias start-up and the clock alone set the step
@@ -71,7 +72,7 @@ XSEQ CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 BIAS_EN RF_EN
     title += f", EN low at {en_fall * 1e9:.1f} ns" if en_fall else ""
     title += f", RST_N low at {reset_fall * 1e9:.1f} ns" if reset_fall else ""
     return sim.rf_deck(title, corner, corner.vdd, corner.vddh, corner.temp, drive, EN_RISE_S + record, 0, probes,
-                       name, cosim + extra, tolerance, method, coarse_until, fine)
+                       name, cosim + extra, tolerance, method, coarse_until, fine, load)
 
 
 def main(target, record, together):

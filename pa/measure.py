@@ -264,3 +264,73 @@ def step_levels(time, values, hold, count, share=0.2):
             raise MeasureError(f"no samples in step {step}")
         levels.append(float(np.mean(values[selected])))
     return np.array(levels)
+
+
+# LOAD MISMATCH
+
+def load_impedance(gamma, reference=50.0):
+    """The impedance (ohm) whose reflection coefficient against `reference` is `gamma`."""
+    gamma = complex(gamma)
+    if not (math.isfinite(gamma.real) and math.isfinite(gamma.imag)) or abs(gamma) >= 1:
+        raise MeasureError(f"reflection coefficient {gamma} is not that of a passive load")
+    if reference <= 0:
+        raise MeasureError("reference impedance must be positive")
+    return reference * (1 + gamma) / (1 - gamma)
+
+
+def phase_gamma(magnitude, degrees):
+    """The reflection coefficient of `magnitude` at `degrees`."""
+    return magnitude * complex(math.cos(math.radians(degrees)), math.sin(math.radians(degrees)))
+
+
+def worst_phases(peaks, within):
+    """The phase of the highest peak, and the next highest if it lies within `within` of it.
+
+    `peaks` maps each phase to its peak; equal peaks keep the lower phase first.
+    """
+    if len(peaks) < 2:
+        raise MeasureError("need the peaks of at least two phases")
+    if any(value is None or not math.isfinite(value) for value in peaks.values()):
+        raise MeasureError("a phase's peak is missing")
+    ranked = sorted(peaks, key=lambda phase: (-peaks[phase], phase))
+    first, second = ranked[0], ranked[1]
+    return [first, second] if peaks[first] - peaks[second] <= within else [first]
+
+
+def time_above(time, values, level, t_start, t_end):
+    """Total time (s) between t_start and t_end that `values` spends above `level`, crossings interpolated."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if t_end <= t_start or t_start < time[0] or t_end > time[-1]:
+        raise MeasureError(f"window {t_start:.4g} to {t_end:.4g} s lies outside the record")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values not finite")
+    inside = (time > t_start) & (time < t_end)
+    grid = np.concatenate(([t_start], time[inside], [t_end]))
+    over = np.interp(grid, time, values) - level
+    first, second, steps = over[:-1], over[1:], np.diff(grid)
+    both = (first > 0) & (second > 0)
+    # a step that crosses the level counts its part above, on the straight line between its points
+    crossing = (first > 0) != (second > 0)
+    share = np.maximum(first, second)[crossing] / np.abs(second - first)[crossing]
+    return float(np.sum(steps[both]) + np.sum(steps[crossing] * share))
+
+
+# LOGIC PINS
+
+def logic_level(voltage, vdd, margin=0.2):
+    """0 or 1 of a pin at `voltage` on a `vdd` supply; within `margin` x vdd of the middle is no level."""
+    if voltage is None or not math.isfinite(voltage):
+        raise MeasureError("pin voltage missing")
+    if voltage < (0.5 - margin) * vdd:
+        return 0
+    if voltage > (0.5 + margin) * vdd:
+        return 1
+    raise MeasureError(f"pin at {voltage:.3g} V is neither low nor high on {vdd:g} V")
+
+
+def code_from_pins(voltages, vdd):
+    """The code on a bus from its pins' voltages, least significant first."""
+    voltages = list(voltages)
+    if not voltages:
+        raise MeasureError("no pins")
+    return sum(logic_level(voltage, vdd) << bit for bit, voltage in enumerate(voltages))

@@ -13,6 +13,7 @@ from pa.measure import MeasureError, read_wrdata
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAVES = ["pa_predriver", "pa_core", "pa_dac", "pa_opamp", "pa_bias"]
 BOARD_PARTS = ["package", "network"]
+TOP_NETLIST = ROOT / "spice" / "pa_top.spice"
 CARRIER_HZ = 915e6
 CLOCK_HZ = 32e6
 # Charge tolerance of RF runs that measure output power and voltage peaks. Against
@@ -79,11 +80,28 @@ def cells(netlist):
     for leaf in LEAVES:
         if leaf not in defined:
             parts.append((ROOT / "spice" / f"{leaf}.spice").read_text())
-    parts.append((ROOT / "spice" / "pa_top.spice").read_text())
+    parts.append(TOP_NETLIST.read_text())
     for board in BOARD_PARTS:
         if board not in defined:
             parts.append((ROOT / "benches" / f"{board}.spice").read_text())
     return "\n".join(parts)
+
+
+def subckt_ports(text, name):
+    """The ports of subcircuit `name` in `text`, continuation lines joined."""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    found = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(name)}\b([^\n]*)$", joined, re.I | re.M)
+    if not found:
+        raise SimulationError(f"no subcircuit {name}")
+    ports = [port for port in found.group(1).split() if "=" not in port]
+    if not ports:
+        raise SimulationError(f"subcircuit {name} has no ports")
+    return ports
+
+
+def instance(label, name, text):
+    """The instance line of subcircuit `name` (defined in `text`), each port on the node of its name."""
+    return f"{label} {' '.join(subckt_ports(text, name))} {name}"
 
 
 def run(folder, name, text, vectors):
@@ -136,6 +154,16 @@ def run_together(folder, decks):
         if isinstance(result, SimulationError):
             raise result
     return results
+
+
+def run_batches(folder, decks, at_once):
+    """run_together on `at_once` of the (name, text, vectors) decks at a time; their records in order."""
+    if at_once < 1:
+        raise SimulationError("at least one run at once")
+    records = []
+    for first in range(0, len(decks), at_once):
+        records += run_together(folder, decks[first:first + at_once])
+    return records
 
 
 # The MCU drives the macro's pins from the same die, so in decks with the package its
@@ -194,16 +222,51 @@ def carrier(vdd, start=0.0, duty=0.5, ground=DIE_GROUND):
 RRF RFS RF_IN 50"""
 
 
-# the package between the die's DRAIN, VDD and VSS and the board, then the board's network
-# from the choke's supply into the 50 ohm load
-BOARD = """XPKG DRAIN VDD VSS DRAIN_BOARD VDD_BOARD package
+# the matched load at the network's port OUT
+LOAD_50 = "RLOAD OUT 0 50"
+
+
+def board(load=LOAD_50):
+    """The package between the die's DRAIN, VDD and VSS and the board, then the board's network
+    from the choke's supply into `load`, the lines of a load at OUT (LOAD_50 or a Load's)."""
+    return f"""XPKG DRAIN VDD VSS DRAIN_BOARD VDD_BOARD package
 XNET DRAIN_BOARD OUT SUPPLY 0 network
-RLOAD OUT 0 50"""
+{load}"""
+
+
+class Load:
+    """A board load at OUT: a resistor behind a series inductor or capacitor, from its impedance at f0.
+
+    `lines` replace LOAD_50; the resistor's voltage is v(`node`), and its resistance `resistance`.
+    """
+
+    def __init__(self, impedance, frequency=CARRIER_HZ):
+        impedance = complex(impedance)
+        if not (math.isfinite(impedance.real) and math.isfinite(impedance.imag)) or impedance.real <= 0:
+            raise SimulationError(f"load {impedance} ohm has no positive, finite resistance")
+        self.impedance = impedance
+        self.resistance = impedance.real
+        omega = 2 * math.pi * frequency
+        reactance = impedance.imag
+        # below a milliohm the series part is left out
+        if abs(reactance) < 1e-3:
+            self.node = "OUT"
+            self.series = None
+            self.lines = f"RLOAD OUT 0 {self.resistance:.6g}"
+            return
+        self.node = "LOAD"
+        if reactance > 0:
+            self.series = ("L", reactance / omega)
+            part = f"LLOAD OUT LOAD {reactance / omega:.6g}"
+        else:
+            self.series = ("C", -1 / (omega * reactance))
+            part = f"CLOAD OUT LOAD {-1 / (omega * reactance):.6g}"
+        self.lines = f"{part}\nRLOAD LOAD 0 {self.resistance:.6g}"
 
 
 def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
-            charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0, fine=None):
-    """pa_top through the package into the network and the 50 ohm load, driven by `drive`.
+            charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0, fine=None, load=LOAD_50):
+    """pa_top through the package into the network and `load` (LOAD_50 unless given), driven by `drive`.
 
     The die's supply and ground are VDD and VSS, behind the package's bonds; the
     supplies and the load sit on the board's ground, node 0, and the pins' sources on
@@ -211,16 +274,15 @@ def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, pa
     TRIM (or what drives them); `parts` holds any further subcircuits. Records `probes` from `start` to
     `stop` into `{name}.txt`. Before `coarse_until`, which must precede the carrier,
     or outside the `fine` windows, only the truncation error and the sources' breakpoints
-    set the step.
+    set the step. Each pin of pa_top sits on the node of its name.
     """
     body = f"""{parts}
 VDD VDD_BOARD 0 {vdd}
 VDDH VDDH 0 {vddh}
 VCH SUPPLY 0 {vdd}
 {drive}
-XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
-+ DRAIN VDD VDDH VSS pa_top
-{BOARD}
+{instance("XPA", "pa_top", TOP_NETLIST.read_text())}
+{board(load)}
 """
     xspice = re.search(r"^a\S*\s", body, re.I | re.M)
     saved = " ".join(probes)
@@ -244,8 +306,8 @@ wrdata {name}.txt {saved}
 """
 
 
-def core_deck(corner, parts, vcasc, name, probes, settle, periods, title):
-    """pa_predriver and pa_core through the package into the network and the 50 ohm load.
+def core_deck(corner, parts, vcasc, name, probes, settle, periods, title, load=LOAD_50):
+    """pa_predriver and pa_core through the package into the network and `load` (LOAD_50 unless given).
 
     VCASC is held from a source on the die's ground, which stands for the buffer's
     output behind its isolation resistor. Records
@@ -271,7 +333,7 @@ XISO GATES VCASC VSS sky130_fd_pr__res_high_po w=5 l=1.5
 VPD PDS VSS 0
 RPD PDS PD_H 1k
 XCORE DRV VCASC PD_H DRAIN VDD VSS pa_core
-{BOARD}
+{board(load)}
 .save {saved}
 .control
 set num_threads=1

@@ -67,7 +67,7 @@ CRDY READY 0 10f
 
 XMAC RF_IN CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 TRIM0 TRIM1 TRIM2 TRIM3
 + READY DRAIN VDD VDDH VSS pa_macro
-{sim.BOARD}
+{sim.board()}
 
 * CHARGE METERS
 * each rail's charge, integrated by the simulator's own rule; VDD with the choke's supply

@@ -1,6 +1,6 @@
 """VDD-fall record: VDD falls from 1.62 V to 0 V in 2 us with the carrier on at top code.
 
-The whole circuit through the package into the network (sim.cells and sim.BOARD) at every
+The whole circuit through the package into the network (sim.cells and sim.board) at every
 corner's process, VDDH and temperature. VDD feeds the driver, the choke and the MCU's
 outputs, which follow it behind their source resistances: RF_EN, BIAS_EN, code 63, trim 15
 and the carrier. Prints where PD_H rises, the VDD current and the switch gate after it.
@@ -47,7 +47,7 @@ BRF RFS 0 V = v(VDD_BOARD)*({wave})
 
 XPA RF_IN RF_EN BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
 + DRAIN VDD VDDH VSS pa_top
-{sim.BOARD}
+{sim.board()}
 
 .save {saved}
 .control

@@ -405,3 +405,18 @@ Every RF bench now carries what lies between pa_core and a real 50 ohm load (`be
 - **The MIM shunt trim stays.** The pad adds 0.47 pF to the 7 x 7 um MIM's 0.1 pF, so the drain is no nearer zero volts at turn-on (about 2.3 V at tt and ff_hot, trim bench). Without the MIM, board scratch gave 0.09 dB more at ss_hot, 0.3 to 0.8 points more efficiency and 0.17 V more drain-gate peak at ff_hot; the drawn core is kept.
 - **The wake-up stopped with "timestep too small" at 355 ns.** It ran at bias start-up, long before the carrier, in the trapezoidal and the gear rule alike, and only with the VSS bonds in (a run without the DRAIN or VDD bond stopped as well). Gear named RF_IN: held at 0 V through its 50 ohm source on the board's ground, it is a node of a few femtofarads of gate against 50 ohm, so the die's ground ringing on its 0.3 nH made it stiffer than any step could follow. The MCU drives the macro's pins on the same die, so the benches now drive RF_IN, CLK, RST_N, EN, TARGET, TRIM, RF_EN and BIAS_EN from sources on the die's VSS (`pa/sim.py`, DIE_GROUND), and the run passes.
 - **The die's VDD rings above 1.98 V at ff_hot.** With the carrier on, the driver's current rings the die's supply on the 1 nH VDD bond and the 0.3 nH of VSS bonds against pa_core's 40 pF of driver decoupling, whose resonance (about 700 MHz) lies near the carrier. In board scratch at ff_hot, top code, the die's VDD to VSS peaked at 2.074 V on the settled stage and the largest voltage across a thin-oxide device's terminals was 2.085 V; the power-down record (`make powerdown`) gives 2.22 V when EN falls mid-ramp and 2.19 V when RST_N falls in ON, against a limit of 1.98 V, while ss_cold stays at 1.83 V and the cascode's drain-gate peak stays within 4.4 V. Sizing runs in board scratch at ff_hot, settled: 80 pF more decoupling gave 1.998 V of supply peak and 2.021 V across a thin-oxide device, 160 pF more 1.989 and 2.014 V, and 160 pF behind 5 ohm (a damper at the loop's 5.7 ohm) 2.035 and 2.061 V; the rest above the supply is the switch gate's overshoot. The added decoupling is not drawn yet, so the case stands in `signoff/pending`.
+
+## Load mismatch at VSWR 3:1
+
+The VSWR bench (`benches/vswr.py`) puts a lumped load of |Gamma| 0.5 at the network's port OUT in place of the 50 ohm resistor: a resistor behind a series inductor or capacitor with Z = 50 (1 + Gamma) / (1 - Gamma) at 915 MHz (`pa.sim.Load`; 0 degrees is 150 ohm, 180 degrees 16.7 ohm, 90 degrees 30 + j40 ohm). The decks of `pa.sim` (`rf_deck`, `core_deck`, `board`) and `wakeup.wake_deck` take the load's lines as `load`, 50 ohm by default, and instance pa_top and the sequencer's wrapper by their own port lists, so that pa_top's OVP and the sequencer's OVP and LIMIT join by name once they are in.
+
+- **Phase search.** The predriver and the extracted core with VCASC held at its code-63, trim-15 value from the core bench's control run (1.6345 V at ff_hot), `sim.core_deck`. To size the run, all 12 phases ran 400 ns of carrier at ff_hot, recorded whole: the peak over the 20 periods ending at 44 ns was up to 26 mV from its value at 400 ns, at 55 ns 12 mV, at 66 ns 10 mV and from 77 ns on within 8 mV. Late in the run the 20-period peak still scatters by up to 11 mV from window to window at 90 and 180 degrees, the sampling of a sharp peak at the 22 ps step. The bench runs 60 ns and 20 periods (82 ns), about 5 CPU-seconds a phase, and prints the largest change of the peak between the two halves of the window (`vdg_phase_drift_mv`, 3.2 mV).
+- **Peaks at ff_hot, top code, VCASC held** (`signoff sim signoff/pa.toml vswr --corner ff_hot`, `--phases-only`, extracted core):
+
+| phase (deg) | 0 | 30 | 60 | 90 | 120 | 150 | 180 | 210 | 240 | 270 | 300 | 330 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| drain-gate peak (V) | 3.02 | 2.42 | 2.62 | 3.48 | 3.68 | 3.90 | 4.21 | 4.67 | 5.17 | 5.39 | 4.91 | 3.88 |
+
+  The worst phase is 270 degrees (30 - j40 ohm), and the next, 240 degrees, is 0.22 V lower, so the wake-up runs at 270 degrees only. Scratch runs of the same deck between the grid's phases gave 5.29, 5.37, 5.34 and 5.18 V at 250, 260, 280 and 290 degrees, so the 30 degree grid reads the worst within about 0.02 V. At 50 ohm the same deck gives 3.95 V and 16.05 dBm, against 3.885 V over the whole wake-up at ff_hot: the held VCASC reads the peak about 65 mV high. At its worst phase VSWR 3:1 thus peaks at 5.39 V before any back-off, above the trip of about 5.3 V and below 5.5 V. The architecture's 8.4 V of drain at 3:1 went with about 7 V at 50 ohm; the present stage, with the pad and this network, peaks at about 5.6 V of drain at 50 ohm and 7.0 V at 3:1.
+- **Wake-up with the back-off.** `wakeup.wake_deck` with the load swapped, EN to code 63 at trim 15, the sequencer in d_cosim with pa_ovp's OVP. The record stops a fixed count of periods after the latest end of the back-off, from the clock: the code reaches 63 at most 63 clocks after RF_EN (1692.5 ns), a trip there is seen 3 clocks later, and the code steps down one a clock while OVP stays high, at most twice the worst overshoot of 4 codes; so the back-off has ended by 4005 ns, and the record runs 458 periods (0.5 us) more, to 4506 ns. The bench fails if a CODE pin still changes after 4005 ns. It prints the drain-gate peak over the last 20 periods (the row, at most 5.5 V), the time above 5.5 V summed over the record, the code and LIMIT read from the pins at the end, the power into the load's resistor and the peak over the whole record.
+- **Run time.** The phase search took 48 and 58 CPU-seconds in two runs at ff_hot under `signoff sim` (34 and 40 s on two cores), the control run and sign-off's own work included. The wake-up part is estimated from the wake-up bench's points: its ff_hot record holds 163,518 points, 161,665 of them at the fine step from the carrier's start, about 47 a nanosecond; an earlier run of that bench at tt took 1976 CPU-seconds with its reference, about 11 ms a point, and a scratch run of the VSWR wake-up deck to 0.2 us of carrier (11,131 points, 114 CPU-seconds) gave 10 ms a point. The VSWR record's fine span is 2.83 us against 3.45 us, about 135,000 points, or 23 to 25 CPU-minutes a phase on this machine (about 10 at the speed of e487c3a's runs), over the 20 CPU-minute cap of one run; a second phase within 0.1 V would double it.
