@@ -68,7 +68,7 @@ CLIM LIMIT 0 10f
 
 XMAC RF_IN CLK RST_N EN TARGET0 TARGET1 TARGET2 TARGET3 TARGET4 TARGET5 TRIM0 TRIM1 TRIM2 TRIM3
 + READY LIMIT DRAIN VDD VDDH VSS pa_macro
-{sim.BOARD}
+{sim.board()}
 
 * CHARGE METERS
 * each rail's charge, integrated by the simulator's own rule; VDD with the choke's supply
