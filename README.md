@@ -130,7 +130,7 @@ The whole run of `.ci/run` on a clean clone of commit bd94693 took 74 minutes on
 
 - The RF rows are judged on the extracted pa_core with its fingers merged ten to a device. The kit's models give each device instance a fixed 50 ohm body network, so the merged devices have up to ten times the body resistance of the fingers drawn apart (0.002 dB and 2 mV against Magic's netlist at tt); the schematic's single nf devices lose 0.9 points of efficiency to it.
 - Zero-voltage switching is not reached: with the DRAIN pad's 0.47 pF beside the 7 x 7 um MIM, the drain is near 2 V when the switch turns on (trim bench, vd_turnon_v). Efficiency stays above 54% at every corner, and the larger shunt capacitance lowers the drain-gate peak.
-- The kit's standard-cell netlists carry no junction areas, so the idle bench leaves out the flip-flops' junction leakage. The kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, or about 0.7 uA for the sequencer's 38.
+- The kit's standard-cell netlists carry no junction areas, so the idle bench leaves out the flip-flops' junction leakage. The kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, or about 0.87 uA for the sequencer's 47.
 - R_REF in pa_bias is res_high_po_0p69 and the DAC string is res_high_po_2p85, so V_FS tracks resistor corners only as far as the two widths do. The trim at 1.8 V and 27 C removes the process part.
 - Capacitance only is extracted. The contacts and straps of the switch and cascode, estimated from the drawn counts, cost about 0.3 dB and 2 points of efficiency at ss_hot (`make resistance`, `doc/records/resistance.txt`); the 12.5 dBm row at ss_hot holds that margin.
 - No ESD level of DRAIN was simulated. The pin relies on the board's choke and a suppressor at the antenna port, whose capacitance is not in the benches (datasheet, board network and package).

@@ -176,18 +176,22 @@ The trim bench finds trim 11 at every corner, where the criterion rises about 0.
 
 ## Power-down and wake-up
 
-| state | BIAS_EN | RF_EN | CODE | leaves when |
-|---|---|---|---|---|
-| OFF | 0 | 0 | 0 | EN rises |
-| BIAS | 1 | 0 | 0 | 48 clocks (1.5 us) elapsed; EN low goes to OFF |
-| RAMP | 1 | 1 | one step a clock toward TARGET, up or down | CODE equals TARGET; EN low goes to DOWN |
-| ON | 1 | 1 | TARGET | EN falls (DOWN), or TARGET changes (back to RAMP) |
-| DOWN | 1 | 1 | one step a clock to 0 | CODE is 0, then RF_EN and BIAS_EN fall; EN high goes back to RAMP from the present code |
+The goal of the ramp is the lower of TARGET and the ceiling, a register that keeps the lowest code that a back-off on OVP has reached (Load-mismatch protection). The ceiling is 63 after reset and whenever the synchronised EN is low.
+
+| state | BIAS_EN | RF_EN | CODE | OVP synchronised high | leaves when |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | ignored | EN rises |
+| BIAS | 1 | 0 | 0 | ignored | 48 clocks (1.5 us) elapsed; EN low goes to OFF |
+| RAMP | 1 | 1 | one step a clock toward the goal, up or down | one step down a clock, the ceiling follows | CODE equals the goal; EN low goes to DOWN |
+| ON | 1 | 1 | the goal | one step down a clock, the ceiling follows, READY stays high | EN falls (DOWN), or the goal changes (back to RAMP) |
+| DOWN | 1 | 1 | one step a clock to 0 | ignored | CODE is 0, then RF_EN and BIAS_EN fall; EN high goes back to RAMP from the present code |
+
+READY is high in ON. LIMIT is high while the ceiling is below TARGET. EN low wins over OVP on the same clock.
 
 - Wake-up: EN is synchronised in two clocks, the bias settles during the 48 clocks of BIAS, RF_EN rises 1.59 us after EN, and the code ramps one step a clock, 63 clocks (1.97 us) to top code. VCASC is within 10 mV of its final value 3.85 to 4.20 us after EN.
 - Power-down: EN low ramps the code down to 0 first (up to 63 clocks), then drops RF_EN and BIAS_EN. BIAS_EN low turns the bias, string and buffer off and lets a slow clamp pull VCASC to VSS with a time constant of about 2.5 us; it is slow on purpose, since a fast clamp with the choke carrying current would lift the drain. RST_N low in ON drops RF_EN and BIAS_EN at once, which is safe because the drain rings down in tens of ns while the clamp takes microseconds.
 - In OFF with EN low the sequencer's clock is gated off.
-- The power-down current (idle bench) is that of all five analog blocks and the sequencer's synthesised kit cells on transistors, from VDD (choke included) and VDDH, with EN low and CLK and RF_IN running. The kit's cell netlists carry no junction areas, so the flip-flops' junction leakage is not in it: the kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, about 0.7 uA for the sequencer's 38, so the whole macro draws about 1 uA at ff_hot, within the 2 uA row.
+- The power-down current (idle bench) is that of all six analog blocks and the sequencer's synthesised kit cells on transistors, from VDD (choke included) and VDDH, with EN low and CLK and RF_IN running. The kit's cell netlists carry no junction areas, so the flip-flops' junction leakage is not in it: the kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, about 0.87 uA for the sequencer's 47, so the whole macro draws about 1.2 uA at ff_hot, within the 2 uA row.
 - Power-down with the carrier still on (`make powerdown`, `doc/records/powerdown.txt`, extracted pa_core, sequencer in d_cosim, trim 15, target 63): with EN falling at code 32 the cascode's drain-gate peak is 2.31 V at ff_hot and 2.11 V at ss_cold; with RST_N falling in ON it is 4.31 V and 2.90 V, and the drain rings down in about 20 ns. At ss_cold no thin-oxide device sees more than 1.83 V. At ff_hot, with VDD at 1.98 V, the die's supply rings on the package's bonds and the predriver's and pa_core's thin-oxide devices see up to 2.22 V (EN falling) and 2.19 V (RST_N falling), and about 2.08 V on the settled stage: above the 1.98 V limit, listed as open in `signoff/pending`, with more driver decoupling as the fix.
 
 ## Supplies and RF_IN
@@ -216,7 +220,7 @@ vt_rep and V_FS are the DAC line that the bench fits to the whole-circuit runs' 
 
 ## Sequencer
 
-`rtl/pa_sequencer.sv` runs in the whole-circuit benches through ngspice's d_cosim (Icarus) and, as its synthesised kit cells, in the idle bench. Its self-checking Icarus bench (`tb/pa_sequencer_tb.sv`) drives EN and TARGET off the clock's edges around a behavioural model of the code to VCASC and READY, and covers the wake from OFF, EN low in BIAS, RAMP and ON, EN raised again in DOWN, TARGET changed in RAMP and in ON, a one-sample TARGET glitch, a reset in the middle of a ramp and the clock gate, with checks at every clock (CODE moves by at most one step and never wraps, RF_EN never without BIAS_EN). The reset test starts every input and register unknown and counts unknown outputs after reset. The stock OpenROAD flow takes it to a routed, filled sky130hd layout of about 100 cells (38 flip-flops, one latch and an AND for the clock gate) with a 32 MHz clock, a quarter period of input and output delay and a 5% derate; each slack figure is the worse of setup and hold at its corner, and both bind on hold (setup slack 7.50 ns slow, 7.70 ns fast).
+`rtl/pa_sequencer.sv` runs in the whole-circuit benches through ngspice's d_cosim (Icarus) and, as its synthesised kit cells, in the idle bench. Its self-checking Icarus bench (`tb/pa_sequencer_tb.sv`) drives EN and TARGET off the clock's edges around a behavioural model of the code to VCASC and READY, and covers the wake from OFF, EN low in BIAS, RAMP and ON, EN raised again in DOWN, TARGET changed in RAMP and in ON, a one-sample TARGET glitch, a reset in the middle of a ramp and the clock gate, and the back-off on OVP: a trip in RAMP and in ON (READY stays high), TARGET raised and lowered while limited, EN toggled to clear the ceiling, OVP high through the whole ramp, OVP pulses of 3 to 80 ns, and OVP in OFF, BIAS and DOWN (no effect). Checks run at every clock: CODE moves by at most one step and never wraps, RF_EN never comes without BIAS_EN, and CODE, READY and LIMIT follow a model of the ceiling that samples OVP as the two flip-flops do. The reset test starts every input and register unknown, backs a woken sequencer off to code 11 with LIMIT high, and counts unknown outputs after reset and unknown flip-flops while RST_N is low. The stock OpenROAD flow takes it to a routed, filled sky130hd layout of about 250 cells (47 flip-flops, one latch and an AND for the clock gate) with a 32 MHz clock, a quarter period of input and output delay (OVP and EN are asynchronous and pass through their synchronisers) and a 5% derate; each slack figure is the worse of setup and hold at its corner, and both bind on hold (setup slack 6.93 ns slow, 7.42 ns fast).
 
 ## Rows still open
 
