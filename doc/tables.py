@@ -42,8 +42,9 @@ class Row:
     figure: BENCH.NAME as the configuration's rows name it; text and conditions: its words;
     unit and digits (decimal places) as shown, after multiplying by scale; source: ext. (the
     extracted pa_core decides it), sch. (schematic blocks), model, RTL or flow; readme: also in
-    the README; samples: the worst of the mismatch samples in place of the corners; config:
-    the sign-off configuration whose run holds it.
+    the README; samples: the mismatch samples in place of the corners, the worst of them, or
+    the lowest and the highest for a row with both a min and a max; config: the sign-off
+    configuration whose run holds it. A row held at some corners only leaves the others empty.
     """
 
     figure: str
@@ -64,6 +65,8 @@ class Row:
 
 
 T15 = "code 63, trim 15"
+OVP = "pa_ovp alone, top-code drain waveform"
+VSWR = "VSWR 3:1 at its worst phase, code 63, trim 15, ff_hot"
 ROWS = [
     Row("trim.pout_dbm", "output power", "code 63, after trim", "dBm", 2, "ext."),
     Row("trim.trim_code", "trim code found", "1.8 V, 27 C", "", 0, "ext."),
@@ -97,11 +100,27 @@ ROWS = [
         "dB", 3, "ext."),
     Row("wakeup.vds_switch_max_v", "switch drain-source peak", f"wake-up ramp and {T15}", "V", 2, "ext."),
     Row("wakeup.vdg_cascode_max_v", "cascode drain-gate peak", f"wake-up ramp and {T15}", "V", 2, "ext."),
+    Row("wakeup.limit_high", "LIMIT high at 50 ohm", f"1 if ever in the wake-up, {T15}", "", 0, "ext.",
+        readme=False),
+    Row("vswr.vdg_after_backoff_v", "cascode drain-gate peak after back-off", VSWR, "V", 2, "ext."),
+    Row("vswr.worst_phase_deg", "phase of Gamma at OUT", VSWR, "deg", 0, "ext."),
+    Row("vswr.time_over_5v5_ns", "time with the cascode drain-gate above 5.5 V", VSWR, "ns", 1, "ext.", readme=False),
+    Row("vswr.code_final", "code left by the back-off", VSWR, "", 0, "ext.", readme=False),
+    Row("vswr.pout_dbm", "output power after back-off", VSWR, "dBm", 2, "ext."),
     Row("core.vds_switch_max_v", "switch drain-source peak, core alone", "highest VCASC", "V", 2, "ext.",
         config="pa_core"),
     Row("idle.iq_ua", "power-down current", "VDD and VDDH", "uA", 2, "sch."),
     Row("startup.iq_vddh_novdd_ua", "VDDH current, VDD at 0 V", "power-down forced by the detector", "nA", 2,
         "sch.", readme=False, scale=1e3),
+    Row("ovp.trip_vdg_v", "over-voltage trip, drain-gate peak", OVP, "V", 2, "sch."),
+    Row("ovp.trip_vdg_v", "over-voltage trip, mismatch", OVP, "V", 2, "sch.", readme=False, samples=True),
+    Row("ovp.false_trips", "OVP high at the 50 ohm level", f"{OVP}, 1 if ever", "", 0, "sch.", readme=False),
+    Row("ovp.trip_at_5v6", "OVP high at a 5.6 V drain-gate peak", f"{OVP}, 1 if so", "", 0, "sch.",
+        readme=False),
+    Row("ovp.i_vddh_ua", "VDDH current of the over-voltage detector", f"{OVP}, 50 ohm level", "uA", 2, "sch.",
+        readme=False),
+    Row("ovp.release_ns", "over-voltage release", f"{OVP}, peak falling from 5.6 V", "ns", 1, "sch.",
+        readme=False),
     Row("model.err_max_db", "Verilog-A model against the transistors", "codes 12 to 63, trim 11", "dB", 2,
         "model"),
     Row("sequencer.failures", "sequencer bench failures", "", "", 0, "RTL", readme=False),
@@ -186,14 +205,16 @@ def read_values(path):
 
 @dataclasses.dataclass
 class Found:
-    """A row's values: {corner: value}, or the worst sample, its sense ('min' or 'max'), the
+    """A row's values: {corner: value}, or the lowest and the highest sample, the sides that
+    the row bounds ('min', 'max' or both; the worst of a one-sided row is on its side), the
     samples' count and corners; and its limit in words."""
 
     row: Row
     corners: dict
     limit: str
-    worst: float = math.nan
-    sense: str = ""
+    lowest: float = math.nan
+    highest: float = math.nan
+    sides: tuple = ()
     count: int = 0
     where: str = ""
 
@@ -209,14 +230,13 @@ def gather(row, corners, specs, values, path):
         where = spec.get("corners", corners[:1])
         found = []
         for corner in where:
-            samples = [value for (name, at), value in values.items()
+            samples = [value * row.scale for (name, at), value in values.items()
                        if name == spec["name"] and (match := SAMPLE.match(at)) and match.group(1) == corner]
             if len(samples) < spec["samples"]:
                 raise TableError(f"{path}: {spec['name']} has {len(samples)} of {spec['samples']} samples at {corner}")
             found += samples
-        sense = "max" if spec.get("max") is not None else "min"
-        worst = max(found) if sense == "max" else min(found)
-        return Found(row, {}, limit_text([spec]), worst * row.scale, sense, len(found), ", ".join(where))
+        sides = tuple(side for side in ("min", "max") if spec.get(side) is not None) or ("min",)
+        return Found(row, {}, limit_text([spec]), min(found), max(found), sides, len(found), ", ".join(where))
     result = {}
     for spec in matching:
         for corner in spec.get("corners", corners):
@@ -272,13 +292,16 @@ def datasheet_table(found):
     for item in found:
         row = item.row
         if row.samples:
-            worst = number(item, item.worst)
-            low, typical, high = (worst, "", "") if item.sense == "min" else ("", "", worst)
-            conditions = ", ".join(part for part in (row.conditions, f"worst of {item.count} samples at {item.where}")
+            low = number(item, item.lowest) if "min" in item.sides else ""
+            high = number(item, item.highest) if "max" in item.sides else ""
+            typical = ""
+            which = "lowest and highest" if len(item.sides) == 2 else "worst"
+            conditions = ", ".join(part for part in (row.conditions, f"{which} of {item.count} samples at {item.where}")
                                    if part)
         else:
             typical = number(item, item.corners["tt"]) if "tt" in item.corners else ""
-            spread = len(item.corners) > 1
+            # a row held at corners without tt gives their spread, if only one corner's value
+            spread = len(item.corners) > 1 or "tt" not in item.corners
             low = number(item, min(item.corners.values())) if spread else ""
             high = number(item, max(item.corners.values())) if spread else ""
             conditions = row.conditions

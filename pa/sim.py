@@ -26,6 +26,12 @@ DEFAULT_CHARGE_TOLERANCE = 1e-14
 # the trapezoidal rule read them 4 and 18 mV and 0.007 and 0.016 dB low, with 14% fewer
 # points. Below code 18 both read code 1 about 0.3 dB low, gear 0.07 dB nearer.
 METHOD = "trap"
+# ngspice's rshunt for decks that wake the circuit from power-down: 1 pA a volt from every node to
+# ground. Without it pa_ovp's reference stopped the whole-circuit wake-up at its start-up
+# ("timestep too small" at ff_hot, a crawl at tt) in the trapezoidal and the gear rule alike,
+# while pa_ovp alone and the dac bench started cleanly; the currents the wake-up measures are
+# milliamps. The idle bench, which measures microamps, does not carry it.
+WAKE_NODE_SHUNT_OHM = 1e12
 LOW_CODE_METHOD = "gear"
 # T/50 of the carrier
 MAX_STEP = "22p"
@@ -265,7 +271,8 @@ class Load:
 
 
 def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
-            charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0, fine=None, load=LOAD_50):
+            charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0, fine=None, load=LOAD_50,
+            node_shunt=None):
     """pa_top through the package into the network and `load` (LOAD_50 unless given), driven by `drive`.
 
     The die's supply and ground are VDD and VSS, behind the package's bonds; the
@@ -274,7 +281,8 @@ def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, pa
     TRIM (or what drives them) and the load of OVP; `parts` holds any further subcircuits. Records `probes` from `start` to
     `stop` into `{name}.txt`. Before `coarse_until`, which must precede the carrier,
     or outside the `fine` windows, only the truncation error and the sources' breakpoints
-    set the step. Each pin of pa_top sits on the node of its name.
+    set the step. Each pin of pa_top sits on the node of its name. `node_shunt`, in ohms, sets
+    ngspice's rshunt (WAKE_NODE_SHUNT_OHM for decks that wake the circuit).
     """
     body = f"""{parts}
 VDD VDD_BOARD 0 {vdd}
@@ -295,7 +303,7 @@ VCH SUPPLY 0 {vdd}
 .save {saved}
 .control
 set num_threads=1
-{xspice_tolerance}option klu
+{xspice_tolerance}option klu{f" rshunt={node_shunt:g}" if node_shunt else ""}
 option method={method} chgtol={charge_tolerance:g}
 {transient(stop, start, coarse_until, fine)}
 set wr_singlescale

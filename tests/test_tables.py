@@ -53,6 +53,9 @@ def test_tables_of_a_known_run(setup):
             "10.11 | 10.21 | 10.31 | ext. | wakeup |") in table
     assert ("| switch drain-source peak, core alone, highest VCASC (V) | at most 2 | 31.01 | 31.11 | 31.21 | 31.31 | "
             "ext. | core (pa_core.toml) |") in table
+    # a row held at ff_hot only leaves the other corners empty
+    assert ("| cascode drain-gate peak after back-off, VSWR 3:1 at its worst phase, code 63, trim 15, ff_hot (V) | "
+            "at most 5.5, ff_hot |  |  |  | 67.31 | ext. | vswr |") in table
     # the hand-written table is gone, the rest of the README kept
     original = (ROOT / "README.md").read_text().split("\n")
     assert original[:len(before)] == before
@@ -65,6 +68,11 @@ def test_tables_of_a_known_run(setup):
             "at least 12.5, ss_hot | ext. | trim |") in table
     assert ("| control range, mismatch | code 63 over code 1, trim 15, worst of 10 samples at ss_cold | 25.0 |  |  | "
             "dB | at least 30, ss_cold | ext. | range |") in table
+    # a two-sided mismatch row: the lowest (ss_hot sample 7) and the highest (ff_hot sample 3) of both corners
+    assert ("| over-voltage trip, mismatch | pa_ovp alone, top-code drain waveform, lowest and highest of 20 "
+            "samples at ss_hot, ff_hot | 61.02 |  | 61.48 | V | 5 to 5.5, ss_hot, ff_hot | sch. | ovp |") in table
+    assert ("| output power after back-off | VSWR 3:1 at its worst phase, code 63, trim 15, ff_hot | 71.31 |  | "
+            "71.31 | dBm | printed | ext. | vswr |") in table
     assert ("| bias start-up, mismatch | worst of enable and VDDH ramp, worst of 10 samples at tt |  |  | 14.10 | us | "
             "at most 2 | sch. | startup |") in table
     assert ("| VDDH current, VDD at 0 V | power-down forced by the detector | 30012.30 | 30012.30 | 30312.30 | nA | "
@@ -102,6 +110,8 @@ def test_missing_file_fails(setup):
 @pytest.mark.parametrize("old,new", [("trim_code,ss_hot,26.2123,,extracted\n", ""),
                                      ("control_power,tt,3.01234,mW,schematic\n", ""),
                                      ("bias_startup_mismatch,tt sample 10,14.1,us,schematic\n", ""),
+                                     ("ovp_trip_mismatch,ff_hot sample 10,61.25,V,schematic\n", ""),
+                                     ("vswr_power_left,ff_hot,71.3123,dBm,extracted\n", ""),
                                      ("third_harmonic_load,ff_hot,24.3123,dBc", "third_harmonic_load,ff_hot,x,dBc"),
                                      ("third_harmonic_load,ff_hot,24.3123,dBc", "third_harmonic_load,ff_hot,nan,dBc"),
                                      ("third_harmonic_load,ff_hot,24.3123,dBc,schematic", "third_harmonic_load,ff_hot,24.3123"),

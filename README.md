@@ -1,6 +1,6 @@
 # verramp_pa
 
-verramp_pa is a 915 MHz class-E power amplifier macro in SKY130 for a sub-GHz wireless MCU. Output power is set by the gate voltage of a thick-oxide cascode (nfet_g5v0d10v5) stacked on a thin-oxide switch (nfet_01v8). A 6-bit resistor-string DAC, referred to a threshold replica of the cascode, drives that gate through a two-stage Miller buffer. A sequencer ramps the code on every enable and disable. The macro delivers 12 dBm into 50 ohm, draws microamps in power-down and wakes up along a defined ramp.
+verramp_pa is a 915 MHz class-E power amplifier macro in SKY130 for a sub-GHz wireless MCU. Output power is set by the gate voltage of a thick-oxide cascode (nfet_g5v0d10v5) stacked on a thin-oxide switch (nfet_01v8). A 6-bit resistor-string DAC, referred to a threshold replica of the cascode, drives that gate through a two-stage Miller buffer. A sequencer ramps the code on every enable and disable, and backs it off while an over-voltage detector (pa_ovp) sees the cascode's drain-gate peak above about 5.25 V, as a mismatched antenna can drive it. The macro delivers 12 dBm into 50 ohm, draws microamps in power-down and wakes up along a defined ramp.
 
 ```
                  VDD (1.8 V)                                    VDD
@@ -13,7 +13,9 @@ verramp_pa is a 915 MHz class-E power amplifier macro in SKY130 for a sub-GHz wi
  pa_bias ──► pa_dac ──VDAC, VTR──► pa_opamp (gain 3, divider to the threshold replica)
    ▲ PD_H      ▲ CODE[5:0], TRIM[3:0] (level-shifted inside pa_dac)
                │
- pa_sequencer (SystemVerilog, CLK 32 MHz): EN, TARGET[5:0] ──► BIAS_EN, RF_EN, CODE[5:0], READY
+ pa_sequencer (SystemVerilog, CLK 32 MHz): EN, TARGET[5:0] ──► BIAS_EN, RF_EN, CODE[5:0], READY, LIMIT
+   ▲ OVP
+ pa_ovp ◄── DRAIN, VCASC (drain-gate peak against about 5.25 V)
 ```
 
 The cascode gate follows VCASC = V_T,rep + code x V_FS/63. V_FS runs from 0.62 V to 1.17 V over the 16 trim codes at tt and is a res_high_po ratio times a temperature-flat V_REF. The trim sets it once per part at 1.8 V and 27 C, on output power at code 45. The cascode is 2 x 700 um and the switch 800 um. DRAIN leaves the die through the kit's analog pad without supply diodes (0.47 pF, estimated from its metal) and a 1 nH bond, and every RF bench carries that pad and the assumed package's bonds (`benches/package.spice`). The board network is built from orderable parts with Q 25 inductors and Q 100 capacitors (`benches/network.spice`): an 18 nH choke, a low-Q series resonator (15 nH, 5.8 pF) and a filter whose two tanks notch 2f0 and 3f0, about 53 + j7 ohm at the drain. The stage is tuned on the extracted core inside that environment, with a 7 x 7 um MIM shunt in pa_core. pa_core is drawn by `layout/pa_core.py` (`doc/pa_core_layout.png`).
@@ -98,7 +100,7 @@ Runs too long for CI write their figures to `doc/records/`: `make macro` (the ma
 | startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 1.4 to 1.6 min | 14 (10 mismatch samples) |
 | sequencer | command, no corners | Icarus: the self-checking bench of `rtl/pa_sequencer.sv` (`tb/pa_sequencer_tb.sv`, every state change, with checks at each clock) and the reset test from unknown registers and inputs (`tb/pa_sequencer_reset.sv`) | 0.4 s | 1 |
 | model | command | DC sweeps of the extracted stack and eleven RF runs of the core with its network fit the Verilog-A model, which OpenVAF compiles into the run folder; the model against the whole circuit at codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11 | 18.6 to 22.0 min | 4 |
-| ovp | deck | pa_ovp alone, DRAIN driven with the top-code drain waveform at 50 ohm, then ramped through the trip to a 5.6 V drain-gate peak and released; entered before design at about 1 CPU-minute a run | about 1 min (estimate) | 14 (10 mismatch samples) |
+| ovp | deck | pa_ovp alone, DRAIN driven with the top-code drain waveform at 50 ohm, then ramped through the trip to a 5.6 V drain-gate peak and released (`benches/ovp_waveform.py` writes the waveform from the extracted core at ff_hot); entered before design at about 1 CPU-minute a run | 0.7 to 0.8 CPU-min at each corner (`signoff sim`, alone) | 24 (10 mismatch samples at ss_hot and at ff_hot) |
 | vswr | command, ff_hot | VSWR 3:1 at 12 phases, the core at top code with VCASC held, then the whole wake-up with the sequencer in d_cosim and the back-off at the worst phase; entered before design at about 6 CPU-minutes for the phases and 10 for the wake-up at the speed of e487c3a's runs | about 16 min (estimate) | 1 |
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
 | flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 5.2 min (one thread) | 1 |
@@ -133,13 +135,15 @@ The whole run of `.ci/run` on a clean clone of commit bd94693 took 74 minutes on
 - The kit's standard-cell netlists carry no junction areas, so the idle bench leaves out the flip-flops' junction leakage. The kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, or about 0.87 uA for the sequencer's 47.
 - R_REF in pa_bias is res_high_po_0p69 and the DAC string is res_high_po_2p85, so V_FS tracks resistor corners only as far as the two widths do. The trim at 1.8 V and 27 C removes the process part.
 - Capacitance only is extracted. The contacts and straps of the switch and cascode, estimated from the drawn counts, cost about 0.3 dB and 2 points of efficiency at ss_hot (`make resistance`, `doc/records/resistance.txt`); the 12.5 dBm row at ss_hot holds that margin.
+- pa_ovp's trip holds the 5.0 to 5.5 V window at every corner and over the 10 fixed-seed mismatch samples at ss_hot and ff_hot, but its error budget leaves about 2.5 sigma of mismatch at the window's ends, not 3 (`doc/design-notes.md`, Over-voltage detector).
+- The decks that wake the whole circuit carry ngspice's rshunt of 1e12 ohm from every node to ground, without which pa_ovp's reference stopped them at its start-up (`doc/design-notes.md`).
 - No ESD level of DRAIN was simulated. The pin relies on the board's choke and a suppressor at the antenna port, whose capacitance is not in the benches (datasheet, board network and package).
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| spice/ | pa_predriver, pa_core, pa_dac, pa_opamp, pa_bias, pa_top joining them, pa_macro with the datasheet's pins (pa_top and the sequencer's kit cells), and the generator of the DAC's string and tree |
+| spice/ | pa_predriver, pa_core, pa_dac, pa_opamp, pa_bias, pa_ovp, pa_top joining them, pa_macro with the datasheet's pins (pa_top and the sequencer's kit cells), and the generator of the DAC's string and tree |
 | benches/ | sign-off benches, the network, the sequencer's d_cosim wrapper, block benches, records, the crossings and main-job configurations |
 | layout/ | the klayout.db script that draws pa_core, the finger merge and wire loads of its extraction, and the estimates of its contact and strap resistance and of the DRAIN pad's capacitance |
 | flow/ | the sequencer's configuration, constraints and run script for OpenROAD-flow-scripts |

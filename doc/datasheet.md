@@ -19,7 +19,9 @@ VCASC = V_T,rep + code x V_FS/63. V_T,rep is the gate-source voltage of a diode-
  pa_bias ──► pa_dac ──VDAC, VTR──► pa_opamp (gain 3, divider to the threshold replica)
    ▲ PD_H      ▲ CODE[5:0], TRIM[3:0] (level-shifted inside pa_dac)
                │
- pa_sequencer (SystemVerilog, CLK 32 MHz): EN, TARGET[5:0] ──► BIAS_EN, RF_EN, CODE[5:0], READY
+ pa_sequencer (SystemVerilog, CLK 32 MHz): EN, TARGET[5:0] ──► BIAS_EN, RF_EN, CODE[5:0], READY, LIMIT
+   ▲ OVP
+ pa_ovp ◄── DRAIN, VCASC (drain-gate peak against about 5.25 V)
 ```
 
 | block | file | what it does |
@@ -29,7 +31,8 @@ VCASC = V_T,rep + code x V_FS/63. V_T,rep is the gate-source voltage of a diode-
 | pa_dac | spice/pa_dac.spice | level shifters, reference mirror, 63-segment string and tree, trim steering, the two replicas, VDD-present detector |
 | pa_opamp | spice/pa_opamp.spice | two-stage Miller buffer, gain 3, into the cascode gate |
 | pa_bias | spice/pa_bias.spice | temperature-flat reference current (PTAT plus V_GS/R) |
-| pa_sequencer | rtl/pa_sequencer.sv | wake-up and power-down sequence, synchronisers, clock gate |
+| pa_ovp | spice/pa_ovp.spice | cascode drain-gate peak detector: DRAIN and VCASC dividers, PNP reference threshold, peak follower against a replica, comparator; OVP to the sequencer |
+| pa_sequencer | rtl/pa_sequencer.sv | wake-up and power-down sequence, synchronisers, clock gate, back-off on OVP and its ceiling |
 | network | benches/network.spice | on the board: choke, low-Q series resonator and harmonic filter to 50 ohm (parts below) |
 | package | benches/package.spice | the assumed package's bonds and the DRAIN pad, in every RF bench |
 | pa_macro | spice/pa_macro.spice | the macro with the pins below: pa_top and the sequencer's synthesised kit cells |
@@ -45,12 +48,13 @@ VCASC = V_T,rep + code x V_FS/63. V_T,rep is the gate-source voltage of a diode-
 | TARGET[5:0] | input | VDD | output power code, 0 to 63; taken when two successive clock samples agree |
 | TRIM[3:0] | input | VDD | full-scale trim, held on pins (the part's trim code, see Trim) |
 | READY | output | VDD | high while the code equals TARGET and the carrier is on |
+| LIMIT | output | VDD | high while the over-voltage back-off holds the code below TARGET (Load-mismatch protection); cleared when EN falls |
 | DRAIN | output | up to 6 V peak at 50 ohm | cascode drain, through a pad without supply diodes to the choke and the board network; protected on the board (below) |
 | VDD | supply | 1.62 to 1.98 V | driver, logic and the choke's supply |
 | VDDH | supply | 3.0 to 3.6 V | bias, DAC and buffer |
 | VSS | ground | | |
 
-Inside the macro the sequencer drives BIAS_EN, RF_EN and CODE[5:0] of the analog blocks (pa_top).
+Inside the macro the sequencer drives BIAS_EN, RF_EN and CODE[5:0] of the analog blocks (pa_top), and takes OVP from pa_ovp.
 
 ## Operating conditions
 
@@ -193,6 +197,18 @@ READY is high in ON. LIMIT is high while the ceiling is below TARGET. EN low win
 - In OFF with EN low the sequencer's clock is gated off.
 - The power-down current (idle bench) is that of all six analog blocks and the sequencer's synthesised kit cells on transistors, from VDD (choke included) and VDDH, with EN low and CLK and RF_IN running. The kit's cell netlists carry no junction areas, so the flip-flops' junction leakage is not in it: the kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, about 0.87 uA for the sequencer's 47, so the whole macro draws about 1.2 uA at ff_hot, within the 2 uA row.
 - Power-down with the carrier still on (`make powerdown`, `doc/records/powerdown.txt`, extracted pa_core, sequencer in d_cosim, trim 15, target 63): with EN falling at code 32 the cascode's drain-gate peak is 2.31 V at ff_hot and 2.11 V at ss_cold; with RST_N falling in ON it is 4.31 V and 2.90 V, and the drain rings down in about 20 ns. At ss_cold no thin-oxide device sees more than 1.83 V. At ff_hot, with VDD at 1.98 V, the die's supply rings on the package's bonds and the predriver's and pa_core's thin-oxide devices see up to 2.22 V (EN falling) and 2.19 V (RST_N falling), and about 2.08 V on the settled stage: above the 1.98 V limit, listed as open in `signoff/pending`, with more driver decoupling as the fix.
+
+## Load-mismatch protection
+
+A handheld antenna easily shows a VSWR of 2:1 or more, and a mismatched load raises the cascode's drain-gate peak above its 50 ohm value. pa_ovp senses that peak and the sequencer backs the code off, so the part limits its own stress under load mismatch while at 50 ohm it never acts.
+
+- **What it senses.** pa_ovp (`spice/pa_ovp.spice`) divides DRAIN by 2/9 (MIM capacitors for the swing, res_high_po resistors for the DC level), divides VCASC by the same resistors, holds the drain tap's peak on a follower with a bleed, and compares it with the VCASC tap raised by a PNP-and-resistor reference current. A replica follower in the threshold path cancels the detector's drop and its temperature drift. OVP, at VDD level, is high while VDD plus the drain's swing minus VCASC exceeds the trip. PD_H opens both dividers in power-down, and OVP stays low until the detector's reference has started, 320 to 530 ns after PD_H falls, within the 1.5 us of the BIAS state.
+- **Trip window.** The trip lies between 5.0 V, above the 50 ohm peak (at most 5.0 V at every corner; 3.9 V at ff_hot in the wake-up), and 5.5 V, the cascode's drain-gate row. The ovp bench drives pa_ovp alone with the drain waveform of the extracted core at top code, ff_hot, scaled to a drain-gate peak that rises through the window at 0.31 mV/ns (schematic pa_ovp): 5.26 V at tt, 5.14 V at ss_cold, 5.15 V at ss_hot and 5.35 V at ff_hot. Over 10 fixed-seed mismatch samples at each end, 5.10 to 5.20 V at ss_hot and 5.28 to 5.40 V at ff_hot; the error budget (`doc/design-notes.md`) leaves about 2.5 sigma of mismatch at the window's ends. OVP falls 37 to 67 ns after the peak drops back.
+- **Back-off.** OVP passes the sequencer's two-flop synchroniser, 2 clocks, and then, in RAMP or ON, the code steps down one a clock (31.25 ns a code) while OVP stays high; with the detector's delay a trip costs 3 to 4 codes of overshoot. The ceiling register keeps the lowest code reached, and the ramp ends at the lower of TARGET and the ceiling, so READY still rises and stays high after a back-off. OVP in OFF, BIAS and DOWN does nothing.
+- **LIMIT.** LIMIT is high while the ceiling is below TARGET: the part is transmitting below the power asked for, because the load is mismatched. The ceiling, and LIMIT with it, holds until EN falls.
+- **What the integrator does when LIMIT rises.** The packet under way may finish at the lower power; READY stays high. LIMIT says the antenna is detuned, blocked or disconnected: the MCU should log it and, for the next packets, either keep the lower TARGET that the ceiling shows or wait before retrying at full power, since EN low clears the ceiling and a retry into the same load trips again. It must not toggle EN to clear LIMIT within a packet.
+- **At VSWR 3:1 (vswr bench, ff_hot, extracted pa_core).** VSWR_TEXT
+- **Power.** pa_ovp draws 61 to 78 uA from VDDH while on, and about 10 uA through its drain divider from the choke's VDD; in power-down its dividers are open and its VDDH current is under 1 nA (ovp bench). Both count in the rows of driver and control power and of power-down current.
 
 ## Supplies and RF_IN
 

@@ -352,6 +352,7 @@ Each `[[fault]]` in `signoff/` is a patch in `tests/faults/` that sign-off appli
 | dac_bits_crossed | CODE3 and CODE4 crossed at the DAC's level shifters | dac_monotonic | step_min_mv -239 to -270 mV at the four corners | 16.2 to 17.6 mV |
 | miller_decimal | Miller capacitor 5.9 x 5.9 um for 59 x 59 um | phase_margin | -25.7 to -27.5 deg | 63.6 to 73.8 deg |
 | ramp_skips_down | EN low in RAMP goes to OFF, skipping the ramp down | sequencer_bench | 115 failures | 0 |
+| ovp_inputs_swapped | pa_ovp's preamplifier gates on each other's nets | ovp_no_false_trip | false_trips 1 (OVP at 1.8 V on the 50 ohm level; `signoff sim` on a patched copy, tt and its 10 samples) | 0 |
 | floating_decoupling (pa_core.toml) | the driver decoupling's metal 4 bridge misses the lower unit | lvs | mismatch | match |
 
 The crossed DAC bits are the circuit fault that moves the model bench's figures. With the patch, the model bench at tt (`signoff sim signoff/pa.toml model --corner tt` on a patched copy) printed v_fs_v 0.918 V against 1.026 V, line_err_max_mv 136 against 0.066, VCASC at code 12 0.968 V against 0.838 V and the transistors' power there -1.78 dBm against -14.35 dBm. Its err_max_db stayed within the row (0.417 dB against 0.262 dB), since the model is refitted and judged at each run's own VCASC, so the fault is aimed at the dac bench instead.
@@ -411,6 +412,17 @@ Every RF bench now carries what lies between pa_core and a real 50 ohm load (`be
 - **The MIM shunt trim stays.** The pad adds 0.47 pF to the 7 x 7 um MIM's 0.1 pF, so the drain is no nearer zero volts at turn-on (about 2.3 V at tt and ff_hot, trim bench). Without the MIM, board scratch gave 0.09 dB more at ss_hot, 0.3 to 0.8 points more efficiency and 0.17 V more drain-gate peak at ff_hot; the drawn core is kept.
 - **The wake-up stopped with "timestep too small" at 355 ns.** It ran at bias start-up, long before the carrier, in the trapezoidal and the gear rule alike, and only with the VSS bonds in (a run without the DRAIN or VDD bond stopped as well). Gear named RF_IN: held at 0 V through its 50 ohm source on the board's ground, it is a node of a few femtofarads of gate against 50 ohm, so the die's ground ringing on its 0.3 nH made it stiffer than any step could follow. The MCU drives the macro's pins on the same die, so the benches now drive RF_IN, CLK, RST_N, EN, TARGET, TRIM, RF_EN and BIAS_EN from sources on the die's VSS (`pa/sim.py`, DIE_GROUND), and the run passes.
 - **The die's VDD rings above 1.98 V at ff_hot.** With the carrier on, the driver's current rings the die's supply on the 1 nH VDD bond and the 0.3 nH of VSS bonds against pa_core's 40 pF of driver decoupling, whose resonance (about 700 MHz) lies near the carrier. In board scratch at ff_hot, top code, the die's VDD to VSS peaked at 2.074 V on the settled stage and the largest voltage across a thin-oxide device's terminals was 2.085 V; the power-down record (`make powerdown`) gives 2.22 V when EN falls mid-ramp and 2.19 V when RST_N falls in ON, against a limit of 1.98 V, while ss_cold stays at 1.83 V and the cascode's drain-gate peak stays within 4.4 V. Sizing runs in board scratch at ff_hot, settled: 80 pF more decoupling gave 1.998 V of supply peak and 2.021 V across a thin-oxide device, 160 pF more 1.989 and 2.014 V, and 160 pF behind 5 ohm (a damper at the loop's 5.7 ohm) 2.035 and 2.061 V; the rest above the supply is the switch gate's overshoot. The added decoupling is not drawn yet, so the case stands in `signoff/pending`.
+
+## Over-voltage detector
+
+`spice/pa_ovp.spice` compares the drain-gate peak with a threshold at a tap of ratio 2/9: the drain through a compensated divider (one 4 x 4 um MIM unit over three for the swing, 7 over 2 units of res_high_po_0p35 for the DC level, opened in power-down), VCASC through 14 over 4 of the same units, a PNP reference current (V_EB/R_C + V_T ln 8/R_P) mirrored into the VCASC tap, an NMOS follower peak detector on 0.13 pF with a 0.75 uA bleed against a replica follower at 12 times the bleed, a resistor-loaded PMOS preamplifier, an OTA with a little hysteresis and an inverter on VDD. The ovp bench (`benches/ovp.spice`) drives it alone with the drain and VCASC of the extracted core at top code, trim 15, ff_hot (`benches/ovp_waveform.py` records them and writes `benches/ovp_waveform.inc` as 8-harmonic series), holds the 50 ohm level, then ramps the drain-gate peak from 5.0 to 5.5 V over 1.6 us and holds 5.6 V before dropping back. Figures below are `signoff sim signoff/pa.toml ovp --corner C` on the schematic pa_ovp.
+
+- **First cuts (development runs, recorded beside the devices).** The OTA alone, integrating a slow ramp's overdrive on its output node, tripped about 75 mV of drain-gate peak late at 0.5 mV/ns; the resistor-loaded preamplifier in front fixed it. Followers at W/L 1 sat in strong inversion, where the ratio of peak to mean current moved their V_GS, and the replica missed by -61 to +9 mV over the corners; W/L 16 keeps both near weak inversion. Without cascodes on the reference mirrors the tap's threshold moved 50 mV for each volt of VDDH. The reference's start-up stalled at a third of its current at ss_cold (loop gain 1 with the PNPs off) until a tenth more mirror width on the A side, and an injector into gate_n stalled where one into gate_p does not. At ff_hot the overshooting start-up gave a 7 ns OVP pulse, so OVP is held low until the reference is up.
+- **Centring.** With 4.92 um threshold fingers the trip was 5.23 V at tt, 5.11 V at ss_cold, 5.10 V at ss_hot and 5.32 V at ff_hot: 0.10 V above the window's floor and 0.18 V below its ceiling. 4.97 um fingers moved every corner up by about 0.045 V (5.14 V at ss_hot, 5.36 V at ff_hot).
+- **The spread was twice what 10 samples showed.** The 10 samples at ss_hot spread with 51 mV of sigma in drain-gate peak, but 30 samples at ff_hot spread with 92 mV (5.26 to 5.61 V, above the window). A per-term estimate of the budget (scratch decks of each device pair under the kit's mismatch, 100 to 200 copies, and 100 copies of the whole block at DC) put about 21 mV at the tap (94 mV of drain-gate peak) on the population, mostly the threshold current: XPB's threshold sets both the reference loop's A/B ratio and the mirror into the tap, and at 100 um2 it alone gave 1.4% of current. Fix: the reference's and threshold's mirror devices (XPA, XPA_EXTRA, XPB, XPT) at twice the width and length, four times the area at the same overdrive. With the same seeds, the 30 samples at ff_hot then spread with 54 mV (5.29 to 5.48 V) and those at ss_hot with 44 mV. Start-up from PD_H to a settled reference grew from about 400 to 526 ns at ss_hot, inside the 1.5 us of the sequencer's BIAS state.
+- **A larger follower pair failed.** Followers of 16 x 1 um (four times the area, for less offset) left no trip at all at 5.6 V at ss_hot: their gate capacitance on the drain tap lowered the swing's ratio, for which the MIM arms are sized.
+- **Error budget, 1 sigma in mV at the tap (1 V of drain-gate peak is 222 mV there), at ss_hot.** The window is 5.0 to 5.5 V, ±55 mV at the tap about 5.25 V. Mismatch, from the per-term estimate above (tt within 1 mV of each): the follower against its replica 5.9, their current ratio 1.9; the preamplifier's pair 2.4 and its loads 0.5; the threshold current 19.1 with the mirrors at their first size, about 9.5 at four times the area; the dividers 5.3 (drain 7:2 ratio 1.8, VCASC 14:4 ratio 1.3, the threshold's 14 par 4 units 3.7, the last two adding as they share resistors); the MIM ratio 1.1 (the kit models it). The OTA's offset was not estimated on its own; in the rebuilt samples about 2.7 mV is left for it and the small terms. The sum is about 13 mV at four times the mirror area, 58 mV of drain-gate peak, against 54 mV measured on 30 samples at ff_hot. Systematic, from the corners: V_REF times the tap's resistance and the comparator's lag put the trip at 5.14 to 5.35 V, ±23 mV at the tap; the rectifier's drop and its drift cancel in the replica, so the trip moves 12 mV of drain-gate peak (3 mV at the tap) from ss_cold to ss_hot; VCASC's ripple (34 mV at the drain's peak in the recorded waveform, 8 mV at the tap before the 12 ns filter) is in the bench's drive and so in the trip printed. What is left for mismatch at the window's ends is about 32 mV at the tap, about 2.5 sigma: the 10 fixed-seed samples of the row hold, but the window is not held at 3 sigma at ss_hot and ff_hot. More area in XPB and XPT, or a threshold made without a current mirror, is the next step.
+- **The whole-circuit wake-up stopped at pa_ovp's start-up.** At ff_hot the VSWR bench's wake-up stopped with "timestep too small" 120 ns after PD_H fell, with the trouble at the reference's PNP, in the trapezoidal and the gear rule alike, and with wire loads on the reference's nodes; at tt the wake-up crawled and reached no end in 30 minutes. pa_ovp held in power-down, pa_ovp alone and the dac bench (pa_top on an ideal ground) started cleanly, and changes to the start-up's own speed (an injector 16 times stronger, four times the gate capacitance) moved the stop by under a nanosecond. ngspice's rshunt of 1e12 ohm (1 pA a volt from every node to ground) let both corners through. The decks that wake the circuit (`wakeup.wake_deck`, which the wake-up, VSWR and power-down benches use) now carry it (`pa.sim.WAKE_NODE_SHUNT_OHM`); the settled decks and the idle bench, which measures microamps, do not.
 
 ## Load mismatch at VSWR 3:1
 
