@@ -45,9 +45,9 @@ CODE_PINS = [f"v(code{bit})" for bit in range(6)]
 WAKE_PROBES = ["v(drain)", "v(xpa.vcasc)", "v(ovp)", "v(limit)"] + CODE_PINS
 
 
-def mismatch_load(phase):
-    """The board load of |Gamma| GAMMA at `phase` degrees at OUT."""
-    return sim.Load(measure.load_impedance(measure.phase_gamma(GAMMA, phase)))
+def mismatch_load(phase, gamma=GAMMA):
+    """The board load of |Gamma| `gamma` (GAMMA unless given) at `phase` degrees at OUT."""
+    return sim.Load(measure.load_impedance(measure.phase_gamma(gamma, phase)))
 
 
 def phase_name(phase):
@@ -86,17 +86,18 @@ def phase_figures(records):
     return figures, worst
 
 
-def wake_times():
+def wake_times(overshoot=WORST_OVERSHOOT):
     """(the latest the back-off can end, the record's stop), both from the clock and the worst overshoot.
 
     The code reaches 63 TOP_CODE clocks after RF_EN at the latest; a trip there is seen
     SYNC_CLOCKS later, and the code steps down a clock a code while OVP stays high, at most
-    twice WORST_OVERSHOOT codes. The record runs AFTER_BACKOFF_PERIODS more.
+    twice `overshoot` codes (WORST_OVERSHOOT unless given). The record runs
+    AFTER_BACKOFF_PERIODS more.
     """
     clock = 1 / sim.CLOCK_HZ
     bias_length = sim.bias_clocks((sim.ROOT / "rtl" / "pa_sequencer.sv").read_text())
     rf_enable = sim.rf_enable_time(bias_length, wakeup.CLOCK_DELAY_S, wakeup.EN_RISE_S)
-    backoff_end = rf_enable + (TOP_CODE + SYNC_CLOCKS + 2 * WORST_OVERSHOOT) * clock
+    backoff_end = rf_enable + (TOP_CODE + SYNC_CLOCKS + 2 * overshoot) * clock
     return backoff_end, backoff_end + AFTER_BACKOFF_PERIODS / sim.CARRIER_HZ
 
 
@@ -111,11 +112,11 @@ def check_protection(top_text, cosim_text):
         raise sim.SimulationError(f"the wake-up part needs the over-voltage ports: no {', '.join(missing)}")
 
 
-def wake_deck(corner, phase, start, stop):
-    load = mismatch_load(phase)
+def wake_deck(corner, phase, start, stop, gamma=GAMMA, name=None):
+    load = mismatch_load(phase, gamma)
     probes = WAKE_PROBES + [f"v({load.node.lower()})"]
     return wakeup.wake_deck(corner, TOP_CODE, stop - wakeup.EN_RISE_S, start, probes=probes,
-                            name=f"wake_{phase:03d}", load=load.lines), ["time"] + probes
+                            name=name or f"wake_{phase:03d}", load=load.lines), ["time"] + probes
 
 
 def wake_figures(record, load, vdd, start, backoff_end, stop):

@@ -299,9 +299,8 @@ Review of the built specification
 The built specification was reviewed against a real board, antenna and integrator. Each
 case is named by its number in that review. Figures marked "bench" are single-corner
 ``signoff sim`` runs on the extracted pa_core of the output port's design; the whole run's
-figures are in the README's table, which ``make tables`` writes. The trim, model and
-load-mismatch cases T1, M1, M2 and the protection half of R1 belong to later work and
-stand in ``signoff/pending``.
+figures are in the README's table, which ``make tables`` writes. The trim and model cases
+T1, M1 and M2 belong to later work and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -316,9 +315,9 @@ stand in ``signoff/pending``.
    * - R1
      - 0.21 V of drain-gate margin at ff_hot and 50 ohm; VSWR 2:1, 25 ohm or a 60% duty crossed 5.5 V.
      - high
-     - The board network, package and pad retune the stage to a 3.89 V drain-gate peak in the wake-up at ff_hot (bench), held to at most 5.0 V at every corner. Load-mismatch protection (pa_ovp and the sequencer's back-off) is not built yet.
-     - wakeup: cascode_stress_margin; ``make tolerance``; ``make duty``
-     - margin fixed; protection open
+     - The board network, package and pad retune the stage to a 3.89 V drain-gate peak in the wake-up at ff_hot (bench), held to at most 5.0 V at every corner. pa_ovp trips at 5.14 to 5.35 V of drain-gate peak and the sequencer backs the code off (W2, W3). At the worst phase of VSWR 3:1 the whole wake-up peaks at 5.24 V at ff_hot, under the trip, with nothing above 5.5 V (bench); ``make backoff`` shows the back-off at worse loads.
+     - wakeup: cascode_stress_margin, no_limit_at_50_ohm; vswr: vswr_cascode_stress; ``make tolerance``; ``make duty``; ``make backoff``
+     - fixed
    * - R2
      - No stress run at the crossing of ff transistors with high resistors.
      - medium
@@ -408,4 +407,52 @@ stand in ``signoff/pending``.
      - low
      - One reader, ``pa.measure.read_figures``, which fails on a garbled, repeated or missing figure.
      - tests/test_measure.py
+     - fixed
+
+Review of the plan for a part on a real board
+---------------------------------------------
+
+The plan for the board, package and load mismatch was reviewed before its circuits were
+built. Each case is named by its number in that review. Figures marked "bench" are
+single-corner ``signoff sim`` runs; the whole run's figures are in the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Status
+   * - W1
+     - Part tolerances in a high-Q series resonator moved the 50 ohm drain-gate peak by about 0.2 V.
+     - high
+     - A low-Q resonator (15 nH with 5.8 pF), the 2f0 rejection moved into the filter, and the 5.0 V target held over the wake-up at every corner; 20 seeded samples of the board's parts.
+     - wakeup: cascode_stress_margin; ``make tolerance`` (``doc/records/tolerance.txt``)
+     - fixed
+   * - W2
+     - The over-voltage detector could not hold its 5.0 to 5.5 V window: V_REF alone ±0.16 V, a rectifier drifting 0.8 V over temperature, a capacitive divider that lost the drain's DC level and VCASC entered at weight 1.
+     - high
+     - pa_ovp: a compensated divider that keeps DC (opened in power-down), VCASC through the same resistor ratio, a replica follower in the threshold path, a PNP reference current into the tap's resistance, an error budget in tap millivolts (``doc/design-notes.md``). Trip 5.14 to 5.35 V at the four corners (bench), 5.10 to 5.40 V over 10 samples at ss_hot and ff_hot; the rectifier's drift is 12 mV of drain-gate peak from ss_cold to ss_hot. The budget leaves about 2.5 sigma at the window's ends, not 3.
+     - ovp: ovp_trip_window, ovp_trip_mismatch, ovp_no_false_trip, ovp_trips_at_5v6; fault ovp_inputs_swapped
+     - fixed (2.5 sigma)
+   * - W3
+     - READY never rose after a back-off in RAMP, and a trip in ON dropped READY.
+     - high
+     - RAMP ends at the lower of TARGET and the ceiling; a back-off in ON stays in ON with READY high; LIMIT is high while the ceiling is below TARGET; EN low clears the ceiling. The bench covers trips in RAMP and ON, TARGET raised and lowered while limited, EN toggled, OVP held through the ramp, OVP pulses and OVP in OFF, BIAS and DOWN.
+     - sequencer: failures 0, unknown_outputs 0; flow: 0 violations, slack 1.081 ns slow and 0.204 ns fast
+     - fixed
+   * - W4
+     - A grounded-gate clamp on DRAIN would not protect the cascode: it conducts only above the cascode's own ratings.
+     - high
+     - No on-chip clamp; the pin is protected on the board (the choke to VDD and a suppressor at the antenna port), and the datasheet says so.
+     - datasheet, Pins and Board network and package
+     - fixed (stated)
+   * - W5
+     - A VSWR bench with the sequencer at eight phases did not fit the run-time budget.
+     - medium
+     - 12 phases of steady-state top-code runs with VCASC held (about 1 CPU-minute in all), then the whole wake-up with the back-off at the worst phase only; "no trip at 50 ohm" on pa_ovp alone over the mismatch samples and in the wake-up at every corner (LIMIT). The bench and its CPU stand in the README's table before its design. The bench took 9.1 CPU-minutes at ff_hot, phases and wake-up (bench).
+     - vswr: vswr_cascode_stress; wakeup: no_limit_at_50_ohm
      - fixed

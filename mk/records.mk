@@ -4,7 +4,7 @@
 # records run the decks of pa/sim.py on build/kit_CORNER.spice, Magic's extracted pa_core with
 # its fingers merged (make extract) and sign-off's ngspice start-up lines, at most three
 # ngspice runs at once (pa/records.py), each in build/records/NAME.
-.PHONY: macro powerdown duty tolerance crossing-stress vdd-fall package
+.PHONY: macro powerdown duty tolerance crossing-stress vdd-fall package backoff
 
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 RECORD_RUN = rm -rf build/records/$(1) && mkdir -p build/records/$(1) && \
@@ -37,6 +37,11 @@ vdd-fall: $(RECORD_CORNERS:%=build/kit_%.spice) build/spiceinit/.spiceinit
 # ss_hot, code 63, trim 15, without the package and pad and with the assumed package; about 2.5 CPU-minutes
 package: build/kit_ss_hot.spice build/spiceinit/.spiceinit
 	$(call RECORD_RUN,package,package)
+
+# the wake-up at ff_hot into |Gamma| 0.6 and 0.7 at 270 degrees, where the back-off acts; about
+# 13 CPU-minutes a run, two runs
+backoff: cosim build/kit_ff_hot.spice build/spiceinit/.spiceinit
+	$(call RECORD_RUN,backoff,backoff)
 
 # the short benches at the crossings of the specification's ranges (benches/crossings/crossings.toml);
 # about 5 CPU-minutes a corner

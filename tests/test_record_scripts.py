@@ -21,6 +21,7 @@ powerdown = load("powerdown")
 tolerance = load("tolerance")
 package = load("package")
 macro = load("macro")
+backoff = load("backoff")
 
 
 # RF_IN DUTY AND THE DECKS
@@ -217,3 +218,28 @@ def test_rail_current_known_answer():
         assert macro.rail_current(time, meter, 100e-9, 156.25e-9) == pytest.approx(current, rel=1e-4)
     with pytest.raises(measure.MeasureError):
         macro.rail_current(time, meter, 200e-9, 156.25e-9)
+
+
+# BACK-OFF
+
+def test_first_above_and_the_trip_from_the_pins():
+    time = np.arange(10) * 1e-9
+    assert backoff.first_above(time, [0, 0, 0.5, 1.9, 0, 1.9, 0, 0, 0, 0], 0.9) == pytest.approx(3e-9)
+    assert backoff.first_above(time, np.zeros(10), 0.9) is None
+    vdd = 1.8
+    ovp = np.where(time >= 4e-9, vdd, 0.0)
+    # code 45 = 101101 on CODE0 .. CODE5 from 4 ns on, code 2 before
+    bits_after, bits_before = [1, 0, 1, 1, 0, 1], [0, 1, 0, 0, 0, 0]
+    record = {"time": time + backoff.wakeup.EN_RISE_S, "v(ovp)": ovp}
+    for bit in range(6):
+        record[f"v(code{bit})"] = np.where(time >= 4e-9, bits_after[bit], bits_before[bit]) * vdd
+    figures = backoff.trip_figures(record, vdd)
+    assert figures["trip_ns"] == pytest.approx(4.0)
+    assert figures["code_at_trip"] == 45
+    record["v(ovp)"] = np.zeros(10)
+    assert backoff.trip_figures(record, vdd) == {"trip_ns": None, "code_at_trip": None}
+
+
+def test_vswr_ratio():
+    assert backoff.vswr_ratio(0.5) == pytest.approx(3.0)
+    assert backoff.vswr_ratio(0.6) == pytest.approx(4.0)

@@ -84,7 +84,7 @@ The datasheet is `doc/datasheet.md`. Its curves are drawn by `doc/plots.py` from
 
 `make model` compiles the Verilog-A model of output power against the cascode gate voltage (`model/pa_cascode.va`) with OpenVAF into `build/pa_cascode.osdi`; `make all` includes it.
 
-Runs too long for CI write their figures to `doc/records/`: `make macro` (the macro netlist `spice/pa_macro.spice` with the sequencer's kit cells, in power-down at tt), `make powerdown` (EN low in the middle of the ramp and RST_N low in ON with the carrier on, ff_hot and ss_cold, with the stress of every thin-oxide device), `make duty` (RF_IN duty 45, 50 and 55% at ff_hot and ss_hot), `make tolerance` (20 seeded samples of the board's inductors and capacitors), `make crossing-stress` (the stress at the crossing of ff transistors with high resistors), `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (the board without the package and pad against the assumed package, ss_hot), `make crossings` (the short benches at the crossings of the specification's ranges), `make resistance` (top code at ss_hot on the extracted core without and with the contact and strap resistance that `layout/resistance.py` estimates from the drawn cuts), `make schematic-core` (the core bench's decks on the schematic pa_core with the extraction's wire loads against the extracted core, tt and ff_hot) and `make model-record` (the compiled model at all 64 codes of every corner, from the parameters that the model bench printed in a sign-off run's folders; `MODEL_LOGS` names the four command.log files when each corner ran on its own). The records from `make macro` to `make package` run the decks of `pa/sim.py` on the extracted pa_core with the package and network (`pa/records.py`), need `make all` first, run at most three ngspice at once (`RECORD_WORKERS=N` for fewer) and name their circuit, board and commit in their first line; they must be rerun whenever the circuit, the network or the package changes.
+Runs too long for CI write their figures to `doc/records/`: `make macro` (the macro netlist `spice/pa_macro.spice` with the sequencer's kit cells, in power-down at tt), `make powerdown` (EN low in the middle of the ramp and RST_N low in ON with the carrier on, ff_hot and ss_cold, with the stress of every thin-oxide device), `make duty` (RF_IN duty 45, 50 and 55% at ff_hot and ss_hot), `make tolerance` (20 seeded samples of the board's inductors and capacitors), `make crossing-stress` (the stress at the crossing of ff transistors with high resistors), `make vdd-fall` (VDD falling with the carrier on, every corner), `make package` (the board without the package and pad against the assumed package, ss_hot), `make backoff` (the wake-up at ff_hot into |Gamma| 0.6 and 0.7 at the VSWR bench's worst phase, where the over-voltage back-off acts), `make crossings` (the short benches at the crossings of the specification's ranges), `make resistance` (top code at ss_hot on the extracted core without and with the contact and strap resistance that `layout/resistance.py` estimates from the drawn cuts), `make schematic-core` (the core bench's decks on the schematic pa_core with the extraction's wire loads against the extracted core, tt and ff_hot) and `make model-record` (the compiled model at all 64 codes of every corner, from the parameters that the model bench printed in a sign-off run's folders; `MODEL_LOGS` names the four command.log files when each corner ran on its own). The records from `make macro` to `make backoff` run the decks of `pa/sim.py` on the extracted pa_core with the package and network (`pa/records.py`), need `make all` first, run at most three ngspice at once (`RECORD_WORKERS=N` for fewer) and name their circuit, board and commit in their first line; they must be rerun whenever the circuit, the network or the package changes.
 
 ## Benches
 
@@ -101,7 +101,7 @@ Runs too long for CI write their figures to `doc/records/`: `make macro` (the ma
 | sequencer | command, no corners | Icarus: the self-checking bench of `rtl/pa_sequencer.sv` (`tb/pa_sequencer_tb.sv`, every state change, with checks at each clock) and the reset test from unknown registers and inputs (`tb/pa_sequencer_reset.sv`) | 0.4 s | 1 |
 | model | command | DC sweeps of the extracted stack and eleven RF runs of the core with its network fit the Verilog-A model, which OpenVAF compiles into the run folder; the model against the whole circuit at codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11 | 18.6 to 22.0 min | 4 |
 | ovp | deck | pa_ovp alone, DRAIN driven with the top-code drain waveform at 50 ohm, then ramped through the trip to a 5.6 V drain-gate peak and released (`benches/ovp_waveform.py` writes the waveform from the extracted core at ff_hot); entered before design at about 1 CPU-minute a run | 0.7 to 0.8 CPU-min at each corner (`signoff sim`, alone) | 24 (10 mismatch samples at ss_hot and at ff_hot) |
-| vswr | command, ff_hot | VSWR 3:1 at 12 phases, the core at top code with VCASC held, then the whole wake-up with the sequencer in d_cosim and the back-off at the worst phase; entered before design at about 6 CPU-minutes for the phases and 10 for the wake-up at the speed of e487c3a's runs | about 16 min (estimate) | 1 |
+| vswr | command, ff_hot | VSWR 3:1 at 12 phases, the core at top code with VCASC held, then the whole wake-up with the sequencer in d_cosim and the back-off at the worst phase; entered before design at about 6 CPU-minutes for the phases and 10 for the wake-up at the speed of e487c3a's runs | 9.5 min, 9.1 CPU-min (`signoff sim`, alone) | 1 |
 | trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
 | flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 5.2 min (one thread) | 1 |
 | core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 25 to 28 s | 4 |
@@ -117,6 +117,7 @@ The records run outside sign-off, at most three ngspice at once; their CPU, meas
 | `make crossing-stress` | ff with high resistors against ff_hot, codes 63 and 54 | about 5 min |
 | `make vdd-fall` | VDD falling with the carrier on, every corner | about 5 min a corner |
 | `make package` | without and with the package and pad, ss_hot | about 2.5 min |
+| `make backoff` | the wake-up into VSWR 4:1 and 5.7:1 at 270 degrees, ff_hot | BACKOFF_CPU |
 | `make resistance` | contact and strap resistance at ss_hot | about 3 min |
 | `make schematic-core` | schematic with wire loads against extraction, tt and ff_hot | about 2 min |
 
