@@ -117,7 +117,7 @@ The records run outside sign-off, at most three ngspice at once; their CPU, meas
 | `make crossing-stress` | ff with high resistors against ff_hot, codes 63 and 54 | about 5 min |
 | `make vdd-fall` | VDD falling with the carrier on, every corner | about 5 min a corner |
 | `make package` | without and with the package and pad, ss_hot | about 2.5 min |
-| `make backoff` | the wake-up into VSWR 4:1 and 5.7:1 at 270 degrees, ff_hot | BACKOFF_CPU |
+| `make backoff` | the wake-up into VSWR 4:1 and 5.7:1 at 270 degrees, ff_hot | about 12 min a run, 2 runs |
 | `make resistance` | contact and strap resistance at ss_hot | about 3 min |
 | `make schematic-core` | schematic with wire loads against extraction, tt and ff_hot | about 2 min |
 

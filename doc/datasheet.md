@@ -204,10 +204,17 @@ A handheld antenna easily shows a VSWR of 2:1 or more, and a mismatched load rai
 
 - **What it senses.** pa_ovp (`spice/pa_ovp.spice`) divides DRAIN by 2/9 (MIM capacitors for the swing, res_high_po resistors for the DC level), divides VCASC by the same resistors, holds the drain tap's peak on a follower with a bleed, and compares it with the VCASC tap raised by a PNP-and-resistor reference current. A replica follower in the threshold path cancels the detector's drop and its temperature drift. OVP, at VDD level, is high while VDD plus the drain's swing minus VCASC exceeds the trip. PD_H opens both dividers in power-down, and OVP stays low until the detector's reference has started, 320 to 530 ns after PD_H falls, within the 1.5 us of the BIAS state.
 - **Trip window.** The trip lies between 5.0 V, above the 50 ohm peak (at most 5.0 V at every corner; 3.9 V at ff_hot in the wake-up), and 5.5 V, the cascode's drain-gate row. The ovp bench drives pa_ovp alone with the drain waveform of the extracted core at top code, ff_hot, scaled to a drain-gate peak that rises through the window at 0.31 mV/ns (schematic pa_ovp): 5.26 V at tt, 5.14 V at ss_cold, 5.15 V at ss_hot and 5.35 V at ff_hot. Over 10 fixed-seed mismatch samples at each end, 5.10 to 5.20 V at ss_hot and 5.28 to 5.40 V at ff_hot; the error budget (`doc/design-notes.md`) leaves about 2.5 sigma of mismatch at the window's ends. OVP falls 37 to 67 ns after the peak drops back.
-- **Back-off.** OVP passes the sequencer's two-flop synchroniser, 2 clocks, and then, in RAMP or ON, the code steps down one a clock (31.25 ns a code) while OVP stays high; with the detector's delay a trip costs 3 to 4 codes of overshoot. The ceiling register keeps the lowest code reached, and the ramp ends at the lower of TARGET and the ceiling, so READY still rises and stays high after a back-off. OVP in OFF, BIAS and DOWN does nothing.
+- **Back-off.** OVP passes the sequencer's two-flop synchroniser, 2 clocks, and then, in RAMP or ON, the code steps down one a clock (31.25 ns a code) while OVP stays high. OVP stays high through the detector's release and the synchroniser after the peak has fallen, and VCASC lags the code, so a back-off takes more codes than the peak needs (below). The ceiling register keeps the lowest code reached, and the ramp ends at the lower of TARGET and the ceiling, so READY still rises and stays high after a back-off. OVP in OFF, BIAS and DOWN does nothing.
 - **LIMIT.** LIMIT is high while the ceiling is below TARGET: the part is transmitting below the power asked for, because the load is mismatched. The ceiling, and LIMIT with it, holds until EN falls.
 - **What the integrator does when LIMIT rises.** The packet under way may finish at the lower power; READY stays high. LIMIT says the antenna is detuned, blocked or disconnected: the MCU should log it and, for the next packets, either keep the lower TARGET that the ceiling shows or wait before retrying at full power, since EN low clears the ceiling and a retry into the same load trips again. It must not toggle EN to clear LIMIT within a packet.
-- **At VSWR 3:1 (vswr bench, ff_hot, extracted pa_core).** The worst of 12 phases is 270 degrees (30 - j40 ohm at OUT). There the whole wake-up to code 63 peaks at 5.24 V of drain-gate voltage, under the trip at ff_hot, so OVP does not rise: the code stays at 63, LIMIT stays low, no time is spent above 5.5 V and 14.3 dBm reach the load's resistance. At worse loads the back-off acts (`make backoff`, `doc/records/backoff.txt`).
+- **At VSWR 3:1 (vswr bench, ff_hot, extracted pa_core).** The worst of 12 phases is 270 degrees (30 - j40 ohm at OUT). There the whole wake-up to code 63 peaks at 5.24 V of drain-gate voltage, under the trip at ff_hot, so OVP does not rise: the code stays at 63, LIMIT stays low, no time is spent above 5.5 V and 14.3 dBm reach the load's resistance. At worse loads the back-off acts (`make backoff`, `doc/records/backoff.txt`, same phase and corner):
+
+| load at OUT | OVP first high | code at the end | LIMIT | drain-gate peak, whole wake-up | after the back-off | time above 5.5 V | power |
+|---|---|---|---|---|---|---|---|
+| VSWR 4:1, 23.5 - j44.1 ohm | 3.79 us after EN, at code 63 | 53 | high | 5.45 V | 4.85 V | 0 | 12.5 dBm |
+| VSWR 5.7:1, 17.1 - j47.0 ohm | 3.62 us after EN, at code 63 | 46 | high | 5.63 V | 4.05 V | 11.7 ns | 9.7 dBm |
+
+The back-off goes further than the trip needs, 0.5 V and more below it, because VCASC follows the code through its buffer and 80 pF more slowly than one code a clock, and OVP stays high until the held peak has bled down.
 - **Power.** pa_ovp draws 61 to 78 uA from VDDH while on, and about 10 uA through its drain divider from the choke's VDD; in power-down its dividers are open and its VDDH current is under 1 nA (ovp bench). Both count in the rows of driver and control power and of power-down current.
 
 ## Supplies and RF_IN

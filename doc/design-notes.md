@@ -437,5 +437,6 @@ The VSWR bench (`benches/vswr.py`) puts a lumped load of |Gamma| 0.5 at the netw
 
   The worst phase is 270 degrees (30 - j40 ohm), and the next, 240 degrees, is 0.22 V lower, so the wake-up runs at 270 degrees only. Scratch runs of the same deck between the grid's phases gave 5.29, 5.37, 5.34 and 5.18 V at 250, 260, 280 and 290 degrees, so the 30 degree grid reads the worst within about 0.02 V. At 50 ohm the same deck gives 3.95 V and 16.05 dBm, against 3.885 V over the whole wake-up at ff_hot: the held VCASC reads the peak about 65 mV high. At its worst phase VSWR 3:1 thus peaks at 5.39 V before any back-off, above the trip of about 5.3 V and below 5.5 V. The architecture's 8.4 V of drain at 3:1 went with about 7 V at 50 ohm; the present stage, with the pad and this network, peaks at about 5.6 V of drain at 50 ohm and 7.0 V at 3:1.
 - **Wake-up with the back-off.** `wakeup.wake_deck` with the load swapped, EN to code 63 at trim 15, the sequencer in d_cosim with pa_ovp's OVP. The record stops a fixed count of periods after the latest end of the back-off, from the clock: the code reaches 63 at most 63 clocks after RF_EN (1692.5 ns), a trip there is seen 3 clocks later, and the code steps down one a clock while OVP stays high, at most twice the worst overshoot of 4 codes; so the back-off has ended by 4005 ns, and the record runs 458 periods (0.5 us) more, to 4506 ns. The bench fails if a CODE pin still changes after 4005 ns. It prints the drain-gate peak over the last 20 periods (the row, at most 5.5 V), the time above 5.5 V summed over the record, the code and LIMIT read from the pins at the end, the power into the load's resistor and the peak over the whole record.
-- **The wake-up at 270 degrees does not trip.** `signoff sim signoff/pa.toml vswr --corner ff_hot` with pa_ovp in pa_top: the whole wake-up peaks at 5.24 V, 5.22 V over the last 20 periods, under the trip at ff_hot (5.35 V on pa_ovp alone), so OVP never rose: code 63 and LIMIT low at the end, no time above 5.5 V, and 14.32 dBm into the load's resistor. The held VCASC of the phase search read 5.39 V, 0.15 V above the wake-up. The row vswr_cascode_stress is thus met without the back-off acting; `make backoff` (`doc/records/backoff.txt`) runs the same wake-up into |Gamma| 0.6 and 0.7 at 270 degrees, where it does. The bench took 9.5 minutes and 9.1 CPU-minutes, against the 23 to 25 estimated below.
+- **The wake-up at 270 degrees does not trip.** `signoff sim signoff/pa.toml vswr --corner ff_hot` with pa_ovp in pa_top: the whole wake-up peaks at 5.24 V, 5.22 V over the last 20 periods, under the trip at ff_hot (5.35 V on pa_ovp alone), so OVP never rose: code 63 and LIMIT low at the end, no time above 5.5 V, and 14.32 dBm into the load's resistor. The held VCASC of the phase search read 5.39 V, 0.15 V above the wake-up. The row vswr_cascode_stress is thus met without the back-off acting; `make backoff` (`doc/records/backoff.txt`) runs the same wake-up into |Gamma| 0.6 and 0.7 at 270 degrees, where it does: at VSWR 4:1 OVP rose 3.79 us after EN at code 63, as VCASC settled, and the code ended at 53 with LIMIT high, the peak at most 5.45 V and 4.85 V after the back-off, 12.5 dBm; at 5.7:1 it rose 3.62 us after EN and the code ended at 46, the peak at most 5.63 V with 11.7 ns above 5.5 V, 4.05 V after the back-off and 9.7 dBm.
+- **The back-off overshoots.** Ten and seventeen codes came off where the peak ended 0.5 and 1.3 V below the trip: VCASC follows the code through the buffer and its 80 pF more slowly than a code a clock, and OVP stays high for the hold capacitor's release (37 to 67 ns) and the two-flop synchroniser after the peak has fallen. A back-off of a code every few clocks would stop nearer the trip and keep more power; the present sequencer is kept, since the limit is met and the power left is what the integrator sees on LIMIT. The bench took 9.5 minutes and 9.1 CPU-minutes, against the 23 to 25 estimated below.
 - **Run time.** The phase search took 48 and 58 CPU-seconds in two runs at ff_hot under `signoff sim` (34 and 40 s on two cores), the control run and sign-off's own work included. The wake-up part is estimated from the wake-up bench's points: its ff_hot record holds 163,518 points, 161,665 of them at the fine step from the carrier's start, about 47 a nanosecond; an earlier run of that bench at tt took 1976 CPU-seconds with its reference, about 11 ms a point, and a scratch run of the VSWR wake-up deck to 0.2 us of carrier (11,131 points, 114 CPU-seconds) gave 10 ms a point. The VSWR record's fine span is 2.83 us against 3.45 us, about 135,000 points, or 23 to 25 CPU-minutes a phase on this machine (about 10 at the speed of e487c3a's runs), over the 20 CPU-minute cap of one run; a second phase within 0.1 V would double it.
