@@ -74,8 +74,7 @@ CLIM LIMIT VSS 5f"""
     title += f", EN low at {en_fall * 1e9:.1f} ns" if en_fall else ""
     title += f", RST_N low at {reset_fall * 1e9:.1f} ns" if reset_fall else ""
     return sim.rf_deck(title, corner, corner.vdd, corner.vddh, corner.temp, drive, EN_RISE_S + record, 0, probes,
-                       name, cosim + extra, tolerance, method, coarse_until, fine, load,
-                       node_shunt=sim.WAKE_NODE_SHUNT_OHM)
+                       name, cosim + extra, tolerance, method, coarse_until, fine, load)
 
 
 def main(target, record, together):

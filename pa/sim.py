@@ -26,12 +26,13 @@ DEFAULT_CHARGE_TOLERANCE = 1e-14
 # the trapezoidal rule read them 4 and 18 mV and 0.007 and 0.016 dB low, with 14% fewer
 # points. Below code 18 both read code 1 about 0.3 dB low, gear 0.07 dB nearer.
 METHOD = "trap"
-# ngspice's rshunt for decks that wake the circuit from power-down: 1 pA a volt from every node to
-# ground. Without it pa_ovp's reference stopped the whole-circuit wake-up at its start-up
-# ("timestep too small" at ff_hot, a crawl at tt) in the trapezoidal and the gear rule alike,
-# while pa_ovp alone and the dac bench started cleanly; the currents the wake-up measures are
-# milliamps. The idle bench, which measures microamps, does not carry it.
-WAKE_NODE_SHUNT_OHM = 1e12
+# ngspice's rshunt in every deck of pa_top: 1 pA a volt from every node to ground. Without it
+# pa_ovp's reference stopped the whole-circuit wake-up at its start-up ("timestep too small" at
+# ff_hot, a crawl at tt) in the trapezoidal and the gear rule alike, and left one mismatch sample
+# of the range bench at ss_cold without an operating point; pa_ovp alone and the dac bench started
+# cleanly. The currents these decks measure are milliamps; the idle bench, which measures
+# microamps, does not carry it.
+NODE_SHUNT_OHM = 1e12
 LOW_CODE_METHOD = "gear"
 # T/50 of the carrier
 MAX_STEP = "22p"
@@ -272,7 +273,7 @@ class Load:
 
 def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
             charge_tolerance=CHARGE_TOLERANCE, method=METHOD, coarse_until=0.0, fine=None, load=LOAD_50,
-            node_shunt=None):
+            node_shunt=NODE_SHUNT_OHM):
     """pa_top through the package into the network and `load` (LOAD_50 unless given), driven by `drive`.
 
     The die's supply and ground are VDD and VSS, behind the package's bonds; the
@@ -282,7 +283,7 @@ def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, pa
     `stop` into `{name}.txt`. Before `coarse_until`, which must precede the carrier,
     or outside the `fine` windows, only the truncation error and the sources' breakpoints
     set the step. Each pin of pa_top sits on the node of its name. `node_shunt`, in ohms, sets
-    ngspice's rshunt (WAKE_NODE_SHUNT_OHM for decks that wake the circuit).
+    ngspice's rshunt (NODE_SHUNT_OHM unless given; None for none).
     """
     body = f"""{parts}
 VDD VDD_BOARD 0 {vdd}

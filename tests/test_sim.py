@@ -82,10 +82,10 @@ def test_rf_deck_options_and_xspice_tolerance():
                         "Aseq [a] [b] sequencer\n")
     assert "set xtrtol=7" in logic
     assert "time < 1e-06 ? 0 : 0.9*(1+tanh(8*sin(" in logic
-    assert "rshunt" not in plain and "rshunt" not in logic
-    woken = sim.rf_deck("t", Corner, 1.8, 3.3, 27, "", 2e-6, 0, ["v(out)"], "run",
-                        node_shunt=sim.WAKE_NODE_SHUNT_OHM)
-    assert "option klu rshunt=1e+12\n" in woken
+    # every deck of pa_top carries the node shunt, unless told otherwise
+    assert "option klu rshunt=1e+12\n" in plain and "option klu rshunt=1e+12\n" in logic
+    bare = sim.rf_deck("t", Corner, 1.8, 3.3, 27, "", 2e-6, 0, ["v(out)"], "run", node_shunt=None)
+    assert "rshunt" not in bare and "option klu\n" in bare
 
 
 # CARRIER

@@ -77,8 +77,8 @@ def test_decks_swap_the_matched_load():
     assert "RLOAD OUT 0 50" not in text and "CLOAD OUT LOAD 4.3485e-12\nRLOAD LOAD 0 30\n" in text
     assert vectors[0] == "time" and "v(load)" in vectors and "v(limit)" in vectors
     assert "\nXSEQ CLK RST_N EN " in text and "\nXPA RF_IN RF_EN BIAS_EN " in text
-    # the wake-up decks carry the node shunt, the settled ones do not
-    assert "rshunt=1e+12" in text and "rshunt" not in top
+    # the decks of pa_top carry the node shunt, the core's alone do not
+    assert "rshunt=1e+12" in text and "rshunt=1e+12" in top and "rshunt" not in plain
 
 
 # PORTS
