@@ -33,6 +33,18 @@ METHOD = "trap"
 # cleanly. The currents these decks measure are milliamps; the idle bench, which measures
 # microamps, does not carry it.
 NODE_SHUNT_OHM = 1e12
+# first guesses of the operating point of pa_ovp's reference, within about 0.25 V of its solution at
+# every corner (gate_p sits 1.2 to 1.4 V below VDDH): at ss_cold two mismatch samples of the range
+# bench found no operating point from ngspice's own start, even with the shunt, and found it from
+# these; the corners' solutions did not move
+OVP_NODESET = {"gate_p": -1.2, "gate_n": 1.9, "src_a": 0.72, "src_b": 0.75, "emit_b": 0.65, "casc": -1.9,
+               "casc_a": -0.6, "casc_b": -0.6, "start": 0.02, "nbias": 0.95}
+
+
+def ovp_nodeset(vddh, instance="xpa.xovp"):
+    """The .nodeset line of pa_ovp's reference in pa_top `instance`: a negative entry is below VDDH."""
+    guesses = {node: vddh + value if value < 0 else value for node, value in OVP_NODESET.items()}
+    return ".nodeset " + " ".join(f"v({instance}.{node})={value:.3g}" for node, value in guesses.items())
 LOW_CODE_METHOD = "gear"
 # T/50 of the carrier
 MAX_STEP = "22p"
@@ -291,6 +303,7 @@ VDDH VDDH 0 {vddh}
 VCH SUPPLY 0 {vdd}
 {drive}
 {instance("XPA", "pa_top", TOP_NETLIST.read_text())}
+{ovp_nodeset(vddh)}
 {board(load)}
 """
     xspice = re.search(r"^a\S*\s", body, re.I | re.M)

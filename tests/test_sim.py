@@ -84,6 +84,8 @@ def test_rf_deck_options_and_xspice_tolerance():
     assert "time < 1e-06 ? 0 : 0.9*(1+tanh(8*sin(" in logic
     # every deck of pa_top carries the node shunt, unless told otherwise
     assert "option klu rshunt=1e+12\n" in plain and "option klu rshunt=1e+12\n" in logic
+    assert "\n.nodeset v(xpa.xovp.gate_p)=2.1 v(xpa.xovp.gate_n)=1.9 " in plain
+    assert " v(xpa.xovp.casc)=1.4 v(xpa.xovp.casc_a)=2.7 " in plain
     bare = sim.rf_deck("t", Corner, 1.8, 3.3, 27, "", 2e-6, 0, ["v(out)"], "run", node_shunt=None)
     assert "rshunt" not in bare and "option klu\n" in bare
 

@@ -137,7 +137,7 @@ The whole run of `.ci/run` on a clean clone of commit bd94693 took 74 minutes on
 - R_REF in pa_bias is res_high_po_0p69 and the DAC string is res_high_po_2p85, so V_FS tracks resistor corners only as far as the two widths do. The trim at 1.8 V and 27 C removes the process part.
 - Capacitance only is extracted. The contacts and straps of the switch and cascode, estimated from the drawn counts, cost about 0.3 dB and 2 points of efficiency at ss_hot (`make resistance`, `doc/records/resistance.txt`); the 12.5 dBm row at ss_hot holds that margin.
 - pa_ovp's trip holds the 5.0 to 5.5 V window at every corner and over the 10 fixed-seed mismatch samples at ss_hot and ff_hot, but its error budget leaves about 2.5 sigma of mismatch at the window's ends, not 3 (`doc/design-notes.md`, Over-voltage detector).
-- The decks of the whole circuit (`pa.sim.rf_deck`) carry ngspice's rshunt of 1e12 ohm from every node to ground, without which pa_ovp's reference stopped the wake-up at its start-up and left a mismatch sample of the range bench without an operating point (`doc/design-notes.md`).
+- The decks of the whole circuit (`pa.sim.rf_deck`) carry ngspice's rshunt of 1e12 ohm from every node to ground, without which pa_ovp's reference stopped the wake-up at its start-up, and a `.nodeset` of that reference, without which two mismatch samples of the range bench at ss_cold found no operating point (`doc/design-notes.md`).
 - No ESD level of DRAIN was simulated. The pin relies on the board's choke and a suppressor at the antenna port, whose capacitance is not in the benches (datasheet, board network and package).
 
 ## Layout

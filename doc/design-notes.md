@@ -422,7 +422,7 @@ Every RF bench now carries what lies between pa_core and a real 50 ohm load (`be
 - **The spread was twice what 10 samples showed.** The 10 samples at ss_hot spread with 51 mV of sigma in drain-gate peak, but 30 samples at ff_hot spread with 92 mV (5.26 to 5.61 V, above the window). A per-term estimate of the budget (scratch decks of each device pair under the kit's mismatch, 100 to 200 copies, and 100 copies of the whole block at DC) put about 21 mV at the tap (94 mV of drain-gate peak) on the population, mostly the threshold current: XPB's threshold sets both the reference loop's A/B ratio and the mirror into the tap, and at 100 um2 it alone gave 1.4% of current. Fix: the reference's and threshold's mirror devices (XPA, XPA_EXTRA, XPB, XPT) at twice the width and length, four times the area at the same overdrive. With the same seeds, the 30 samples at ff_hot then spread with 54 mV (5.29 to 5.48 V) and those at ss_hot with 44 mV. Start-up from PD_H to a settled reference grew from about 400 to 526 ns at ss_hot, inside the 1.5 us of the sequencer's BIAS state.
 - **A larger follower pair failed.** Followers of 16 x 1 um (four times the area, for less offset) left no trip at all at 5.6 V at ss_hot: their gate capacitance on the drain tap lowered the swing's ratio, for which the MIM arms are sized.
 - **Error budget, 1 sigma in mV at the tap (1 V of drain-gate peak is 222 mV there), at ss_hot.** The window is 5.0 to 5.5 V, ±55 mV at the tap about 5.25 V. Mismatch, from the per-term estimate above (tt within 1 mV of each): the follower against its replica 5.9, their current ratio 1.9; the preamplifier's pair 2.4 and its loads 0.5; the threshold current 19.1 with the mirrors at their first size, about 9.5 at four times the area; the dividers 5.3 (drain 7:2 ratio 1.8, VCASC 14:4 ratio 1.3, the threshold's 14 par 4 units 3.7, the last two adding as they share resistors); the MIM ratio 1.1 (the kit models it). The OTA's offset was not estimated on its own; in the rebuilt samples about 2.7 mV is left for it and the small terms. The sum is about 13 mV at four times the mirror area, 58 mV of drain-gate peak, against 54 mV measured on 30 samples at ff_hot. Systematic, from the corners: V_REF times the tap's resistance and the comparator's lag put the trip at 5.14 to 5.35 V, ±23 mV at the tap; the rectifier's drop and its drift cancel in the replica, so the trip moves 12 mV of drain-gate peak (3 mV at the tap) from ss_cold to ss_hot; VCASC's ripple (34 mV at the drain's peak in the recorded waveform, 8 mV at the tap before the 12 ns filter) is in the bench's drive and so in the trip printed. What is left for mismatch at the window's ends is about 32 mV at the tap, about 2.5 sigma: the 10 fixed-seed samples of the row hold, but the window is not held at 3 sigma at ss_hot and ff_hot. More area in XPB and XPT, or a threshold made without a current mirror, is the next step.
-- **The whole-circuit wake-up stopped at pa_ovp's start-up.** At ff_hot the VSWR bench's wake-up stopped with "timestep too small" 120 ns after PD_H fell, with the trouble at the reference's PNP, in the trapezoidal and the gear rule alike, and with wire loads on the reference's nodes; at tt the wake-up crawled and reached no end in 30 minutes. pa_ovp held in power-down, pa_ovp alone and the dac bench (pa_top on an ideal ground) started cleanly, and changes to the start-up's own speed (an injector 16 times stronger, four times the gate capacitance) moved the stop by under a nanosecond. ngspice's rshunt of 1e12 ohm (1 pA a volt from every node to ground) let both corners through. The decks that wake the circuit (`wakeup.wake_deck`, which the wake-up, VSWR and power-down benches use) carried it first. Then the whole run of `.ci/run` on a clean clone of 3b3fe62 failed on one sample: the range bench's code-1 deck at ss_cold, mismatch sample 6, found no operating point (gmin and source stepping failed, and the transient start with the trouble at the same PNP), while the other 9 samples and every other row passed. With rshunt the same deck found it. Every deck of pa_top from `pa.sim.rf_deck` now carries it (`pa.sim.NODE_SHUNT_OHM`); the core's own decks, the block benches' decks and the idle bench, which measures microamps, do not.
+- **The whole-circuit wake-up stopped at pa_ovp's start-up.** At ff_hot the VSWR bench's wake-up stopped with "timestep too small" 120 ns after PD_H fell, with the trouble at the reference's PNP, in the trapezoidal and the gear rule alike, and with wire loads on the reference's nodes; at tt the wake-up crawled and reached no end in 30 minutes. pa_ovp held in power-down, pa_ovp alone and the dac bench (pa_top on an ideal ground) started cleanly, and changes to the start-up's own speed (an injector 16 times stronger, four times the gate capacitance) moved the stop by under a nanosecond. ngspice's rshunt of 1e12 ohm (1 pA a volt from every node to ground) let both corners through. The decks that wake the circuit (`wakeup.wake_deck`, which the wake-up, VSWR and power-down benches use) carried it first. Then the whole run of `.ci/run` on a clean clone of 3b3fe62 failed on one sample: the range bench's code-1 deck at ss_cold, mismatch sample 6, found no operating point (gmin and source stepping failed, and the transient start with the trouble at the same PNP), while the other 9 samples and every other row passed. With rshunt the same deck found it. Every deck of pa_top from `pa.sim.rf_deck` now carries it (`pa.sim.NODE_SHUNT_OHM`); the core's own decks, the block benches' decks and the idle bench, which measures microamps, do not. The next whole run (08a31bd) failed the same way on sample 10: gmin and source stepping still failed there, and ngspice reported a singular matrix at the internal emitter node of one of the eight parallel PNPs. Both samples found their operating point from a `.nodeset` of the reference's nodes (`pa.sim.OVP_NODESET`, gate_p 1.2 V below VDDH and the rest within about 0.25 V of every corner's solution), while the trim decks' operating points at tt, ss_hot and ff_hot came out the same to every printed digit. The decks of pa_top carry it; a reference that needs no guess (fewer parallel PNPs, a start-up that leaves no second state) is the better fix for a later cut.
 
 ## Load mismatch at VSWR 3:1
 
