@@ -39,12 +39,6 @@ NODE_SHUNT_OHM = 1e12
 # these; the corners' solutions did not move
 OVP_NODESET = {"gate_p": -1.2, "gate_n": 1.9, "src_a": 0.72, "src_b": 0.75, "emit_b": 0.65, "casc": -1.9,
                "casc_a": -0.6, "casc_b": -0.6, "start": 0.02, "nbias": 0.95}
-
-
-def ovp_nodeset(vddh, instance="xpa.xovp"):
-    """The .nodeset line of pa_ovp's reference in pa_top `instance`: a negative entry is below VDDH."""
-    guesses = {node: vddh + value if value < 0 else value for node, value in OVP_NODESET.items()}
-    return ".nodeset " + " ".join(f"v({instance}.{node})={value:.3g}" for node, value in guesses.items())
 LOW_CODE_METHOD = "gear"
 # T/50 of the carrier
 MAX_STEP = "22p"
@@ -281,6 +275,12 @@ class Load:
             self.series = ("C", -1 / (omega * reactance))
             part = f"CLOAD OUT LOAD {-1 / (omega * reactance):.6g}"
         self.lines = f"{part}\nRLOAD LOAD 0 {self.resistance:.6g}"
+
+
+def ovp_nodeset(vddh, instance="xpa.xovp"):
+    """The .nodeset line of pa_ovp's reference in pa_top `instance`: a negative entry is below VDDH."""
+    guesses = {node: vddh + value if value < 0 else value for node, value in OVP_NODESET.items()}
+    return ".nodeset " + " ".join(f"v({instance}.{node})={value:.3g}" for node, value in guesses.items())
 
 
 def rf_deck(title, corner, vdd, vddh, temp, drive, stop, start, probes, name, parts="",
