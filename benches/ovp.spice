@@ -63,7 +63,7 @@ let from_hold = tdrop - 20n
 let from_supply = tramp - 200n
 meas tran ovp_50_max max v(OVP) from=$&from_up to=$&tramp
 meas tran ovp_hold min v(OVP) from=$&from_hold to=$&tdrop
-meas tran trip_vdg_v find v(VDG) when v(OVP)=$&half rise=1 from=$&tramp0
+meas tran trip_found find v(VDG) when v(OVP)=$&half rise=1 from=$&tramp0
 let vdg_wave = v(DRAIN) - v(VCASC)
 meas tran vdg_at_hold max vdg_wave from=$&from_hold to=$&tdrop
 meas tran i_vddh_avg avg i(VDDH) from=$&from_supply to=$&tramp
@@ -76,7 +76,7 @@ let startup_ns = (t_started - tpd) * 1e9
 let i_vddh_ua = -i_vddh_avg * 1e6
 let i_vdd_ua = -i_vdd_avg * 1e6
 let i_pd_na = -i_pd_avg * 1e9
-echo "trip_vdg_v = $&trip_vdg_v"
+echo "trip_vdg_v = $&trip_found"
 echo "false_trips = $&false_trips"
 echo "trip_at_5v6 = $&trip_at_5v6"
 * the release only where OVP rose; elsewhere its row has no figure and fails

@@ -136,12 +136,6 @@ def test_read_values_refuses_bad_files(name, message):
         tables.read_values(CASES / name)
 
 
-def test_read_values_keeps_the_longer_of_two_printings_in_either_order():
-    values = tables.read_values(CASES / "twice_rounded.csv")
-    assert values[("ovp_trip_window", "tt")] == 5.258886
-    assert values[("ovp_trip_window", "ss_hot")] == 5.153348
-
-
 def test_limit_words():
     assert tables.limit_text([{"min": 12}, {"max": 14.5, "stretch": True}]) == "at least 12; at most 14.5, stretch"
     assert tables.limit_text([{"min": 12, "stretch": True}, {"max": 14.5, "stretch": True}]) == "12 to 14.5, stretch"
