@@ -375,7 +375,7 @@ T1, M1 and M2 belong to later work and stand in ``signoff/pending``.
    * - I4
      - The power-down figure left out the flip-flops' junction leakage.
      - low
-     - The datasheet states what the figure holds and adds the Liberty estimate of the rest.
+     - The tables' row says the cells lack junction areas and internal wiring; the datasheet adds the Liberty estimate of the leakage.
      - idle: iq_ua
      - fixed (stated)
    * - I5

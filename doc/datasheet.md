@@ -140,7 +140,7 @@ Over the four corners; typ is tt. A row held at some corners only (the VSWR rows
 | code left by the back-off | VSWR 3:1 at its worst phase, code 63, trim 15, ff_hot | 63 |  | 63 |  | printed | ext. | vswr |
 | output power after back-off | VSWR 3:1 at its worst phase, code 63, trim 15, ff_hot | 14.32 |  | 14.32 | dBm | printed | ext. | vswr |
 | switch drain-source peak, core alone | highest VCASC | 0.96 | 1.05 | 1.08 | V | at most 2 | ext. | core (pa_core.toml) |
-| power-down current | VDD and VDDH | 0.19 | 0.22 | 0.32 | uA | at most 2 | sch. | idle |
+| power-down current | VDD and VDDH, sequencer as the kit's cell netlists without junction areas or internal wiring | 0.19 | 0.22 | 0.32 | uA | at most 2 | sch. | idle |
 | VDDH current, VDD at 0 V | power-down forced by the detector | 0.25 | 0.35 | 5.11 | nA | printed | sch. | startup |
 | over-voltage trip, drain-gate peak | pa_ovp alone, top-code drain waveform | 5.14 | 5.26 | 5.35 | V | 5 to 5.5 | sch. | ovp |
 | over-voltage trip, mismatch | pa_ovp alone, top-code drain waveform, lowest and highest of 20 samples at ss_hot, ff_hot | 5.10 |  | 5.40 | V | 5 to 5.5, ss_hot, ff_hot | sch. | ovp |
@@ -207,7 +207,7 @@ READY is high in ON. LIMIT is high while the ceiling is below TARGET. EN low win
 - Wake-up: EN is synchronised in two clocks, the bias settles during the 48 clocks of BIAS, RF_EN rises 1.59 us after EN, and the code ramps one step a clock, 63 clocks (1.97 us) to top code. VCASC is within 10 mV of its final value 3.85 to 4.20 us after EN.
 - Power-down: EN low ramps the code down to 0 first (up to 63 clocks), then drops RF_EN and BIAS_EN. BIAS_EN low turns the bias, string and buffer off and lets a slow clamp pull VCASC to VSS with a time constant of about 2.5 us; it is slow on purpose, since a fast clamp with the choke carrying current would lift the drain. RST_N low in ON drops RF_EN and BIAS_EN at once, which is safe because the drain rings down in tens of ns while the clamp takes microseconds.
 - In OFF with EN low the sequencer's clock is gated off.
-- The power-down current (idle bench) is that of all six analog blocks and the sequencer's synthesised kit cells on transistors, from VDD (choke included) and VDDH, with EN low and CLK and RF_IN running. The kit's cell netlists carry no junction areas, so the flip-flops' junction leakage is not in it: the kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, about 0.87 uA for the sequencer's 47, so the whole macro draws about 1.2 uA at ff_hot, within the 2 uA row.
+- The power-down current (idle bench) is that of all six analog blocks and the sequencer's synthesised kit cells on transistors, from VDD (choke included) and VDDH, with EN low and CLK and RF_IN running. The kit's cell netlists carry neither junction areas nor the wiring inside the cells, so two parts are not in it: the flip-flops' junction leakage, and the charge that CLK, which still drives the clock gate's latch and AND in OFF, moves into the cells' wiring. For the leakage the kit's Liberty gives about 35 nW a flip-flop at ff and 100 C, about 0.87 uA for the sequencer's 47, and the figure and that leakage come to about 1.2 uA at ff_hot, within the 2 uA row.
 - Power-down with the carrier still on (`make powerdown`, `doc/records/powerdown.txt`, extracted pa_core, sequencer in d_cosim, trim 15, target 63): with EN falling at code 32 the cascode's drain-gate peak is 2.31 V at ff_hot and 2.11 V at ss_cold; with RST_N falling in ON it is 4.31 V and 2.90 V, and the drain rings down in about 20 ns. At ss_cold no thin-oxide device sees more than 1.83 V. At ff_hot, with VDD at 1.98 V, the die's supply rings on the package's bonds and the predriver's and pa_core's thin-oxide devices see up to 2.22 V (EN falling) and 2.19 V (RST_N falling), and about 2.08 V on the settled stage: above the 1.98 V limit, listed as open in `signoff/pending`, with more driver decoupling as the fix.
 
 ## Load-mismatch protection
