@@ -125,7 +125,7 @@ The records run outside sign-off, at most three ngspice at once; their CPU, meas
 | `make resistance` | contact and strap resistance at ss_hot | about 3 min |
 | `make schematic-core` | schematic with wire loads against extraction, tt and ff_hot | about 2 min |
 
-The whole run of `.ci/run` on a clean clone of commit 3c2b528 took 31.0 minutes on 8 cores and 179 CPU-minutes of its own (user and system time of `.ci/run` and its children), with both configurations ending in SIGNOFF PASS; nothing else ran on the machine. The span of each run above is that of its run folder's files. The CPU and the longest run (the wake-up, 12.8 minutes) are within the budget of 200 CPU-minutes and 20 CPU-minutes a run; the wall time is 1.0 minute over the 30 minutes on 8 cores, and `signoff/pending` lists it. The run of bd94693, before pa_ovp, took 74 minutes and 370 CPU-minutes, with three ngspice records running beside it.
+The whole run of `.ci/run` on a clean clone of commit 3c2b528 took 31.0 minutes on 8 cores and 179 CPU-minutes of its own (user and system time of `.ci/run` and its children), with both configurations ending in SIGNOFF PASS; nothing else ran on the machine. The span of each run above is that of its run folder's files. The CPU and the longest run (the wake-up, 12.8 minutes) are within the budget of 200 CPU-minutes and 20 CPU-minutes a run; the wall time is 1.0 minute over the 30 minutes on 8 cores, and `signoff/pending` lists it. The run of bd94693, before pa_ovp, took 74 minutes and 370 CPU-minutes, with three ngspice records running beside it. The whole run of 04566cd, whose benches and circuits are those of 3c2b528 and whose tables came out the same to every printed digit, took 73.7 minutes and 427 CPU-minutes on another machine of 8 cores, with nothing else running, and its wake-up runs took 26 to 29 minutes each: the same decks ran about 2.4 times slower there, and on such a machine the CPU budget and the 20 minutes a run are missed as well; `signoff/pending` lists both runs.
 
 ## Operating notes
 
