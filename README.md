@@ -92,23 +92,23 @@ Runs too long for CI write their figures to `doc/records/`: `make macro` (the ma
 
 ## Benches
 
-| bench | kind | what it runs | span of one run in the whole run of 3c2b528 | runs a sign-off |
-|---|---|---|---|---|
-| trim | command | search of the trim on output power at code 45 at 1.8 V and 27 C, then top code at the corner and at the middle trim | 2.9 to 3.2 min | 4 |
-| sweep | command | codes 0, 1, 9 ... 63 and the 6 dB back-off code at trim 15, each from a settled operating point | 4.3 to 5.6 min | 4 |
-| wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded to 5 us past EN | 12.4 to 12.8 min | 4 |
-| range | command | codes 1 and 63 at trim 15, 10 mismatch samples at ss_cold | 1.1 to 1.4 min a sample | 10 |
-| dac | deck | one carrier-free transient through all 64 codes at trim 15, 0.6 us a code | 0.2 to 0.3 min | 24 (20 mismatch samples) |
-| idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 20 ps step | 3.6 to 3.8 min | 4 |
-| stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 0.1 to 0.2 min | 4 |
-| startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 0.2 to 0.3 min | 14 (10 mismatch samples) |
-| sequencer | command, no corners | Icarus: the self-checking bench of `rtl/pa_sequencer.sv` (`tb/pa_sequencer_tb.sv`, every state change, with checks at each clock) and the reset test from unknown registers and inputs (`tb/pa_sequencer_reset.sv`) | 0.4 s | 1 |
-| model | command | DC sweeps of the extracted stack and eleven RF runs of the core with its network fit the Verilog-A model, which OpenVAF compiles into the run folder; the model against the whole circuit at codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11 | 4.3 to 5.2 min | 4 |
-| ovp | deck | pa_ovp alone, DRAIN driven with the top-code drain waveform at 50 ohm, then ramped through the trip to a 5.6 V drain-gate peak and released (`benches/ovp_waveform.py` writes the waveform from the extracted core at ff_hot) | 0.7 to 0.9 min | 24 (10 mismatch samples at ss_hot and at ff_hot) |
-| vswr | command, ff_hot | VSWR 3:1 at 12 phases, the core at top code with VCASC held, then the whole wake-up with the sequencer in d_cosim and the back-off at the worst phase | 9.7 min | 1 |
-| trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | 0 |
-| flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 2.2 min (one thread) | 1 |
-| core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 25 to 28 s | 4 |
+| bench | kind | what it runs | span of one run in the whole run of 3c2b528 | the same in the whole run of 04566cd | runs a sign-off |
+|---|---|---|---|---|---|
+| trim | command | search of the trim on output power at code 45 at 1.8 V and 27 C, then top code at the corner and at the middle trim | 2.9 to 3.2 min | 7.6 to 8.5 min | 4 |
+| sweep | command | codes 0, 1, 9 ... 63 and the 6 dB back-off code at trim 15, each from a settled operating point | 4.3 to 5.6 min | 11.3 to 14.7 min | 4 |
+| wakeup | command | a settled top-code reference run, then EN to code 63 at trim 15 with the sequencer in d_cosim, recorded to 5 us past EN | 12.4 to 12.8 min | 29.2 to 32.4 min | 4 |
+| range | command | codes 1 and 63 at trim 15, 10 mismatch samples at ss_cold | 1.1 to 1.4 min a sample | 3.3 to 4.4 min a sample | 10 |
+| dac | deck | one carrier-free transient through all 64 codes at trim 15, 0.6 us a code | 0.2 to 0.3 min | 0.4 to 0.7 min | 24 (20 mismatch samples) |
+| idle | deck | EN low with CLK and RF_IN (29 times CLK) running, the sequencer as its synthesised kit cells, supply charge over one common period at a 20 ps step | 3.6 to 3.8 min | 6.2 to 6.6 min | 4 |
+| stability | deck | loop gain of the buffer in the VCASC sense wire at codes 0, 1 and 63 | 0.1 to 0.2 min | 0.1 to 0.4 min | 4 |
+| startup | deck | BIAS_EN step and VDDH ramp, and a copy with VDD at 0 V | 0.2 to 0.3 min | 0.5 to 0.7 min | 14 (10 mismatch samples) |
+| sequencer | command, no corners | Icarus: the self-checking bench of `rtl/pa_sequencer.sv` (`tb/pa_sequencer_tb.sv`, every state change, with checks at each clock) and the reset test from unknown registers and inputs (`tb/pa_sequencer_reset.sv`) | 0.4 s | 1.4 s | 1 |
+| model | command | DC sweeps of the extracted stack and eleven RF runs of the core with its network fit the Verilog-A model, which OpenVAF compiles into the run folder; the model against the whole circuit at codes 12, 14, 17, 21, 27, 36, 48 and 63 at trim 11 | 4.3 to 5.2 min | 10.2 to 13.6 min | 4 |
+| ovp | deck | pa_ovp alone, DRAIN driven with the top-code drain waveform at 50 ohm, then ramped through the trip to a 5.6 V drain-gate peak and released (`benches/ovp_waveform.py` writes the waveform from the extracted core at ff_hot) | 0.7 to 0.9 min | 1.3 to 2.2 min | 24 (10 mismatch samples at ss_hot and at ff_hot) |
+| vswr | command, ff_hot | VSWR 3:1 at 12 phases, the core at top code with VCASC held, then the whole wake-up with the sequencer in d_cosim and the back-off at the worst phase | 9.7 min | 25.0 min | 1 |
+| trip | deck | VDD ramped 0.8 to 1.8 V and back, printing where PD_H flips; no row uses it, so sign-off does not run it | 12 s | not run | 0 |
+| flow | command | the sequencer through OpenROAD-flow-scripts' stock flow on sky130hd to a routed, filled layout, then OpenSTA on the final design and its extracted parasitics at each corner alone (`flow/run.sh`) | 2.2 min (one thread) | 4.6 min (one thread) | 1 |
+| core | command | Magic's extracted pa_core with the predriver, network and 50 ohm at the highest VCASC (pa_core.toml) | 25 to 28 s | 58 to 62 s | 4 |
 
 The records run outside sign-off, at most three ngspice at once; their CPU, measured on this machine while other runs shared it:
 
@@ -125,7 +125,7 @@ The records run outside sign-off, at most three ngspice at once; their CPU, meas
 | `make resistance` | contact and strap resistance at ss_hot | about 3 min |
 | `make schematic-core` | schematic with wire loads against extraction, tt and ff_hot | about 2 min |
 
-The whole run of `.ci/run` on a clean clone of commit 3c2b528 took 31.0 minutes on 8 cores and 179 CPU-minutes of its own (user and system time of `.ci/run` and its children), with both configurations ending in SIGNOFF PASS; nothing else ran on the machine. The span of each run above is that of its run folder's files. The CPU and the longest run (the wake-up, 12.8 minutes) are within the budget of 200 CPU-minutes and 20 CPU-minutes a run; the wall time is 1.0 minute over the 30 minutes on 8 cores, and `signoff/pending` lists it. The run of bd94693, before pa_ovp, took 74 minutes and 370 CPU-minutes, with three ngspice records running beside it. The whole run of 04566cd, whose benches and circuits are those of 3c2b528 and whose tables came out the same to every printed digit, took 73.7 minutes and 427 CPU-minutes on another machine of 8 cores, with nothing else running, and its wake-up runs took 26 to 29 minutes each: the same decks ran about 2.4 times slower there, and on such a machine the CPU budget and the 20 minutes a run are missed as well; `signoff/pending` lists both runs.
+The whole run of `.ci/run` on a clean clone of commit 3c2b528 took 31.0 minutes on 8 cores and 179 CPU-minutes of its own (user and system time of `.ci/run` and its children), with both configurations ending in SIGNOFF PASS; nothing else ran on the machine. The span of each run above is that of its run folder's files. The CPU and the longest run (the wake-up, 12.8 minutes) are within the budget of 200 CPU-minutes and 20 CPU-minutes a run; the wall time is 1.0 minute over the 30 minutes on 8 cores, and `signoff/pending` lists it. The run of bd94693, before pa_ovp, took 74 minutes and 370 CPU-minutes, with three ngspice records running beside it. The whole run of 04566cd, whose benches and circuits are those of 3c2b528 and whose tables came out the same to every printed digit, took 73.7 minutes and 427 CPU-minutes on another machine of 8 cores, with nothing else running, and its wake-up runs took 29.2 to 32.4 minutes each (table above): the same decks ran about 2.4 times slower there, and on such a machine the CPU budget and the 20 minutes a run are missed as well; `signoff/pending` lists both runs.
 
 ## Operating notes
 
